@@ -1,0 +1,196 @@
+Design review findings
+======================
+
+The table lists the findings of the design review of the plan ("Design review of the ignis-slice architecture",
+DR-1 to DR-22) and the cases of a second review of the plan (issue 6, R2-1 to R2-5), each with the fix taken in
+the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
+builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
+R2-5 are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - No.
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - A latch grounded on VGND floats its 0 node to 1.30 to 1.40 V in sleep and recovers after warm-up, so a
+       read after wake-up alone misses the latch_on_vgnd fault.
+     - The retention bench reads q at the end of sleep and after wake-up, and a bit more than 10 % of vdd from
+       its rail is an error. q is a top-level port and every ``VGND_r<i>`` is labelled in the acc8 top cell.
+     - Not built yet. Step 9 (fault latch_on_vgnd must fail spec:retention), listed in ``signoff/pending``.
+   * - DR-2
+     - serious
+     - Without a fault that deletes a row's switch, a placement check stuck at 0 would pass.
+     - The ccs_deleted fault removes one row's ccs_4 in the insertion step, builds with ``make macro`` and must
+       fail spec:rows_without_ccs.
+     - Not built yet. Step 8, listed in ``signoff/pending``.
+   * - DR-3
+     - serious
+     - A schematic of acc8 taken from its own layout made LVS compare the layout with itself, and a reversed
+       data bus passed LVS, retention and bounce.
+     - The netlist is synthesised from the RTL and passed through the MTCMOS insertion step, with a Yosys
+       equivalence run and a behavioural model for the logic check. No accumulate vector is a bit palindrome.
+     - Not built yet. Steps 7 (equivalence run), 8 (logic:acc8) and 9 (accumulate vectors), listed in
+       ``signoff/pending``.
+   * - DR-4
+     - serious
+     - A full adder slice peaks at about 40 times its average current, so a switch sized by ACM for average
+       bounce breaks the peak budget.
+     - The average-bounce target is the peak budget divided by the measured peak-to-average ratio of the slice,
+       sized at the worse corner with one clock period for both corners.
+     - Not built yet. ACM hand-calculation test at step 6 and spec:bounce at step 10, listed in
+       ``signoff/pending``.
+   * - DR-5
+     - serious
+     - Leakage alone takes about 86 us to lift VGND to half of vdd, and a transient that long does not fit the
+       retention budget.
+     - CK pulses 4 times at a 2 ns period during sleep and then stops, which lifts VGND past 50 % within
+       nanoseconds. Sleep and ungated leakage are DC operating points with ``.nodeset`` on the latch.
+     - Not built yet. spec:retention_depth and the retention budget row at step 9, leakage at step 10, listed
+       in ``signoff/pending``.
+   * - DR-6
+     - serious
+     - The routed block could not hold every cell, because cpff_1, fpc_1 and diode_2 do not come out of the
+       synthesis of acc8, and the block was built last.
+     - A structural top instantiates every row cell and has SC and SCB ports. The block starts at step 3 and
+       gains each cell as it lands.
+     - Not built yet. Routed check from step 3, listed in ``signoff/pending``.
+   * - DR-7
+     - serious
+     - Fillers placed after detailed routing cover signal wires on met1 track 1 with the VGND bar of fill_1,
+       which gives a short or a met1 spacing error.
+     - ccs_4, fill_1 and decap_4 are inserted after detailed placement and before global routing.
+     - Not built yet. Routed check (DRC and LVS of the block) from step 3, listed in ``signoff/pending``.
+   * - DR-8
+     - serious
+     - The CI budget ran past the 60-minute limit on 2 cores, and the plan's own parts added up to more than
+       its total.
+     - Every step has a budget row with a 2-core column, 58 min in all. Workers follow ``nproc``, and the
+       sky130hs reference and the comparison run outside CI.
+     - ``.ci/run`` prints the wall time of each step.
+   * - DR-9
+     - serious
+     - The default gmin of ngspice adds about 1.5 pA on every floating node and swamps sleep leakage, so a true
+       ratio of 960 read as 40.
+     - ``.options gmin=1e-15`` is set in every deck, in the characteriser and through the ``[spice]`` options.
+       The sleep current is checked against a hand calculation of W x Ioff.
+     - Partly now, in ``signoff/ignis.toml`` (through the specification) and the CCS study deck. The
+       characteriser (step 2) and the leakage hand-calculation test (step 10) are not built yet.
+   * - DR-10
+     - serious
+     - A cpff_1 fault patch rebuilt everything up to characterisation, about 24 min a fault, and a
+       characteriser crash on the patched clock chain is not a catch.
+     - The macro is built from LEF and GDS only, and no fault build reaches ``lib/``.
+     - Not built yet. Faults check within its budget row at steps 8 and 9, listed in ``signoff/pending``.
+   * - DR-11
+     - serious
+     - Sleep leakage by transient needed eight runs of 9 to 12 min and about 10 GB, and a shorter run
+       overstated it.
+     - Leakage is taken from DC operating points, with one transient of one slice as a cross-check.
+     - Not built yet. Leakage cross-check test at step 10.
+   * - DR-12
+     - serious
+     - Rebuilding the sky130hs reference and the comparison on every landing cost 12 to 18 min on 2 cores.
+     - Both run on demand with ``make hs compare``, and CI runs only the comparison's tests on a case in
+       ``tests/cases/``.
+     - Not built yet. Comparison and its test at step 11.
+   * - DR-13
+     - lesser
+     - li1 pin rows j = 0, 1 and 8 lie under the GND rail, the VGND track and the VPWR rail, and the nwell does
+       not enclose the VPWR rail as first stated.
+     - Pins use rows j = 2 to 7, and the nwell ends 0.19 um past the top edge.
+     - ``tests/test_template.py``.
+   * - DR-14
+     - lesser
+     - Rows of about 30 um with taps only at the ends exceed the 14 um tap reach.
+     - Taps are placed no more than 28 um apart, with the row ends within 14 um of a tap.
+     - Not built yet. spec:tap_reach with the placement check at step 8, listed in ``signoff/pending``.
+   * - DR-15
+     - lesser
+     - Liberty called the row footer fine grain and the latch ground of cpff_1 a pwell, and left out the VGND
+       pin of vigilant cells.
+     - ccs_4 is coarse_grain, the cpff_1 latch ground is backup_ground and vigilant cells carry VGND as a
+       pg_pin, as in the architecture, section Views.
+     - Not built yet. Liberty check from step 2, with cpff_1 at step 4, listed in ``signoff/pending``.
+   * - DR-16
+     - lesser
+     - An inverter in place of the NOR can drop the SCB port and break the instance in acc8, which is a crash
+       and not a catch.
+     - The nor_to_inverter patch keeps SCB as an unused port.
+     - Not built yet. Fault nor_to_inverter at step 9, listed in ``signoff/pending``.
+   * - DR-17
+     - lesser
+     - A failed ``tran`` or ``meas`` in a shared ngspice session could pick up an earlier plot.
+     - A failed ``tran`` or ``meas`` fails its vector.
+     - Not built yet. Characteriser test at step 2.
+   * - DR-18
+     - lesser
+     - A ccs_4 signed off early would later be resized by the ACM sizer.
+     - ccs_4 is a fixed cell, and the switch width of a row is set by its count of ccs_4.
+     - None needed, because the cell is fixed.
+   * - DR-19
+     - lesser
+     - An extraction with C only leaves the resistance of the VGND track out of the bounce figure.
+     - acc8 is signed off with ``parasitics = "rc"``.
+     - Not built yet. spec:bounce at step 10, listed in ``signoff/pending``.
+   * - DR-20
+     - lesser
+     - A 1 us maximum step across warm-up gave a false metastable latch, and the default bench time-out of
+       signoff is 30 min.
+     - Benches cap the time step near edges and state ``minutes`` where needed.
+     - Not built yet. Retention bench at step 9, listed in ``signoff/pending``.
+   * - DR-21
+     - serious
+     - The sky130hs flow streams routing to GDS layers 1 to 9, which Magic cannot read, and a platform copied
+       from it streams the same way.
+     - Magic rebuilds the reference from the hs cell GDS, the hs technology LEF and the DEF, and ``flow/ignis``
+       takes the layer map of the sky130hd .lyt.
+     - Not built yet. Routed check on the block from step 3 (listed in ``signoff/pending``) and the comparison
+       run at step 11.
+   * - DR-22
+     - serious
+     - A transient of the extracted acc8 costs about 2.7 s a simulated ns, so 20 sleep clocks of 10 ns per
+       value would take about 30 min a corner.
+     - The bench uses four sleep clocks at 2 ns and short counted phases, about 250 ns in all. Its time is
+       corrected in R2-4.
+     - Not built yet. Budget row of the retention bench at step 9, listed in ``signoff/pending``.
+   * - R2-1
+     - serious
+     - Waking with CK parked high after a long sleep can let ck_b pulse while the delayed clock recovers, so a
+       short T2 writes D into the latch. The bench stops CK low and cannot show this.
+     - The retention bench must also wake with CK stopped high, D at the complement and VGND preset to its
+       settled sleep level. Minimum T1 and T2 must be stated and published in the manual as sequence rules.
+     - Not built yet. Retention bench at step 9, listed in ``signoff/pending``.
+   * - R2-2
+     - serious
+     - SCB rising just after a CK rise cuts the write pulse short, and SCB falling just after one can open a
+       short pulse, yet only D has setup and hold limits.
+     - Setup and hold of both SCB edges against CK rise must be measured at each corner, written as Liberty
+       constraint arcs and Verilog timing checks, and stated in the manual.
+     - Not built yet. cpff_1 arcs at step 4, listed in ``signoff/pending``.
+   * - R2-3
+     - serious
+     - A report that counts the ungated current twice doubles the ratio and still passes, because both planned
+       checks concern sleep current and the hand calculation allows a factor of 2 with only the switches.
+     - One ungated and one sleep current must each match a second simulation within about 20 %. The hand
+       calculation must include the always-on cells (latches, NORs, buffers and fpc_1).
+     - Not built yet. Leakage benches at step 10, listed in ``signoff/pending``.
+   * - R2-4
+     - serious
+     - At 2.7 s a simulated ns the 250 ns retention bench takes about 11 min a corner, and with the RC netlist
+       and the latch_on_vgnd rerun the 2-core total comes to about 70 min.
+     - The bench must be timed on the acc8 RC netlist as soon as it exists and the budget redone. The three
+       accumulations must take about 10 ns each, and the bench must stop at the first lost bit.
+     - Not built yet. Timing at step 8 and the bench at step 9, listed in ``signoff/pending``.
+   * - R2-5
+     - serious
+     - With the VGND track at y = 0.415 to 0.695 um, the met1 pad or via pad of a pin on track 2 lies 0.10 to
+       0.115 um from it, below the 0.14 um met1 spacing.
+     - The VGND track runs from y = 0.38 to 0.65 um (0.27 um wide), 0.14 um from the GND rail and at least
+       0.145 um from the pads on track 2. Pins stay on rows j = 2 to 7.
+     - ``tests/test_template.py``.

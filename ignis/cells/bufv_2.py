@@ -1,0 +1,72 @@
+from ignis.layout.draw import Canvas
+from ignis.layout.rules import RULES
+
+SITES = 5
+PORTS = ("A", "X", "VPWR", "VGND", "GND")
+DIRECTIONS = {"A": "INPUT", "X": "OUTPUT"}
+LEF_CLASS = "CORE"
+
+L = 0.15
+N_DIFF = (0.56, 1.30)
+P_DIFF = (2.00, 3.05)
+
+
+def draw(tpl):
+    c = Canvas("bufv_2", SITES, tpl)
+    c.frame()
+    c.implants(tpl["well.implant_edge"])
+    band = tpl.pin_y(4)
+    step = c.gate_offset(L)
+    li_end = RULES.licon_li_enclosure[1]
+
+    # columns: stage 1 (source, A, n1), then stage 2 (source, n1, X, n1, source)
+    source_1 = 0.26
+    gate_a = source_1 + step
+    net_n1 = gate_a + step
+    source_2 = net_n1 + 2 * (RULES.licon_width / 2 + RULES.licon_difftap_enclosure[0]) + RULES.difftap_space
+    gate_1 = source_2 + step
+    net_x = gate_1 + step
+    gate_2 = net_x + step
+    source_3 = gate_2 + step
+    islands = ([source_1, net_n1], [source_2, net_x, source_3])
+
+    # active
+    ends = {}
+    for columns in islands:
+        _, n_stacks = c.diffusion(columns, *N_DIFF)
+        _, p_stacks = c.diffusion(columns, *P_DIFF)
+        for x, n, p in zip(columns, n_stacks, p_stacks):
+            ends[x] = (n[0][1] - li_end, n[-1][3] + li_end, p[0][1] - li_end, p[-1][3] + li_end)
+
+    # sources to the rails, drains joined across the band
+    for x in (source_1, source_2, source_3):
+        n_low, n_high, p_low, p_high = ends[x]
+        c.strip(x, 0, n_high)
+        c.strip(x, p_low, tpl.height)
+    for x in (net_n1, net_x):
+        c.strip(x, ends[x][0], ends[x][3])
+
+    # gates
+    low, high = N_DIFF[0] - RULES.gate_extension, P_DIFF[1] + RULES.gate_extension
+    for x in (gate_a, gate_1, gate_2):
+        c.gate(x, low, high, L)
+
+    # input contact, left of gate A to clear the n1 strip
+    poly, pad_a = c.poly_contact(0.27, band)
+    c.rect("poly", poly[0], poly[1], gate_a + L / 2, poly[3])
+    c.pin("A", "li1", pad_a)
+
+    # stage 2 gates from n1
+    contact_x = source_2 - 0.06
+    poly, pad = c.poly_contact(contact_x, band)
+    c.rect("poly", poly[0], poly[1], gate_2 + L / 2, poly[3])
+    c.rect("li1", net_n1 - RULES.li_width / 2, pad[1], pad[2], pad[3])
+
+    c.rect("npc", 0, band - RULES.licon_width / 2 - RULES.npc_licon_enclosure, c.width,
+           band + RULES.licon_width / 2 + RULES.npc_licon_enclosure)
+    enclosure = RULES.vt_gate_enclosure
+    c.rect("hvtp", 0, P_DIFF[0] - enclosure, c.width, tpl.height)
+
+    x0, y0, x1, y1 = ends[net_x][0], ends[net_x][0], 0, ends[net_x][3]
+    c.pin("X", "li1", (net_x - RULES.li_width / 2, y0, net_x + RULES.li_width / 2, y1))
+    return c

@@ -1,0 +1,182 @@
+"""gdstk primitives on the ignis_unit template."""
+
+from pathlib import Path
+
+import gdstk
+
+from ignis.layout.rules import RULES
+from ignis.template import Template
+
+LAYERS = {
+    "nwell": (64, 20),
+    "nwell.label": (64, 5),
+    "pwell.label": (64, 59),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvtp": (78, 44),
+    "lvtn": (125, 44),
+    "areaid.sc": (81, 4),
+    "prBoundary": (235, 4),
+}
+
+GRID = RULES.grid
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Canvas:
+    """One cell of a whole number of sites, drawn in um."""
+
+    def __init__(self, name: str, sites: int, template: Template):
+        self.name = name
+        self.tpl = template
+        self.sites = sites
+        self.width = snap(sites * template.width)
+        self.height = template.height
+        self.cell = gdstk.Cell(name)
+        self.pins = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    def square(self, layer, x, y, size):
+        half = size / 2
+        return self.rect(layer, x - half, y - half, x + half, y + half)
+
+    # contacts
+
+    def licon(self, x, y):
+        return self.square("licon", x, y, RULES.licon_width)
+
+    def mcon(self, x, y):
+        return self.square("mcon", x, y, RULES.mcon_width)
+
+    def licon_column(self, x, y0, y1):
+        """Licons stacked in y and centred between y0 and y1, where y0 and y1 bound the licons."""
+        size, space = RULES.licon_width, RULES.licon_space
+        count = int((y1 - y0 + space) / (size + space) + 1e-9)
+        span = count * size + (count - 1) * space
+        start = y0 + (y1 - y0 - span) / 2
+        boxes = []
+        for i in range(count):
+            bottom = snap(start + i * (size + space))
+            boxes.append(self.rect("licon", x - size / 2, bottom, x + size / 2, bottom + size))
+        return boxes
+
+    def poly_contact(self, x, y):
+        """Licon on poly with its poly pad and li1 pad, the pads long in x."""
+        half = RULES.licon_width / 2
+        poly_x, poly_y = RULES.licon_poly_enclosure
+        li_y, li_x = RULES.licon_li_enclosure
+        self.licon(x, y)
+        poly = self.rect("poly", x - half - poly_y, y - half - poly_x, x + half + poly_y, y + half + poly_x)
+        li = self.rect("li1", x - half - li_x, y - half - li_y, x + half + li_x, y + half + li_y)
+        return poly, li
+
+    # devices
+
+    def gate_offset(self, length):
+        """Centre of a contact column to the centre of the next gate."""
+        return RULES.licon_width / 2 + RULES.gate_licon_space + length / 2
+
+    def diffusion(self, columns, y0, y1, layer="diff"):
+        """Active from the first to the last contact column, with licons in every column."""
+        half = RULES.licon_width / 2
+        side = RULES.licon_difftap_enclosure[0]
+        end = RULES.licon_diff_end_enclosure
+        box = self.rect(layer, columns[0] - half - side, y0, columns[-1] + half + side, y1)
+        stacks = [self.licon_column(x, y0 + end, y1 - end) for x in columns]
+        return box, stacks
+
+    def gate(self, x, y0, y1, length):
+        return self.rect("poly", x - length / 2, y0, x + length / 2, y1)
+
+    def strip(self, x, y0, y1):
+        """Vertical li1 over a licon or mcon column, spanning y0 to y1."""
+        half = RULES.li_width / 2
+        return self.rect("li1", x - half, y0, x + half, y1)
+
+    # template
+
+    def frame(self):
+        tpl, w, h = self.tpl, self.width, self.height
+        self.rect("prBoundary", 0, 0, w, h)
+        self.rect("areaid.sc", 0, 0, w, h)
+
+        half = tpl["rails.met1_width"] / 2
+        li_half = tpl["rails.li1_width"] / 2
+        for net, y in (("GND", 0.0), ("VPWR", h)):
+            box = self.rect("met1", 0, y - half, w, y + half)
+            self.rect("li1", 0, y - li_half, w, y + li_half)
+            for i in range(self.sites):
+                self.mcon(tpl.pin_x(i), y)
+            self.pin(net, "met1", box)
+
+        track = self.rect("met1", 0, tpl["vgnd.bottom"], w, tpl["vgnd.top"])
+        self.pin("VGND", "met1", track)
+
+        over = tpl["well.nwell_overhang"]
+        self.rect("nwell", -over, tpl["well.nwell_bottom"], w + over, h + over)
+
+    def implants(self, edge, *, bottom="nsdm", top="psdm"):
+        """Implants across the full width, split at y = edge."""
+        over = self.tpl["well.implant_overhang"]
+        if bottom:
+            self.rect(bottom, 0, -over, self.width, edge)
+        if top:
+            self.rect(top, 0, edge, self.width, self.height + over)
+
+    def pin(self, net, layer, box):
+        box = self.rect(f"{layer}.pin", *box)
+        self.pins.append((net, layer, box))
+        x0, y0, x1, y1 = box
+        if net in ("GND", "VPWR", "VGND"):
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        else:
+            x, y = self.grid_point_in(box)
+        self.label(f"{layer}.label", net, x, y)
+
+    def grid_point_in(self, box):
+        x0, y0, x1, y1 = box
+        tpl = self.tpl
+        for row in tpl["pins.rows"]:
+            y = tpl.pin_y(row)
+            if not y0 <= y <= y1:
+                continue
+            for column in range(self.sites):
+                x = tpl.pin_x(column)
+                if x0 <= x <= x1:
+                    return x, y
+        raise ValueError(f"{self.name}: pin box {box} holds no point of the pin grid")
+
+    def write(self, path: Path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        tmp = path.with_suffix(".tmp")
+        library.write_gds(str(tmp))
+        tmp.replace(path)
+        return path

@@ -1,0 +1,45 @@
+# ignis-slice
+
+ignis-slice is an MTCMOS standard-cell library for the SKY130 process and, built from it, an 8-bit
+accumulator macro (acc8) with a current cut-off switch in every row. Gated cells sit between VPWR and a
+virtual ground, VGND, which runs on its own met1 track through every cell. A row footer switch (ccs_4)
+connects each row's VGND to the true ground, GND.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine:
+
+    make          # creates .venv, draws the cells, writes their LEF and runs the CCS study
+    make test     # pytest, then the sign-off, then prints signoff/pending
+
+The project needs the tools of the `chip` machine: `signoff`, Magic, Netgen, KLayout, ngspice and the
+sky130A kit under `$PDK_ROOT`. Python 3.11 packages are installed into `.venv` from `pyproject.toml`.
+
+## Sign-off
+
+`signoff run signoff/ignis.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason, and no
+release is cut while that file holds a row.
+
+## Targets
+
+| target | does |
+|---|---|
+| `make cells` | draws every cell into `build/gds/` and updates the committed LEF in `cells/` |
+| `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
+| `make test` | pytest, `signoff run signoff/ignis.toml`, and the open items |
+| `make signoff` | the sign-off alone |
+
+`.ci/run` runs `make test` on a clean clone and prints the wall time of every step.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `template/ignis_unit.toml` | site, rails, VGND track, wells, pin grid and devices of every cell |
+| `signoff/` | the locked specification, the sign-off configuration and the open items |
+| `cells/<cell>/` | hand-written schematic and Verilog model, generated LEF |
+| `ignis/` | the Python package: template, drawing layer, cell generators, LEF writer, CCS study |
+| `benches/` | ngspice decks |
+| `doc/` | reference manual |
+| `reports/` | generated reports, each naming the command that made it |

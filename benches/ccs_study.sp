@@ -5,8 +5,9 @@ ccs study: on-resistance and off-current of sky130_fd_pr__nfet_01v8 against gate
 .include corner.spice
 .options gmin=1e-15
 
-.param w=5
-.csparam w={w}
+* W is written as a literal, as in an extracted netlist: W={w} can evaluate a hair
+* below 5 um and select the neighbouring model bin, which at ss gives 20 % less Ioff
+.csparam w=5
 
 * switches on, Vgs = vdd, drains share the 50 mV source through ammeters
 vgate g 0 {vdd}
@@ -16,11 +17,11 @@ vm_on_0p18 don d_on_0p18 0
 vm_on_0p25 don d_on_0p25 0
 vm_on_0p35 don d_on_0p35 0
 vm_on_0p50 don d_on_0p50 0
-xon_0p15 d_on_0p15 g 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.15
-xon_0p18 d_on_0p18 g 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.18
-xon_0p25 d_on_0p25 g 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.25
-xon_0p35 d_on_0p35 g 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.35
-xon_0p50 d_on_0p50 g 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.5
+xon_0p15 d_on_0p15 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
+xon_0p18 d_on_0p18 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
+xon_0p25 d_on_0p25 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
+xon_0p35 d_on_0p35 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
+xon_0p50 d_on_0p50 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
 
 * switches off, Vgs = 0 and Vds = vdd
 voff doff 0 {vdd}
@@ -29,11 +30,24 @@ vm_off_0p18 doff d_off_0p18 0
 vm_off_0p25 doff d_off_0p25 0
 vm_off_0p35 doff d_off_0p35 0
 vm_off_0p50 doff d_off_0p50 0
-xoff_0p15 d_off_0p15 0 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.15
-xoff_0p18 d_off_0p18 0 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.18
-xoff_0p25 d_off_0p25 0 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.25
-xoff_0p35 d_off_0p35 0 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.35
-xoff_0p50 d_off_0p50 0 0 0 sky130_fd_pr__nfet_01v8 W={w} L=0.5
+xoff_0p15 d_off_0p15 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
+xoff_0p18 d_off_0p18 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
+xoff_0p25 d_off_0p25 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
+xoff_0p35 d_off_0p35 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
+xoff_0p50 d_off_0p50 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+
+* switches for the gate sweep, Vds = vdd, gates on their own source
+vsub gsub 0 0
+vm_sub_0p15 doff d_sub_0p15 0
+vm_sub_0p18 doff d_sub_0p18 0
+vm_sub_0p25 doff d_sub_0p25 0
+vm_sub_0p35 doff d_sub_0p35 0
+vm_sub_0p50 doff d_sub_0p50 0
+xsub_0p15 d_sub_0p15 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
+xsub_0p18 d_sub_0p18 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
+xsub_0p25 d_sub_0p25 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
+xsub_0p35 d_sub_0p35 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
+xsub_0p50 d_sub_0p50 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
 
 .control
 set num_threads=1
@@ -55,6 +69,17 @@ foreach l 0p15 0p18 0p25 0p35 0p50
   let slope = (mean(vds * id) - mean(vds) * mean(id)) / (mean(id * id) - mean(id) ^ 2)
   let ron_w_fit_$l = slope * w
   print ron_w_fit_$l
+end
+
+* second estimate of Ioff, log10(Id) fitted by least squares against Vgs from
+* 50 to 250 mV and extrapolated to Vgs = 0, so the Vgs = 0 point is never used
+dc vsub 0.05 0.25 0.005
+let vgs = v(gsub)
+foreach l 0p15 0p18 0p25 0p35 0p50
+  let decades = log10(i(vm_sub_$l) / w * 1e12)
+  let slope = (mean(vgs * decades) - mean(vgs) * mean(decades)) / (mean(vgs * vgs) - mean(vgs) ^ 2)
+  let ioff_pa_fit_$l = 10 ^ (mean(decades) - slope * mean(vgs))
+  print ioff_pa_fit_$l
 end
 .endc
 

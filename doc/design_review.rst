@@ -2,10 +2,12 @@ Design review findings
 ======================
 
 The table lists the findings of the design review of the plan ("Design review of the ignis-slice architecture",
-DR-1 to DR-22) and the cases of a second review of the plan (issue 6, R2-1 to R2-5), each with the fix taken in
+DR-1 to DR-22) and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
-R2-5 are the project's own.
+R2-5 are the project's own. R2-1 to R2-4 concern parts not built yet and have not been simulated here, so
+each stands as a rule for its part and a row of ``signoff/pending``. R2-5 was worked out from the template
+geometry and the kit's met1 spacing, and the template test repeats that arithmetic.
 
 .. list-table::
    :header-rows: 1

@@ -20,10 +20,11 @@ def draw(tpl):
     li_end = RULES.licon_li_enclosure[1]
 
     # columns: stage 1 (source, A, n1), then stage 2 (source, n1, X, n1, source)
-    source_1 = 0.26
+    licon_reach = RULES.licon_width / 2 + RULES.licon_difftap_enclosure[0]
+    source_1 = RULES.difftap_space / 2 + licon_reach
     gate_a = source_1 + step
     net_n1 = gate_a + step
-    source_2 = net_n1 + 2 * (RULES.licon_width / 2 + RULES.licon_difftap_enclosure[0]) + RULES.difftap_space
+    source_2 = net_n1 + 2 * licon_reach + RULES.difftap_space
     gate_1 = source_2 + step
     net_x = gate_1 + step
     gate_2 = net_x + step
@@ -40,33 +41,29 @@ def draw(tpl):
 
     # sources to the rails, drains joined across the band
     for x in (source_1, source_2, source_3):
-        n_low, n_high, p_low, p_high = ends[x]
-        c.strip(x, 0, n_high)
-        c.strip(x, p_low, tpl.height)
-    for x in (net_n1, net_x):
-        c.strip(x, ends[x][0], ends[x][3])
+        c.strip(x, 0, ends[x][1])
+        c.strip(x, ends[x][2], tpl.height)
+    c.strip(net_n1, ends[net_n1][0], ends[net_n1][3])
+    strip_x = c.strip(net_x, ends[net_x][0], ends[net_x][3])
+    c.pin("X", "li1", strip_x)
 
     # gates
     low, high = N_DIFF[0] - RULES.gate_extension, P_DIFF[1] + RULES.gate_extension
     for x in (gate_a, gate_1, gate_2):
         c.gate(x, low, high, L)
 
-    # input contact, left of gate A to clear the n1 strip
-    poly, pad_a = c.poly_contact(0.27, band)
+    # input contact left of gate A, its li1 pad one li1 space clear of the n1 strip
+    pad_reach = RULES.licon_width / 2 + RULES.licon_li_enclosure[1]
+    contact_a = net_n1 - RULES.li_width / 2 - RULES.li_space - pad_reach
+    poly, pad_a = c.poly_contact(contact_a, band)
     c.rect("poly", poly[0], poly[1], gate_a + L / 2, poly[3])
     c.pin("A", "li1", pad_a)
 
-    # stage 2 gates from n1
-    contact_x = source_2 - 0.06
-    poly, pad = c.poly_contact(contact_x, band)
+    # stage 2 gates from n1, contacted in the band where the source strips break
+    poly, pad = c.poly_contact(source_2, band)
     c.rect("poly", poly[0], poly[1], gate_2 + L / 2, poly[3])
     c.rect("li1", net_n1 - RULES.li_width / 2, pad[1], pad[2], pad[3])
 
-    c.rect("npc", 0, band - RULES.licon_width / 2 - RULES.npc_licon_enclosure, c.width,
-           band + RULES.licon_width / 2 + RULES.npc_licon_enclosure)
-    enclosure = RULES.vt_gate_enclosure
-    c.rect("hvtp", 0, P_DIFF[0] - enclosure, c.width, tpl.height)
-
-    x0, y0, x1, y1 = ends[net_x][0], ends[net_x][0], 0, ends[net_x][3]
-    c.pin("X", "li1", (net_x - RULES.li_width / 2, y0, net_x + RULES.li_width / 2, y1))
+    c.npc_band(band)
+    c.rect("hvtp", 0, P_DIFF[0] - RULES.vt_gate_enclosure, c.width, tpl.height)
     return c

@@ -46,6 +46,5 @@ def draw(tpl):
     bar = c.rect("li1", pads[0][1][0], pads[0][1][1], pads[-1][1][2], pads[0][1][3])
     c.pin("SC", "li1", bar)
 
-    c.rect("npc", 0, band - RULES.licon_width / 2 - RULES.npc_licon_enclosure, c.width,
-           band + RULES.licon_width / 2 + RULES.npc_licon_enclosure)
+    c.npc_band(band)
     return c

@@ -22,13 +22,14 @@ def make_cell(gds: Path) -> None:
     from pdkmaster.design.library import RoutingGaugeLibrary
     from pdkmaster.io.klayout import export2db, merge
 
-    # flexcell draws each rail inside the cell, so 0.24 gives the 0.48 um rail once rows abut
+    # flexcell draws its rails on li1 inside the cell; the in-cell half of the template rail (0.24 um)
+    # would short the supplies there, so the full 0.48 um is asked for
     canvas = StdCellCanvas(
         tech=tech,
         nmos=tech.primitives["nfet_01v8"], nmos_min_w=0.84,
         pmos=tech.primitives["pfet_01v8_hvt"], pmos_min_w=0.84,
         cell_height=3.33, cell_horplacement_grid=0.48,
-        m1_vssrail_width=0.24, m1_vddrail_width=0.24,
+        m1_vssrail_width=0.48, m1_vddrail_width=0.48,
         well_edge_height=1.70,
     )
     library = RoutingGaugeLibrary(name="flexcell_trial", tech=tech, routinggauge=canvas.routinggauge)
@@ -41,13 +42,16 @@ def make_cell(gds: Path) -> None:
     layout.write(str(gds))
 
 
-def run_deck(gds: Path, report: Path) -> Counter:
+def find_deck() -> Path:
     deck = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
     if shutil.which("klayout") is None:
         sys.exit("klayout is not on PATH")
     if not deck.is_file():
         sys.exit(f"no DRC deck at {deck}")
+    return deck
 
+
+def run_deck(deck: Path, gds: Path, report: Path) -> Counter:
     # the deck runs no front-end or back-end rules unless asked
     report.unlink(missing_ok=True)
     command = [
@@ -60,9 +64,20 @@ def run_deck(gds: Path, report: Path) -> Counter:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         sys.exit(f"DRC deck did not run (exit {result.returncode})")
 
+    return count_markers(report)
+
+
+def count_markers(report: Path) -> Counter:
+    """Markers by rule in a KLayout report database; an unreadable report raises."""
+    root = ElementTree.parse(report).getroot()
+    if root.tag != "report-database":
+        raise ValueError(f"{report}: not a KLayout report database")
     markers = Counter()
-    for item in ElementTree.parse(report).getroot().iter("item"):
-        markers[item.findtext("category").strip("'")] += 1
+    for item in root.iter("item"):
+        category = item.findtext("category")
+        if not category:
+            raise ValueError(f"{report}: marker without a rule")
+        markers[category.strip("'")] += 1
     return markers
 
 
@@ -71,10 +86,11 @@ def main() -> int:
     gds = OUT_DIR / f"{CELL}.gds"
     report = OUT_DIR / f"{CELL}_drc.xml"
 
+    deck = find_deck()
     start = time.monotonic()
     make_cell(gds)
     built = time.monotonic()
-    markers = run_deck(gds, report)
+    markers = run_deck(deck, gds, report)
     checked = time.monotonic()
 
     for rule, count in sorted(markers.items()):

@@ -118,6 +118,11 @@ class Canvas:
         half = RULES.li_width / 2
         return self.rect("li1", x - half, y0, x + half, y1)
 
+    def npc_band(self, y):
+        """npc across the full width over the poly contacts of one pin row."""
+        reach = RULES.licon_width / 2 + RULES.npc_licon_enclosure
+        return self.rect("npc", 0, y - reach, self.width, y + reach)
+
     # template
 
     def frame(self):

@@ -4,7 +4,7 @@ The row footer switch (CCS) is a sky130_fd_pr__nfet_01v8 between the virtual gro
 
 Each length is simulated at W = 5 um with the body at GND. The on-resistance is taken at Vgs = vdd and Vds = 50 mV (Ron = 0.05 V / Id), and the off-current at Vgs = 0 and Vds = vdd. Both are normalised to 1 um of width. For a fixed bounce budget the switch width scales with Ron, and its sleep leakage with W x Ioff, so the product Ron x Ioff (ohm A) measures leakage per unit of allowed bounce independent of W. The gate area per unit conductance is W x L x Ron = L x (Ron x W).
 
-The drain and source areas and perimeters (ad, as, pd, ps) are left at zero, so the drain junction leakage of a drawn switch is not fully counted in Ioff. Note that W = 5 um falls in the 5 um to 7 um width bins of the model, and other widths can give slightly different figures per um.
+The drain and source areas and perimeters (ad, as, pd, ps) are left at zero, so the drain junction leakage of a drawn switch is not fully counted in Ioff. W is written as a literal number, as in an extracted netlist, and falls in the model's 5 um to 7 um width bins. Other widths, such as the 1 um fingers of ccs_4, select other bins and can give different figures per um.
 
 ## Corner tt_025C_1v80
 
@@ -24,11 +24,11 @@ Process ss, vdd = 1.60 V, 100 C.
 
 | L (um) | Ron x W (ohm um) | Ioff (pA/um) | Ron x Ioff (ohm A) | L x Ron x W (um2 ohm) |
 |---:|---:|---:|---:|---:|
-| 0.15 | 1164 | 17.826 | 2.076e-08 | 175 |
-| 0.18 | 1520 | 8.560 | 1.301e-08 | 274 |
-| 0.25 | 1846 | 3.484 | 6.433e-09 | 462 |
-| 0.35 | 2368 | 4.392 | 1.040e-08 | 829 |
-| 0.50 | 3283 | 3.444 | 1.130e-08 | 1641 |
+| 0.15 | 1164 | 18.500 | 2.153e-08 | 175 |
+| 0.18 | 1416 | 12.377 | 1.753e-08 | 255 |
+| 0.25 | 1816 | 4.407 | 8.002e-09 | 454 |
+| 0.35 | 2368 | 4.398 | 1.041e-08 | 829 |
+| 0.50 | 3280 | 3.418 | 1.121e-08 | 1640 |
 
 ## Recommendation
 
@@ -36,13 +36,13 @@ For each length the worse corner is the one with the larger Ron x Ioff.
 
 | L (um) | Worse corner | Ron x Ioff (ohm A) |
 |---:|---|---:|
-| 0.15 | ss_100C_1v60 | 2.076e-08 |
-| 0.18 | ss_100C_1v60 | 1.301e-08 |
-| 0.25 | ss_100C_1v60 | 6.433e-09 |
-| 0.35 | ss_100C_1v60 | 1.040e-08 |
-| 0.50 | ss_100C_1v60 | 1.130e-08 |
+| 0.15 | ss_100C_1v60 | 2.153e-08 |
+| 0.18 | ss_100C_1v60 | 1.753e-08 |
+| 0.25 | ss_100C_1v60 | 8.002e-09 |
+| 0.35 | ss_100C_1v60 | 1.041e-08 |
+| 0.50 | ss_100C_1v60 | 1.121e-08 |
 
-L = 0.25 um is recommended for the CCS. Its Ron x Ioff at the worse corner (6.433e-09 ohm A at ss_100C_1v60) is the lowest of the five lengths, so it leaks least in sleep for a given VGND bounce budget.
+L = 0.25 um is recommended for the CCS. Its Ron x Ioff at the worse corner (8.002e-09 ohm A at ss_100C_1v60) is the lowest of the five lengths, so it leaks least in sleep for a given VGND bounce budget.
 
 ## Second estimate of Ron
 
@@ -52,3 +52,12 @@ The deck also sweeps Vds from 0 to 100 mV at Vgs = vdd in 5 mV steps. The least-
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.15 | 781.9 | 781.9 | -0.009% |
 | tt_025C_1v80 | 0.25 | 1173.4 | 1173.3 | -0.009% |
+
+## Second estimate of Ioff
+
+A second set of switches has its gate on its own source, which is swept from 50 mV to 250 mV in 5 mV steps at Vds = vdd. The least-squares line of log10(Id) against Vgs over that range is extrapolated to Vgs = 0, and the result must lie within 10% of the operating-point Ioff of the recommended length at every corner. The line assumes that the subthreshold swing holds down to Vgs = 0 and leaves out drain leakage that does not follow the gate (GIDL and junction leakage), so the two estimates are not expected to agree exactly. A limit of 10% still fails a current that is off by a factor of 2 or taken at the wrong terminal.
+
+| Corner | L (um) | Ioff, operating point (pA/um) | Ioff, sweep fit (pA/um) | Difference |
+|---|---:|---:|---:|---:|
+| tt_025C_1v80 | 0.25 | 0.0961 | 0.0944 | -1.726% |
+| ss_100C_1v60 | 0.25 | 4.4074 | 4.4357 | +0.642% |

@@ -30,6 +30,7 @@ def draw(tpl):
         top = stack[-1][3] + li_end
         if i % 2 == 0:
             bottom = stack[0][1] - li_end
+            # a drain strip must clear the li1 under the GND rail
             assert bottom >= RULES.li_width + tpl["rails.li1_width"] / 2 - 1e-9
             c.strip(x, bottom, top)
             c.mcon(x, vgnd_y)
@@ -39,7 +40,7 @@ def draw(tpl):
     for x in gates:
         c.gate(x, N_DIFF[0] - RULES.gate_extension, band, length)
 
-    # gate bar with a contact every other site
+    # gate bar, contacted on each inner site
     contacts = [tpl.pin_x(i) for i in range(1, SITES - 1)]
     pads = [c.poly_contact(x, band) for x in contacts]
     c.rect("poly", gates[0] - length / 2, pads[0][0][1], gates[-1] + length / 2, pads[0][0][3])

@@ -69,9 +69,6 @@ class Template:
     def pin_x(self, column: int) -> float:
         return round(self["pins.x_first"] + column * self["pins.x_pitch"], 4)
 
-    def track_y(self, track: int) -> float:
-        return round(self["tracks.met1_first"] + track * self["tracks.met1_pitch"], 4)
-
 
 def _typed(key, value, kind):
     if isinstance(kind, list):

@@ -145,13 +145,11 @@ class Canvas:
         over = tpl["well.nwell_overhang"]
         self.rect("nwell", -over, tpl["well.nwell_bottom"], w + over, h + over)
 
-    def implants(self, edge, *, bottom="nsdm", top="psdm"):
-        """Implants across the full width, split at y = edge."""
+    def implants(self, edge):
+        """nsdm below y = edge and psdm above it, across the full width."""
         over = self.tpl["well.implant_overhang"]
-        if bottom:
-            self.rect(bottom, 0, -over, self.width, edge)
-        if top:
-            self.rect(top, 0, edge, self.width, self.height + over)
+        self.rect("nsdm", 0, -over, self.width, edge)
+        self.rect("psdm", 0, edge, self.width, self.height + over)
 
     def pin(self, net, layer, box):
         box = self.rect(f"{layer}.pin", *box)

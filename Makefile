@@ -4,13 +4,12 @@ SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := tap_1 ccs_4 bufv_2
 SIGNOFF_CONFIG := signoff/ignis.toml
 
 # wall time of each step, for the budget rows
 timed = start=$$(date +%s); $(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds cells ccs-study test pytest signoff pending clean
+.PHONY: all venv gds cells ccs-study ccs-decap test pytest signoff pending clean
 
 all: cells ccs-study
 
@@ -21,16 +20,25 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# every cell of ignis.cells.LIBRARY
 gds: venv
-	@$(call timed,$(PY) -m ignis.cells $(CELLS),cells)
+	@$(call timed,$(PY) -m ignis.cells,cells)
 
-# committed LEF follows the drawn layout
-cells: gds
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	cp build/site/ignis_unit.lef cells/ignis_unit.lef
+# also the committed LEF, which follows the drawn layout
+cells: venv
+	@$(call timed,$(PY) -m ignis.cells --commit,cells)
 
 ccs-study: venv
 	@$(call timed,$(PY) -m ignis.ccs_study,ccs study)
+
+# the decoupling study of ccs_4, which the sign-off does not run
+CCS_DECAP := build/ccs_decap/decap.toml
+ccs-decap: gds
+	mkdir -p $(dir $(CCS_DECAP))
+	printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' '' '[[bench]]' 'name = "ccs_4_decap"' \
+		'deck = "benches/ccs_4_decap.sp"' 'cell = "ccs_4"' > $(CCS_DECAP)
+	signoff sim $(CCS_DECAP) ccs_4_decap
+	signoff sim $(CCS_DECAP) ccs_4_decap --schematic
 
 test: gds
 	@$(call timed,$(PY) -m pytest -q tests,pytest)

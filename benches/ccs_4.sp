@@ -1,5 +1,8 @@
 ccs_4 on-resistance and off-current
 
+* the figures need ngspice's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets in the
+* .spiceinit of its runs; without it the ss off-current reads lower (CCS gate length study,
+* section Simulator mode)
 
 xon  sc_on  vpwr vgnd_on  0 ccs_4
 xoff sc_off vpwr vgnd_off 0 ccs_4
@@ -14,6 +17,7 @@ vdoff vgnd_off 0 {vdd}
 .op
 
 .control
+set num_threads=1
 run
 let ron = 0.05 / (-i(vdon))
 let ioff = -i(vdoff) * 1e12

@@ -1,15 +1,19 @@
-ccs study: on-resistance and off-current of sky130_fd_pr__nfet_01v8 against gate length
+ccs study: on-resistance and off-current of candidate ccs_4 layouts against gate length
 
-* corner.spice is written into the run folder by ignis.ccs_study and sets
-* the process (.lib), the supply (.param vdd) and the temperature (.temp)
+* the figures need ngspice's HSPICE compatibility mode (ngbehavior=hsa), which ignis.ccs_study
+* writes into .spiceinit; without it the ss off-current reads lower (CCS gate length study,
+* section Simulator mode)
+
+* written into the run folder by ignis.ccs_study: corner.spice holds the kit's model section of
+* the corner, .param vdd and .temp, and candidates.spice the extracted netlist of each candidate
+* as subcircuit ccs_4_<tag>
 .include corner.spice
+.include candidates.spice
 .options gmin=1e-15
 
-* W is written as a literal, as in an extracted netlist: W={w} can evaluate a hair
-* below 5 um and select the neighbouring model bin, which at ss gives 20 % less Ioff
-.csparam w=5
+vpwr vpwr 0 {vdd}
 
-* switches on, Vgs = vdd, drains share the 50 mV source through ammeters
+* switches on, SC = vdd, VGND of each cell at 50 mV through an ammeter
 vgate g 0 {vdd}
 von don 0 0.05
 vm_on_0p15 don d_on_0p15 0
@@ -17,69 +21,72 @@ vm_on_0p18 don d_on_0p18 0
 vm_on_0p25 don d_on_0p25 0
 vm_on_0p35 don d_on_0p35 0
 vm_on_0p50 don d_on_0p50 0
-xon_0p15 d_on_0p15 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
-xon_0p18 d_on_0p18 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
-xon_0p25 d_on_0p25 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
-xon_0p35 d_on_0p35 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
-xon_0p50 d_on_0p50 g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+xon_0p15 g vpwr d_on_0p15 0 ccs_4_0p15
+xon_0p18 g vpwr d_on_0p18 0 ccs_4_0p18
+xon_0p25 g vpwr d_on_0p25 0 ccs_4_0p25
+xon_0p35 g vpwr d_on_0p35 0 ccs_4_0p35
+xon_0p50 g vpwr d_on_0p50 0 ccs_4_0p50
 
-* switches off, Vgs = 0 and Vds = vdd
-voff doff 0 {vdd}
-vm_off_0p15 doff d_off_0p15 0
-vm_off_0p18 doff d_off_0p18 0
-vm_off_0p25 doff d_off_0p25 0
-vm_off_0p35 doff d_off_0p35 0
-vm_off_0p50 doff d_off_0p50 0
-xoff_0p15 d_off_0p15 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
-xoff_0p18 d_off_0p18 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
-xoff_0p25 d_off_0p25 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
-xoff_0p35 d_off_0p35 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
-xoff_0p50 d_off_0p50 0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+* switches off, SC on GND and vdd across
+* these cells sit from 0 down to -vdd, so that the sub-ohm wires on VGND stay at 0 V: at vdd
+* they limit the solution to about 10 fA; ignis.ccs_study renames each candidate's GND port to
+* ground for this, because ngspice joins a net named GND to node 0
+vneg neg 0 {-vdd}
+vm_off_0p15 0 d_off_0p15 0
+vm_off_0p18 0 d_off_0p18 0
+vm_off_0p25 0 d_off_0p25 0
+vm_off_0p35 0 d_off_0p35 0
+vm_off_0p50 0 d_off_0p50 0
+xoff_0p15 neg 0 d_off_0p15 neg ccs_4_0p15
+xoff_0p18 neg 0 d_off_0p18 neg ccs_4_0p18
+xoff_0p25 neg 0 d_off_0p25 neg ccs_4_0p25
+xoff_0p35 neg 0 d_off_0p35 neg ccs_4_0p35
+xoff_0p50 neg 0 d_off_0p50 neg ccs_4_0p50
 
-* switches for the gate sweep, Vds = vdd, gates on their own source
-vsub gsub 0 0
-vm_sub_0p15 doff d_sub_0p15 0
-vm_sub_0p18 doff d_sub_0p18 0
-vm_sub_0p25 doff d_sub_0p25 0
-vm_sub_0p35 doff d_sub_0p35 0
-vm_sub_0p50 doff d_sub_0p50 0
-xsub_0p15 d_sub_0p15 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15
-xsub_0p18 d_sub_0p18 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.18
-xsub_0p25 d_sub_0p25 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.25
-xsub_0p35 d_sub_0p35 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.35
-xsub_0p50 d_sub_0p50 gsub 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+* cells for the discharge, off as above with VGND on 1 pF that starts at 0 V
+.param cdis=1p
+cdis_0p15 vdis_0p15 0 {cdis}
+cdis_0p18 vdis_0p18 0 {cdis}
+cdis_0p25 vdis_0p25 0 {cdis}
+cdis_0p35 vdis_0p35 0 {cdis}
+cdis_0p50 vdis_0p50 0 {cdis}
+xdis_0p15 neg 0 vdis_0p15 neg ccs_4_0p15
+xdis_0p18 neg 0 vdis_0p18 neg ccs_4_0p18
+xdis_0p25 neg 0 vdis_0p25 neg ccs_4_0p25
+xdis_0p35 neg 0 vdis_0p35 neg ccs_4_0p35
+xdis_0p50 neg 0 vdis_0p50 neg ccs_4_0p50
+.ic v(vdis_0p15)=0 v(vdis_0p18)=0 v(vdis_0p25)=0 v(vdis_0p35)=0 v(vdis_0p50)=0
 
 .control
 set num_threads=1
 
-* operating point at Vds = 50 mV and at Vds = vdd
+* operating point, 50 mV across the on cells and vdd across the off cells
 op
 foreach l 0p15 0p18 0p25 0p35 0p50
-  let ron_w_$l = 0.05 / i(vm_on_$l) * w
-  let ioff_pa_$l = i(vm_off_$l) / w * 1e12
-  print ron_w_$l ioff_pa_$l
+  let ron_$l = 0.05 / i(vm_on_$l)
+  let ioff_pa_$l = i(vm_off_$l) * 1e12
+  print ron_$l ioff_pa_$l
 end
 
 * second estimate of Ron from a 0 to 100 mV sweep, least-squares slope of
-* Vds over Id for the points from 0 to 50 mV (indices 0 to 10)
+* V over I for the points from 0 to 50 mV (indices 0 to 10)
 dc von 0 0.1 0.005
 let vds = v(don)[0,10]
 foreach l 0p15 0p18 0p25 0p35 0p50
   let id = i(vm_on_$l)[0,10]
-  let slope = (mean(vds * id) - mean(vds) * mean(id)) / (mean(id * id) - mean(id) ^ 2)
-  let ron_w_fit_$l = slope * w
-  print ron_w_fit_$l
+  let ron_fit_$l = (mean(vds * id) - mean(vds) * mean(id)) / (mean(id * id) - mean(id) ^ 2)
+  print ron_fit_$l
 end
 
-* second estimate of Ioff, log10(Id) fitted by least squares against Vgs from
-* 50 to 250 mV and extrapolated to Vgs = 0, so the Vgs = 0 point is never used
-dc vsub 0.05 0.25 0.005
-let vgs = v(gsub)
+* second estimate of Ioff from the time VGND takes to fall 5 mV on its 1 pF,
+* I = C dV / dt, with the junctions and the wiring as drawn
+tran 1m 1
 foreach l 0p15 0p18 0p25 0p35 0p50
-  let decades = log10(i(vm_sub_$l) / w * 1e12)
-  let slope = (mean(vgs * decades) - mean(vgs) * mean(decades)) / (mean(vgs * vgs) - mean(vgs) ^ 2)
-  let ioff_pa_fit_$l = 10 ^ (mean(decades) - slope * mean(vgs))
-  print ioff_pa_fit_$l
+  let start = v(vdis_$l)[0]
+  let level = start - 0.005
+  meas tran fall_$l when v(vdis_$l)=$&level fall=1
+  let ioff_pa_tran_$l = 1e-12 * 0.005 / fall_$l * 1e12
+  print ioff_pa_tran_$l
 end
 .endc
 

@@ -196,3 +196,90 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - The VGND track runs from y = 0.38 to 0.65 um (0.27 um wide), 0.14 um from the GND rail and at least
        0.145 um from the pads on track 2. Pins stay on rows j = 2 to 7.
      - ``tests/test_template.py``.
+
+Repairs after the first cells
+-----------------------------
+
+A review of the landed tap_1, ccs_4 and bufv_2 found the faults below, each in a run on that code. They
+are numbered RP-1 to RP-11 in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 34 22
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - RP-1
+     - The CCS study ran at W = 5 um, but ccs_4 draws 1 um fingers, which fall in other model bins. At
+       W = 1 um the same deck picks another gate length.
+     - The study draws ccs_4 at five lengths from the template, extracts each with ``signoff extract`` and
+       wire resistance, and takes the lowest Ron x Ioff of the extracted cell at the worse corner. L moved
+       from 0.25 to 0.18 um. The report states the ngspice mode that its figures need, because without
+       ``ngbehavior=hsa`` the ss off-current reads 29 % lower.
+     - CCS gate length study (``python -m ignis.ccs_study``), ``tests/test_ccs_study.py``
+   * - RP-2
+     - ccs_4 was signed off on a C-only extraction, so the resistance of its li1 and licons was left out of
+       its on-resistance. With ``parasitics = "rc"`` the cell read 416 ohm at tt and 614 ohm at ss, over the limit of 600 ohm.
+     - ccs_4 is signed off with ``parasitics = "rc"``. It was redrawn with five fingers of W = 1.08 um at
+       L = 0.18 um, source strips 0.41 um wide and a met1 strap with three mcons on each drain, and reads
+       242 and 351 ohm. A VPWR-to-VGND capacitor in its upper half was simulated and left out (library
+       manual, section Decoupling in ccs_4).
+     - spec rows ccs_4_ron and ccs_4_ioff with ``parasitics = "rc"``
+   * - RP-3
+     - The template loader accepted ``well.implant_edge = 1.70``, ``ccs.l = 0.10``,
+       ``rails.li1_width = 0.05``, ``pins.x_first = 0.50`` and ``site.width = 0.46``, and
+       ``grid.manufacturing = 0`` ended in a ZeroDivisionError. The pin rows had their own pitch apart from
+       the met1 tracks, and several keys were never read.
+     - Each case is refused with its key named. Pin rows are met1 tracks, the contact row is a template key,
+       and every key is read. The checks against the drawing rules moved to ``ignis.layout.fit``, so
+       ``ignis.template`` no longer imports the drawing layer.
+     - ``tests/test_template.py``
+   * - RP-4
+     - ``[devices]`` was never read, so ``nokit_fd_pr__nfet_01v8`` as a device passed ``make cells``,
+       pytest and sign-off.
+     - A device must be one the generators draw and of the kind its key names. Generators draw the
+       threshold implant of the template's device for each role, and every transistor of a schematic must
+       be the device of its cell's role.
+     - ``tests/test_template.py``, ``tests/test_cells.py``
+   * - RP-5
+     - A syntax error, a string value or a missing key in the drawing rules ended in a Python traceback.
+     - The rules file is read through a checked reader on first use, which names the file and the key, and
+       ``python -m ignis.cells`` exits with status 2.
+     - ``tests/test_rules.py``
+   * - RP-6
+     - The output pin of bufv_2 (x = 1.555 to 1.725 um) could not hold an mcon on any point of the pin
+       grid, so its access depended on a router's via pad.
+     - A signal pin is refused unless a whole mcon fits on a point of the pin grid. bufv_2's output column
+       moved onto li1 column 3.
+     - ``tests/test_cells.py`` (every cell)
+   * - RP-7
+     - Tests that passed real defects: the worse-corner choice of the CCS study could turn from max to min,
+       the Ron bounds spanned a factor of 100, a grid test could not fail, and tests restated constants.
+     - The worse-corner choice and the pick of the study are functions, tested with unequal values in both
+       orders. A corner run is held within 10 % of a one-transistor deck that the test writes. The grid
+       test and the restated constants are gone, and the LEF symmetry test uses a template that changes
+       the symmetry.
+     - ``tests/test_ccs_study.py``, ``tests/test_cells.py``
+   * - RP-8
+     - The cell list was typed in three places, ``make cells`` failed without ``cells/<cell>/``, and the
+       generator protocol was written down nowhere.
+     - One list, ``ignis.cells.LIBRARY``, with a descriptor for each cell, documented in the library
+       manual. The Makefile names no cell, the LEF writer takes SYMMETRY and the site from the template, and
+       the sign-off configuration is tested against the list.
+     - ``tests/test_cells.py``
+   * - RP-9
+     - Two ``make cells`` at once in one clone failed 2 times in 40 on a shared temporary file.
+     - Every output is written to a unique temporary file in its folder and renamed.
+     - ``tests/test_cells.py`` (a stale temporary in the way, and two writers at once)
+   * - RP-10
+     - ``signoff/pending`` left out the comparison with sky130hs and the parts planned for the next release.
+     - Rows for the comparison, the spare-gate cells, the charge-recycling switch cells and the hot
+       fast-corner leakage sweep.
+     - ``signoff/pending``
+   * - RP-11
+     - The README did not say where the GDS lands, how to view it, where the sign-off logs are, or that
+       ``make test`` exits 0 on SIGNOFF OPEN.
+     - The README says each.
+     - none needed

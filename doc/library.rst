@@ -9,8 +9,9 @@ and the VGND track as pins, so a row abuts with VGND continuous.
 Template
 --------
 
-The values below are read from ``template/ignis_unit.toml`` and checked by ``ignis.template`` against
-the drawing rules.
+The values below are read from ``template/ignis_unit.toml``. ``ignis.template`` checks that they agree
+with one another, and ``ignis.layout.fit`` checks them against the drawing rules and the devices that the
+generators can draw. A cell is drawn only from a template that passes both.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,7 @@ the drawing rules.
    * - Item
      - Value
    * - site
-     - ``ignis_unit``, 0.48 x 3.33 um, SYMMETRY Y, rows alternate N and FS
+     - ``ignis_unit``, 0.48 x 3.33 um, SYMMETRY Y, rows alternate N and FS, so cells have SYMMETRY X Y
    * - GND rail
      - met1 from y = -0.24 to 0.24 um, li1 beneath, one mcon per site
    * - VPWR rail
@@ -29,10 +30,14 @@ the drawing rules.
      - from y = 1.70 um to 0.19 um past the top edge and both sides
    * - implants
      - nsdm below y = 1.86 um and psdm above it, 0.19 um past the rails
+   * - met1 tracks
+     - nine, at y = 0.185 + 0.37 j
    * - pin grid
-     - li1 at x = 0.24 + 0.48 i and y = 0.185 + 0.37 j, j from 2 to 7
+     - li1 at the site centres (x = 0.24 + 0.48 i) on met1 tracks 2 to 7
+   * - poly contacts
+     - on pin row 4 (y = 1.665 um)
    * - CCS gate length
-     - 0.25 um
+     - 0.18 um
 
 The VGND track sits 0.04 um lower than a track centred on met1 track 1. A router's mcon pad or via pad on
 a pin of row 2 then keeps the 0.14 um met1 spacing to the track. The nsdm/psdm edge sits 0.16 um above the
@@ -55,13 +60,46 @@ Devices are chosen by role.
      - sky130_fd_pr__nfet_01v8
      - sky130_fd_pr__pfet_01v8_hvt
    * - row footer switch
-     - sky130_fd_pr__nfet_01v8, L = 0.25 um
+     - sky130_fd_pr__nfet_01v8, L = 0.18 um
      -
+
+The template names a device for each role, and a generator draws the threshold implant of that device
+(lvtn for nfet_01v8_lvt, hvtp for pfet_01v8_hvt). A test holds every transistor of a cell's schematic to
+the device of the cell's role, so a schematic and its layout cannot drift apart on the threshold.
+
+The template is refused when it breaks one of the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - grid
+     - positive, equal to the drawing rules' 0.005 um, every length on it
+   * - site width
+     - equal to the li1 column pitch, at least one rail mcon and its spacing (0.36 um)
+   * - li1 columns
+     - first column at the site centre
+   * - met1 tracks
+     - the track count times the pitch is the cell height, the first track at half the pitch
+   * - rails
+     - li1 at least 0.17 um wide, so that it holds the rail mcons
+   * - VGND track
+     - at least the met1 width, 0.14 um from the GND rail
+   * - pin rows
+     - inside the tracks, with a router's mcon or via pad 0.14 um from each rail and the VGND track
+   * - implant edge
+     - psdm 0.11 um from the poly licons of the contact row, and 0.38 um wide above the edge
+   * - CCS gate length
+     - at least the poly width (0.15 um)
+   * - devices
+     - each a kit device that the generators draw, of the kind its key names
 
 Drawing rules are frozen from c4m-pdk-sky130 into ``ignis/layout/rules.toml`` by
 ``python -m ignis.layout.rules_gen``, with a few rules that PDKMaster does not model (npc enclosure of a
 poly licon, Vt implant enclosure of a gate, the 0.06 um end enclosure of a diffusion licon) taken from
-the kit's rules.
+the kit's rules. ``ignis.layout.rules`` reads that file on first use and names the file and the key of a
+missing, unknown or malformed rule.
 
 Cells
 -----
@@ -84,11 +122,40 @@ c4m-flexcell trial records.
    * - ccs_4
      - 6
      - row footer switch between VGND and GND, on while SC is high
-     - four nfet_01v8 fingers, W = 1 um, L = 0.25 um
+     - five nfet_01v8 fingers, W = 1.08 um, L = 0.18 um
    * - bufv_2
      - 5
      - vigilant buffer, X = A, on VPWR and GND with VGND passing through
      - nfet_01v8 0.74 um and pfet_01v8_hvt 1.05 um in the first stage, twice that in the second
+
+Adding a cell
+~~~~~~~~~~~~~
+
+The cell list is ``LIBRARY`` in ``ignis/cells/__init__.py``. An entry gives the name, the width in
+sites, the role (gated, vigilant, switch or tap), the ports in the schematic's order, the direction of
+each signal port and the LEF class. The Makefile draws every entry, and a test fails when the cell list
+of the sign-off configuration differs from it. A new cell needs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``ignis/cells/<cell>.py``
+     - ``draw(template)``, which returns the drawn ``Canvas``
+   * - ``cells/<cell>/<cell>.spice``
+     - the schematic, written by hand, with the role's devices
+   * - ``cells/<cell>/<cell>.v``
+     - the Verilog model, written by hand
+   * - ``cells/<cell>/<cell>.lef``
+     - written by ``make cells``
+   * - ``signoff/ignis.toml``
+     - the name in ``[library] cells``, and a ``[[cell]]`` entry where the cell needs one
+
+Every signal pin must hold a whole mcon on at least one point of the pin grid, where the pin is also
+labelled, so that a router reaches it without relying on its own via pad. bufv_2 places its output
+column on li1 column 3 (x = 1.68 um) for that reason. Outputs are written to a temporary file in the
+same folder and renamed, so two builds in one clone never see each other's half-written files.
 
 Ports
 ~~~~~
@@ -132,17 +199,28 @@ Ports
      - li1
      - buffer output
 
-ccs_4 drains are its outer and centre columns, so three mcons join the switch to the VGND track. Its
-sources reach the GND rail through li1 and the rail's six mcons. At the bounce budget of 5 % of vdd across
-the switch, a ccs_4 carries 0.28 mA at tt_025C_1v80 (90 mV over 319.7 ohm), about 0.09 mA a VGND mcon.
-A row's switch width is set by the number of ccs_4 instances placed in it and never by resizing the cell.
+ccs_4 holds five nfet_01v8 fingers of W = 1.08 um at the template's L of 0.18 um, as many as fit in its
+six sites. Its diffusion runs from y = 0.28 to 1.36 um, the most that the drain strips' spacing to the
+GND rail's li1 and the ndiff spacing to the nwell allow, with three licons in each column. Source and
+drain columns alternate from a source at the left edge, three of each. The source li1 strips are 0.41 um
+wide, as wide as the drain strips beside them allow, and run straight into the li1 under the GND rail,
+over three of the rail's mcons. Each drain column has a met1 strap joined to the VGND track, with three
+mcons down to the drain strip. The straps end at y = 1.35 um, low enough that a router's via pad on the
+SC pin keeps the met1 spacing to them.
+
+At the bounce budget of 5 % of vdd across the switch, a ccs_4 carries 0.37 mA at tt_025C_1v80 (90 mV over
+242.4 ohm) and 0.23 mA at ss_100C_1v60 (80 mV over 351.4 ohm), the worse corner. The resistances are
+those of the Results below. At tt that is about 0.04 mA in each of the nine drain mcons. A row's switch
+width is set by the number of ccs_4 instances placed in it and never by resizing the cell.
 
 Results
 -------
 
 The figures below come from ``signoff sim signoff/ignis.toml ccs_4`` on the netlist that Magic extracts
-from the drawn layout. The limits are those of the rows ``ccs_4_ron`` and ``ccs_4_ioff`` of the sign-off
-configuration.
+from the drawn layout with wire resistance (``parasitics = "rc"``). The limits are those of the rows
+``ccs_4_ron`` and ``ccs_4_ioff`` of the sign-off configuration. The bench needs ngspice's HSPICE
+compatibility mode (``ngbehavior=hsa``), which signoff sets, and without which the ss off-current reads
+lower.
 
 .. list-table::
    :header-rows: 1
@@ -152,14 +230,61 @@ configuration.
      - ss_100C_1v60
      - Limit
    * - on-resistance, SC = vdd, 50 mV across
-     - 319.7 ohm
-     - 517.5 ohm
+     - 242.4 ohm
+     - 351.4 ohm
      - at most 600 ohm
    * - off-current, SC = 0, vdd across
-     - 0.13 pA
-     - 10.7 pA
+     - 0.064 pA
+     - 8.63 pA
      - at most 40 pA
 
-The per-um figures of nfet_01v8 behind the choice of L are in the CCS study report, made by
-``python -m ignis.ccs_study``. Drawn areas are 1.60 um2 (tap_1), 9.59 um2 (ccs_4) and 7.99 um2 (bufv_2),
-as signoff's lvs check reports them.
+The bench holds VGND at vdd, where a 0.04 ohm wire of the extracted netlist limits the solution to about
+10 fA, so the tt off-current is good to about 0.01 pA. The CCS gate length study runs the off cell below
+0 V and gives 0.078 pA for it.
+
+The choice of L rests on the CCS gate length study, made by ``python -m ignis.ccs_study``, which draws and
+extracts ccs_4 at five lengths and compares Ron x Ioff at the worse corner. Drawn areas are 1.60 um2
+(tap_1), 9.59 um2 (ccs_4) and 7.99 um2 (bufv_2), as ``signoff run signoff/ignis.toml --only lvs`` reports
+them.
+
+Decoupling in ccs_4
+~~~~~~~~~~~~~~~~~~~
+
+The upper half of ccs_4 is empty and could hold a capacitor from VPWR to VGND, a pfet_01v8 of 2.2 by
+1.05 um with its gate on VGND and about 17 fF with VGND near GND (the testbench's figure; the gate oxide
+of 2.31 um2 at about 8.4 fF/um2 gives 19 fF). It is not drawn. The testbench
+``benches/ccs_4_decap.sp`` runs ccs_4 with and without it. One pair of copies takes a current pulse of
+0.25 mA peak and 100 ps base into VGND while SC is high. The other starts with VGND at vdd and measures the
+wake-up, from SC crossing vdd/2 as it rises in 100 ps to VGND falling below 5 % of vdd. No other
+capacitance is on VGND, which favours the capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Peak bounce without / with (% of vdd)
+     - Wake-up without / with (ps)
+   * - schematic
+     - tt_025C_1v80
+     - 2.47 / 2.32
+     - 16.0 / 39.2
+   * - schematic
+     - ss_100C_1v60
+     - 4.48 / 4.06
+     - 26.3 / 52.6
+   * - extracted, rc
+     - tt_025C_1v80
+     - 3.27 / 3.03
+     - 26.2 / 48.4
+   * - extracted, rc
+     - ss_100C_1v60
+     - 5.33 / 4.76
+     - 38.3 / 61.8
+
+The capacitor lowers the peak bounce by at most 11 % and lengthens the wake-up by at least 61 %. Its
+time constant through the switch (Ron x 17 fF, about 6 ps at ss) is short against the pulse, so it holds
+back little of the bounce, while every wake-up must discharge it. The upper half of ccs_4 therefore stays
+empty. The figures come from ``make ccs-decap``, which runs ``signoff sim`` of the testbench with and
+without ``--schematic`` from a configuration that includes ``signoff/ignis.toml`` and adds the testbench.
+The sign-off configuration does not list it.

@@ -1,11 +1,10 @@
-"""The ignis_unit template: site, rails, VGND track, wells and pin grid."""
+"""The ignis_unit template: site, rails, VGND track, wells, tracks and pin grid."""
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ignis import ROOT
-from ignis.layout.rules import RULES
 
 TEMPLATE_PATH = ROOT / "template" / "ignis_unit.toml"
 
@@ -32,15 +31,26 @@ SCHEMA = {
     "well.implant_edge": NUMBER,
     "pins.x_first": NUMBER,
     "pins.x_pitch": NUMBER,
-    "pins.y_first": NUMBER,
-    "pins.y_pitch": NUMBER,
     "pins.rows": [int],
+    "pins.gate_row": int,
     "devices.gated_n": TEXT,
     "devices.gated_p": TEXT,
     "devices.vigilant_n": TEXT,
     "devices.vigilant_p": TEXT,
     "devices.ccs": TEXT,
     "ccs.l": NUMBER,
+}
+
+# axes a row orientation mirrors
+FLIPS = {"N": set(), "FS": {"X"}, "FN": {"Y"}, "S": {"X", "Y"}}
+AXES = {"X", "Y", "R90"}
+
+# device of each role, by the kind of transistor
+ROLES = {
+    "gated": {"n": "devices.gated_n", "p": "devices.gated_p"},
+    "vigilant": {"n": "devices.vigilant_n", "p": "devices.vigilant_p"},
+    "switch": {"n": "devices.ccs"},
+    "tap": {},
 }
 
 
@@ -64,10 +74,29 @@ class Template:
         return self["site.height"]
 
     def pin_y(self, row: int) -> float:
-        return round(self["pins.y_first"] + row * self["pins.y_pitch"], 4)
+        return round(self["tracks.met1_first"] + row * self["tracks.met1_pitch"], 4)
 
     def pin_x(self, column: int) -> float:
         return round(self["pins.x_first"] + column * self["pins.x_pitch"], 4)
+
+    @property
+    def gate_y(self) -> float:
+        """Pin row of the poly contacts."""
+        return self.pin_y(self["pins.gate_row"])
+
+    @property
+    def cell_symmetry(self) -> str:
+        """SYMMETRY of a cell: the site's own, and every flip that the rows place it in."""
+        axes = set(self["site.symmetry"].split())
+        for orientation in self["site.rows"]:
+            axes |= FLIPS[orientation]
+        return " ".join(sorted(axes))
+
+    def device(self, role: str, kind: str) -> str:
+        try:
+            return self[ROLES[role][kind]]
+        except KeyError:
+            raise TemplateError(f"role '{role}' has no {kind}fet") from None
 
 
 def _typed(key, value, kind):
@@ -100,64 +129,69 @@ def _flatten(data):
     return values
 
 
+def _near(a, b, grid):
+    return abs(a - b) < grid / 10
+
+
 def _on_grid(key, value, grid):
     steps = value / grid
     if abs(steps - round(steps)) > 1e-6:
         raise TemplateError(f"{key}: {value} is off the {grid} um grid")
 
 
-def _clearance(values):
-    """Checks of the template against the drawing rules."""
-    half_rail = values["rails.met1_width"] / 2
-    height = values["site.height"]
-    space = RULES.m1_space
-
-    if values["vgnd.top"] - values["vgnd.bottom"] < RULES.m1_width:
-        raise TemplateError("vgnd.top: VGND track narrower than the met1 minimum width")
-    if values["vgnd.bottom"] - half_rail < space - 1e-9:
-        raise TemplateError(
-            f"vgnd.bottom: {values['vgnd.bottom'] - half_rail:.3f} um from the GND rail, "
-            f"under the met1 spacing of {space} um"
-        )
-
-    # met1 shapes a router will add at a pin: an mcon pad and a via pad
-    mcon_pad = RULES.mcon_width / 2 + RULES.mcon_m1_enclosure[0]
-    via_pad = RULES.via_width / 2 + RULES.via_m1_enclosure[0]
-    reach = max(mcon_pad, via_pad)
-    blocked = [
-        ("GND rail", -half_rail, half_rail),
-        ("VGND track", values["vgnd.bottom"], values["vgnd.top"]),
-        ("VPWR rail", height - half_rail, height + half_rail),
-    ]
-    for row in values["pins.rows"]:
-        y = values["pins.y_first"] + row * values["pins.y_pitch"]
-        if not 0 < y < height:
-            raise TemplateError(f"pins.rows: row {row} (y = {y:.3f}) lies outside the cell")
-        for name, low, high in blocked:
-            gap = max(low - (y + reach), (y - reach) - high)
-            if gap < space - 1e-9:
-                raise TemplateError(
-                    f"pins.rows: a pad on row {row} (y = {y:.3f}) comes {gap:.3f} um from the "
-                    f"{name}, under the met1 spacing of {space} um"
-                )
-
-    nwell = values["well.nwell_bottom"]
-    if not values["vgnd.top"] < nwell < height:
-        raise TemplateError("well.nwell_bottom: nwell edge must lie between the VGND track and the top edge")
-    if height + values["well.nwell_overhang"] - nwell < RULES.nwell_width - 1e-9:
-        raise TemplateError("well.nwell_bottom: nwell narrower than its minimum width")
-
-
-def check(data: dict) -> Template:
-    values = _flatten(data)
+def _grid(values):
     grid = values["grid.manufacturing"]
+    if grid <= 0:
+        raise TemplateError(f"grid.manufacturing: must be positive, got {grid}")
     for key, kind in SCHEMA.items():
         if kind == NUMBER and key != "grid.manufacturing":
             _on_grid(key, values[key], grid)
     if values["site.height"] <= 0 or values["site.width"] <= 0:
         raise TemplateError("site.width: site must have a positive size")
-    _clearance(values)
+
+
+def _site(values):
+    for word in values["site.symmetry"].split():
+        if word not in AXES:
+            raise TemplateError(f"site.symmetry: '{word}' is not one of {', '.join(sorted(AXES))}")
+    for orientation in values["site.rows"]:
+        if orientation not in FLIPS:
+            raise TemplateError(f"site.rows: '{orientation}' is not a row orientation")
+
+
+def _tracks(values):
+    grid = values["grid.manufacturing"]
+    width, height = values["site.width"], values["site.height"]
+
+    # li1 columns sit on site centres so that a cell keeps its pins on the tracks in either flip
+    if not _near(values["pins.x_pitch"], width, grid):
+        raise TemplateError(f"pins.x_pitch: {values['pins.x_pitch']} differs from the site width {width}")
+    if not _near(values["pins.x_first"], width / 2, grid):
+        raise TemplateError(f"pins.x_first: {values['pins.x_first']} is not the site centre {width / 2:g}")
+
+    # met1 rows repeat with the cell row and are their own mirror image across it
+    pitch, count = values["tracks.met1_pitch"], values["tracks.met1_count"]
+    if count < 1 or not _near(pitch * count, height, grid):
+        raise TemplateError(f"tracks.met1_count: {count} tracks of {pitch} um do not fill the height {height}")
+    if not _near(values["tracks.met1_first"], pitch / 2, grid):
+        raise TemplateError(f"tracks.met1_first: {values['tracks.met1_first']} is not half the pitch {pitch}")
+
+    for row in values["pins.rows"]:
+        if not 0 <= row < count:
+            raise TemplateError(f"pins.rows: row {row} lies outside the {count} met1 tracks")
+    if values["pins.gate_row"] not in values["pins.rows"]:
+        raise TemplateError(f"pins.gate_row: row {values['pins.gate_row']} is not one of pins.rows")
+
+
+def check_values(values: dict) -> Template:
+    _grid(values)
+    _site(values)
+    _tracks(values)
     return Template(values)
+
+
+def check(data: dict) -> Template:
+    return check_values(_flatten(data))
 
 
 def load(path: Path = TEMPLATE_PATH) -> Template:

@@ -1,70 +1,157 @@
+import os
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from ignis import ROOT, template
-from ignis.cells import CELLS, UnknownCell, generator
+from ignis import ROOT, files, template
+from ignis.cells import CELLS, UnknownCell, cell, check_devices, generator, schematic_devices
+from ignis.layout import fit
+from ignis.layout.draw import DEVICES, Canvas
 from ignis.layout.rules import RULES
 from ignis.views import lef
 
-TPL = template.load()
+TPL = fit.load()
 
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "ignis.cells", *args], capture_output=True, text=True, cwd=ROOT)
 
 
-def subckt_ports(cell):
-    text = (ROOT / "cells" / cell / f"{cell}.spice").read_text()
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+def schematic(name):
+    return (ROOT / "cells" / name / f"{name}.spice").read_text()
+
+
+def subckt_ports(name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", schematic(name), re.MULTILINE | re.IGNORECASE)
     return tuple(match.group(1).split())
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_cell_fits_the_template(cell):
-    module = generator(cell)
-    canvas = module.draw(TPL)
-    assert canvas.width == pytest.approx(module.SITES * TPL.width)
-    assert module.PORTS == subckt_ports(cell)
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_fits_the_template(name):
+    entry = cell(name)
+    canvas = entry.generator.draw(TPL)
+    assert canvas.width == pytest.approx(entry.sites * TPL.width)
+    assert entry.ports == subckt_ports(name)
     for net, layer, box in canvas.pins:
         if net in ("VPWR", "GND", "VGND"):
             assert layer == "met1" and box[0] == 0 and box[2] == pytest.approx(canvas.width)
         else:
             assert layer == "li1"
-            x, y = canvas.grid_point_in(box)
-            assert y in [TPL.pin_y(row) for row in TPL["pins.rows"]]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_lef_pins_follow_the_schematic(cell):
-    module = generator(cell)
-    text = lef.render(generator(cell).draw(TPL), "ignis_unit", module.PORTS, module.DIRECTIONS)
-    assert tuple(re.findall(r"^  PIN (\S+)", text, re.MULTILINE)) == module.PORTS
-    assert "SITE ignis_unit ;" in text
+@pytest.mark.parametrize("name", CELLS)
+def test_every_signal_pin_holds_an_mcon(name):
+    entry = cell(name)
+    canvas = entry.generator.draw(TPL)
+    half = RULES.mcon_width / 2
+    for port in entry.directions:
+        points = canvas.access_points(port)
+        assert points, f"{name}: {port} has no access point"
+        x, y = points[0]
+        boxes = [box for net, layer, box in canvas.pins if net == port]
+        assert any(b[0] <= x - half and x + half <= b[2] and b[1] <= y - half and y + half <= b[3] for b in boxes)
+
+
+def test_pin_that_overhangs_an_mcon_is_refused():
+    # the X strip of the first bufv_2, 0.04 um short of the mcon at x = 1.68
+    canvas = Canvas("pins", 5, TPL)
+    with pytest.raises(ValueError, match="pin X holds no mcon"):
+        canvas.pin("X", "li1", (1.555, 0.595, 1.725, 3.030))
+    canvas.pin("Y", "li1", (1.595, 0.595, 1.765, 3.030))
+
+
+def test_pin_is_labelled_at_its_access_point():
+    canvas = Canvas("pins", 5, TPL)
+    canvas.pin("X", "li1", (1.555, 0.595, 1.725, 3.030), (1.555, 2.32, 1.765, 2.49))
+    labels = [(label.text, label.origin) for label in canvas.cell.labels]
+    assert labels == [("X", pytest.approx((1.68, TPL.pin_y(6))))]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_schematic_devices_follow_the_role(name):
+    check_devices(cell(name), schematic(name), TPL)
+
+
+def test_vigilant_cell_with_a_gated_pfet_fails():
+    text = schematic("bufv_2").replace("XMP2 X n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt", "XMP2 X n1 VPWR VPWR sky130_fd_pr__pfet_01v8")
+    with pytest.raises(ValueError, match="bufv_2: XMP2 is sky130_fd_pr__pfet_01v8, but a vigilant cell uses"):
+        check_devices(cell("bufv_2"), text, TPL)
+
+
+def test_switch_with_an_lvt_nfet_fails():
+    text = schematic("ccs_4").replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_lvt ", 1)
+    with pytest.raises(ValueError, match="ccs_4: XM1 is sky130_fd_pr__nfet_01v8_lvt"):
+        check_devices(cell("ccs_4"), text, TPL)
+
+
+def test_switch_with_a_pfet_fails():
+    text = schematic("ccs_4").replace(".ends", "XMP VGND SC VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends")
+    with pytest.raises(ValueError, match="a switch cell uses no pfet"):
+        check_devices(cell("ccs_4"), text, TPL)
+
+
+def test_schematic_device_outside_the_kit_fails():
+    text = schematic("bufv_2").replace("sky130_fd_pr__nfet_01v8 ", "nokit_fd_pr__nfet_01v8 ", 1)
+    with pytest.raises(ValueError, match="XMN1 is nokit_fd_pr__nfet_01v8, not a device"):
+        check_devices(cell("bufv_2"), text, TPL)
+
+
+def test_schematic_without_the_subcircuit_fails():
+    with pytest.raises(ValueError, match="no subcircuit bufv_2"):
+        schematic_devices(schematic("ccs_4"), "bufv_2")
+
+
+def test_template_device_moves_the_threshold_implant():
+    hvtp = (78, 44)
+    drawn = generator("bufv_2").draw(TPL)
+    assert any((p.layer, p.datatype) == hvtp for p in drawn.cell.polygons)
+    plain = fit.check(template.Template(dict(TPL.values, **{"devices.vigilant_p": "sky130_fd_pr__pfet_01v8"})))
+    drawn = generator("bufv_2").draw(plain)
+    assert not any((p.layer, p.datatype) == hvtp for p in drawn.cell.polygons)
+
+
+def test_devices_are_in_the_kit():
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", models.read_text(), re.MULTILINE | re.IGNORECASE))
+    assert set(DEVICES) <= defined
+
+
+def test_signoff_lists_the_package_cells():
+    config = tomllib.loads((ROOT / "signoff" / "ignis.toml").read_text())
+    assert tuple(config["library"]["cells"]) == CELLS
+    for entry in config.get("cell", []):
+        assert entry["name"] in CELLS
+
+
+@pytest.mark.parametrize("rows, symmetry", [(["N", "FS"], "X Y"), (["N"], "Y")])
+def test_lef_takes_symmetry_and_site_from_the_template(rows, symmetry):
+    tpl = fit.check(template.Template(dict(TPL.values, **{"site.rows": rows, "site.name": "other_unit"})))
+    entry = cell("bufv_2")
+    text = lef.render(entry.generator.draw(tpl), entry)
+    assert f"  SYMMETRY {symmetry} ;" in text
+    assert "  SITE other_unit ;" in text
 
 
 def test_lef_refuses_pins_that_are_not_ports():
-    module = generator("bufv_2")
+    entry = cell("bufv_2")
+    short = type(entry)(entry.name, entry.sites, entry.role, ("A", "VPWR", "VGND", "GND"), {"A": "INPUT"})
     with pytest.raises(ValueError, match="pins and ports differ"):
-        lef.render(module.draw(TPL), "ignis_unit", ("A", "VPWR", "VGND", "GND"), module.DIRECTIONS)
+        lef.render(entry.generator.draw(TPL), short)
 
 
 def test_lef_obstructs_wiring_outside_pins():
-    canvas = generator("bufv_2").draw(TPL)
-    text = lef.render(canvas, "ignis_unit", generator("bufv_2").PORTS, {"A": "INPUT", "X": "OUTPUT"})
-    obs = text.split("  OBS\n")[1]
+    entry = cell("bufv_2")
+    canvas = entry.generator.draw(TPL)
+    obs = lef.render(canvas, entry).split("  OBS\n")[1]
     # the li1 rails sit under OBS, the X strip under its PIN only
     assert f"RECT 0.000 -0.085 {canvas.width:.3f} 0.085 ;" in obs
     x_pin = [box for net, _, box in canvas.pins if net == "X"][0]
     assert "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*x_pin) not in obs
-
-
-def test_pin_off_the_grid_is_refused():
-    canvas = generator("tap_1").draw(TPL)
-    with pytest.raises(ValueError, match="no point of the pin grid"):
-        canvas.pin("A", "li1", (0.30, 1.0, 0.40, 1.2))
 
 
 def test_ccs_length_comes_from_the_template():
@@ -72,7 +159,7 @@ def test_ccs_length_comes_from_the_template():
     polys = [p for p in canvas.cell.polygons if (p.layer, p.datatype) == (66, 20)]
     widths = {round(p.bounding_box()[1][0] - p.bounding_box()[0][0], 3) for p in polys}
     assert TPL["ccs.l"] in widths
-    assert f"l={TPL['ccs.l']}" in (ROOT / "cells" / "ccs_4" / "ccs_4.spice").read_text()
+    assert f"l={TPL['ccs.l']}" in schematic("ccs_4")
 
 
 def test_ccs_length_is_the_study_choice():
@@ -103,24 +190,50 @@ def test_cli_garbled_template_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_cli_template_past_a_limit_writes_nothing(tmp_path):
-    text = template.TEMPLATE_PATH.read_text().replace("bottom = 0.38", "bottom = 0.375")
-    bad = tmp_path / "close.toml"
-    bad.write_text(text)
+@pytest.mark.parametrize(
+    "old, new, key",
+    [
+        ("bottom = 0.38", "bottom = 0.375", "vgnd.bottom"),
+        ('vigilant_n = "sky130_fd_pr__nfet_01v8"', 'vigilant_n = "nokit_fd_pr__nfet_01v8"', "devices.vigilant_n"),
+    ],
+)
+def test_cli_bad_template_writes_nothing(tmp_path, old, new, key):
+    text = template.TEMPLATE_PATH.read_text()
+    assert old in text
+    bad = tmp_path / "bad.toml"
+    bad.write_text(text.replace(old, new))
     out = tmp_path / "out"
     result = run_cli("--template", str(bad), "--out", str(out))
     assert result.returncode == 2
-    assert "vgnd.bottom" in result.stderr
+    assert key in result.stderr
     assert not out.exists()
 
 
 def test_cli_draws_every_cell(tmp_path):
     result = run_cli("--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    for cell in CELLS:
-        assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
-        assert (tmp_path / "lef" / f"{cell}.lef").read_text().startswith("# generated by")
+    for name in CELLS:
+        assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "lef" / f"{name}.lef").read_text().startswith("# generated by")
     assert (tmp_path / "site" / "ignis_unit.lef").exists()
+    assert not list(tmp_path.rglob("*.tmp"))
+
+
+def test_write_ignores_a_stale_temporary(tmp_path):
+    # the first writer used <name>.tmp beside its output, which a second writer could take
+    (tmp_path / "tap_1.tmp").mkdir()
+    generator("tap_1").draw(TPL).write(tmp_path / "tap_1.gds")
+    files.write_text(tmp_path / "tap_1.lef", "x\n")
+    assert (tmp_path / "tap_1.gds").stat().st_size > 0
+    assert (tmp_path / "tap_1.lef").read_text() == "x\n"
+
+
+def test_two_writers_at_once(tmp_path):
+    with ThreadPoolExecutor(2) as pool:
+        for _ in range(4):
+            results = list(pool.map(lambda _: run_cli("--out", str(tmp_path)), range(2)))
+            assert [result.returncode for result in results] == [0, 0], [result.stderr for result in results]
+    assert not list(tmp_path.rglob("*.tmp"))
 
 
 def test_licon_column_fills_the_span():

@@ -4,6 +4,7 @@ import tomllib
 import pytest
 
 from ignis import template
+from ignis.layout import fit
 from ignis.template import TemplateError
 
 BASE = tomllib.loads(template.TEMPLATE_PATH.read_text())
@@ -20,11 +21,15 @@ def variant(**changes):
     return data
 
 
-def test_committed_template_passes():
-    tpl = template.load()
-    assert tpl.width == 0.48
-    assert tpl.height == 3.33
-    assert tpl.pin_y(2) == pytest.approx(0.925)
+def checked(**changes):
+    return fit.check(template.check(variant(**changes)))
+
+
+def test_pin_rows_are_met1_tracks():
+    tpl = fit.load()
+    for row in tpl["pins.rows"]:
+        assert tpl.pin_y(row) == pytest.approx(BASE["tracks"]["met1_first"] + row * BASE["tracks"]["met1_pitch"])
+    assert tpl.gate_y == tpl.pin_y(BASE["pins"]["gate_row"])
 
 
 def test_missing_key_is_named():
@@ -46,53 +51,145 @@ def test_wrong_type_is_named():
         template.check(variant(pins__rows=[2, 3.0]))
 
 
-def test_width_off_grid():
-    with pytest.raises(TemplateError, match=r"site\.width: 0\.482 is off the 0\.005 um grid"):
-        template.check(variant(site__width=0.482))
-    template.check(variant(site__width=0.485))
+def test_zero_grid_is_refused():
+    with pytest.raises(TemplateError, match=r"grid\.manufacturing: must be positive"):
+        template.check(variant(grid__manufacturing=0))
+
+
+def test_grid_must_be_the_rules_grid():
+    with pytest.raises(TemplateError, match=r"grid\.manufacturing: 0\.0025 differs"):
+        checked(grid__manufacturing=0.0025)
+
+
+def test_value_off_grid():
+    with pytest.raises(TemplateError, match=r"vgnd\.top: 0\.652 is off the 0\.005 um grid"):
+        template.check(variant(vgnd__top=0.652))
+    template.check(variant(vgnd__top=0.645))
+
+
+def test_site_width_is_the_pin_pitch():
+    with pytest.raises(TemplateError, match=r"pins\.x_pitch: 0\.48 differs from the site width 0\.46"):
+        template.check(variant(site__width=0.46))
+    with pytest.raises(TemplateError, match=r"pins\.x_pitch"):
+        template.check(variant(site__width=0.485))
+    template.check(variant(site__width=0.5, pins__x_pitch=0.5, pins__x_first=0.25))
+
+
+def test_site_width_holds_rail_mcons():
+    # one rail mcon a site, 0.17 um wide and 0.19 um apart; 0.35 is the nearest width whose centre is on grid
+    with pytest.raises(TemplateError, match=r"site\.width: 0\.35 um"):
+        checked(site__width=0.35, pins__x_pitch=0.35, pins__x_first=0.175)
+    checked(site__width=0.36, pins__x_pitch=0.36, pins__x_first=0.18)
+
+
+def test_pin_column_on_the_site_centre():
+    with pytest.raises(TemplateError, match=r"pins\.x_first: 0\.5 is not the site centre 0\.24"):
+        template.check(variant(pins__x_first=0.50))
+    with pytest.raises(TemplateError, match=r"pins\.x_first"):
+        template.check(variant(pins__x_first=0.245))
+
+
+def test_tracks_fill_the_height():
+    with pytest.raises(TemplateError, match=r"tracks\.met1_count: 8 tracks"):
+        template.check(variant(tracks__met1_count=8))
+    with pytest.raises(TemplateError, match=r"tracks\.met1_first: 0\.19"):
+        template.check(variant(tracks__met1_first=0.19))
+
+
+def test_row_orientation_and_symmetry():
+    with pytest.raises(TemplateError, match=r"site\.rows: 'FX'"):
+        template.check(variant(site__rows=["N", "FX"]))
+    with pytest.raises(TemplateError, match=r"site\.symmetry: 'Z'"):
+        template.check(variant(site__symmetry="Z"))
+    assert template.check(variant(site__rows=["N", "FS"], site__symmetry="Y")).cell_symmetry == "X Y"
+    assert template.check(variant(site__rows=["N"], site__symmetry="Y")).cell_symmetry == "Y"
+    assert template.check(variant(site__rows=["N", "FS"], site__symmetry="X")).cell_symmetry == "X"
+
+
+def test_ccs_length_at_least_the_poly_width():
+    with pytest.raises(TemplateError, match=r"ccs\.l: 0\.1 um"):
+        checked(ccs__l=0.10)
+    with pytest.raises(TemplateError, match=r"ccs\.l: 0\.145 um"):
+        checked(ccs__l=0.145)
+    checked(ccs__l=0.15)
+
+
+def test_rail_li1_holds_an_mcon():
+    with pytest.raises(TemplateError, match=r"rails\.li1_width: 0\.05 um"):
+        checked(rails__li1_width=0.05)
+    with pytest.raises(TemplateError, match=r"rails\.li1_width: 0\.165 um"):
+        checked(rails__li1_width=0.165)
+    checked(rails__li1_width=0.17)
+
+
+def test_psdm_clears_the_poly_licons():
+    # poly licon top at 1.665 + 0.085 = 1.75 um, 0.11 um to psdm
+    with pytest.raises(TemplateError, match=r"well\.implant_edge: psdm at 1\.7 um"):
+        checked(well__implant_edge=1.70)
+    with pytest.raises(TemplateError, match=r"well\.implant_edge: psdm at 1\.855 um comes 0\.105 um"):
+        checked(well__implant_edge=1.855)
+    checked(well__implant_edge=1.86)
+
+
+def test_gate_row_is_a_pin_row():
+    with pytest.raises(TemplateError, match=r"pins\.gate_row: row 1"):
+        template.check(variant(pins__gate_row=1))
 
 
 def test_vgnd_spacing_to_gnd_rail():
     # rail edge at 0.24, met1 spacing 0.14
     with pytest.raises(TemplateError, match=r"vgnd\.bottom: 0\.135 um from the GND rail"):
-        template.check(variant(vgnd__bottom=0.375))
-    template.check(variant(vgnd__bottom=0.38))
+        checked(vgnd__bottom=0.375)
+    checked(vgnd__bottom=0.38)
 
 
 def test_vgnd_track_too_narrow():
     with pytest.raises(TemplateError, match=r"vgnd\.top"):
-        template.check(variant(vgnd__bottom=0.38, vgnd__top=0.515))
-    template.check(variant(vgnd__bottom=0.38, vgnd__top=0.52))
+        checked(vgnd__bottom=0.38, vgnd__top=0.515)
+    checked(vgnd__bottom=0.38, vgnd__top=0.52)
 
 
 def test_pin_row_under_a_rail():
     with pytest.raises(TemplateError, match=r"pins\.rows: a pad on row 0 .* GND rail"):
-        template.check(variant(pins__rows=[0, 2]))
+        checked(pins__rows=[0, 2, 4])
     with pytest.raises(TemplateError, match=r"pins\.rows: a pad on row 8 .* VPWR rail"):
-        template.check(variant(pins__rows=[7, 8]))
+        checked(pins__rows=[4, 7, 8])
 
 
 def test_pin_row_against_vgnd_track():
     # the plan's first track, 0.415 to 0.695, leaves 0.10 um to a via pad on row 2
     with pytest.raises(TemplateError, match=r"pins\.rows: a pad on row 2 .* VGND track"):
-        template.check(variant(vgnd__bottom=0.415, vgnd__top=0.695))
+        checked(vgnd__bottom=0.415, vgnd__top=0.695)
     # via pad bottom at 0.795: 0.655 is just past, 0.655 - 0.005 just inside
     with pytest.raises(TemplateError, match=r"VGND track"):
-        template.check(variant(vgnd__top=0.66))
-    template.check(variant(vgnd__top=0.655))
+        checked(vgnd__top=0.66)
+    checked(vgnd__top=0.655)
 
 
-def test_pin_row_outside_cell():
+def test_pin_row_outside_the_tracks():
     with pytest.raises(TemplateError, match=r"pins\.rows: row 9"):
-        template.check(variant(pins__rows=[2, 9]))
+        template.check(variant(pins__rows=[2, 4, 9]))
 
 
 def test_nwell_edge_bounds():
     with pytest.raises(TemplateError, match=r"well\.nwell_bottom"):
-        template.check(variant(well__nwell_bottom=0.6))
+        checked(well__nwell_bottom=0.6)
     with pytest.raises(TemplateError, match=r"well\.nwell_bottom"):
-        template.check(variant(well__nwell_bottom=2.70))
-    template.check(variant(well__nwell_bottom=2.68))
+        checked(well__nwell_bottom=2.70)
+    checked(well__nwell_bottom=2.68)
+
+
+@pytest.mark.parametrize("key", ["gated_n", "gated_p", "vigilant_n", "vigilant_p", "ccs"])
+def test_device_outside_the_kit_is_refused(key):
+    with pytest.raises(TemplateError, match=rf"devices\.{key}: nokit_fd_pr__"):
+        checked(**{f"devices__{key}": "nokit_fd_pr__nfet_01v8"})
+
+
+def test_device_of_the_wrong_kind_is_refused():
+    with pytest.raises(TemplateError, match=r"devices\.vigilant_p: sky130_fd_pr__nfet_01v8 is not a pfet"):
+        checked(devices__vigilant_p="sky130_fd_pr__nfet_01v8")
+    with pytest.raises(TemplateError, match=r"devices\.ccs: sky130_fd_pr__pfet_01v8 is not an nfet"):
+        checked(devices__ccs="sky130_fd_pr__pfet_01v8")
 
 
 def test_garbled_file_fails(tmp_path):

@@ -1,15 +1,76 @@
-"""Cell generators, one module a cell, each with draw(template) -> Canvas."""
+"""The cells of the library, one generator module a cell, each with draw(template) -> Canvas."""
 
 import importlib
+import re
+from dataclasses import dataclass, field
 
-CELLS = ("tap_1", "ccs_4", "bufv_2")
+from ignis.layout.draw import DEVICES
+from ignis.template import ROLES, Template
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    sites: int
+    role: str
+    ports: tuple[str, ...]
+    directions: dict[str, str] = field(default_factory=dict)
+    lef_class: str = "CORE"
+
+    @property
+    def generator(self):
+        return importlib.import_module(f"ignis.cells.{self.name}")
+
+
+LIBRARY = (
+    Cell("tap_1", 1, "tap", ("VPWR", "VGND", "GND"), lef_class="CORE WELLTAP"),
+    Cell("ccs_4", 6, "switch", ("SC", "VPWR", "VGND", "GND"), {"SC": "INPUT"}),
+    Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"}),
+)
+
+CELLS = tuple(cell.name for cell in LIBRARY)
 
 
 class UnknownCell(Exception):
     pass
 
 
+def cell(name: str) -> Cell:
+    for entry in LIBRARY:
+        if entry.name == name:
+            return entry
+    raise UnknownCell(f"unknown cell '{name}'; cells are {', '.join(CELLS)}")
+
+
 def generator(name: str):
-    if name not in CELLS:
-        raise UnknownCell(f"unknown cell '{name}'; cells are {', '.join(CELLS)}")
-    return importlib.import_module(f"ignis.cells.{name}")
+    return cell(name).generator
+
+
+def schematic_devices(text: str, name: str) -> list[tuple[str, str]]:
+    """(instance, model) of every transistor in the subcircuit of a cell."""
+    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise ValueError(f"{name}: schematic has no subcircuit {name}")
+    devices = []
+    for line in body.group(0).splitlines()[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].upper() not in "XM":
+            continue
+        model = words[-1]
+        if "fet" in model:
+            devices.append((words[0], model))
+    return devices
+
+
+def check_devices(entry: Cell, text: str, tpl: Template) -> None:
+    """Each transistor of the schematic is the template's device for the cell's role."""
+    allowed = {kind: tpl[key] for kind, key in ROLES[entry.role].items()}
+    for instance, model in schematic_devices(text, entry.name):
+        kind = DEVICES.get(model, (None,))[0]
+        if kind is None:
+            raise ValueError(f"{entry.name}: {instance} is {model}, not a device the generators draw")
+        if allowed.get(kind) != model:
+            wanted = allowed.get(kind, f"no {kind}fet")
+            raise ValueError(f"{entry.name}: {instance} is {model}, but a {entry.role} cell uses {wanted}")

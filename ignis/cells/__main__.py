@@ -3,37 +3,44 @@ import sys
 import time
 from pathlib import Path
 
-from ignis import ROOT, template
-from ignis.cells import CELLS, UnknownCell, generator
+from ignis import ROOT, files, template
+from ignis.cells import CELLS, UnknownCell, cell
+from ignis.layout import fit
+from ignis.layout.rules import RULES, RulesError
 from ignis.template import TemplateError
 from ignis.views import lef
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ignis.cells", description="draw cells to GDS")
+    parser = argparse.ArgumentParser(prog="python -m ignis.cells", description="draw cells to GDS and LEF")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--template", default=str(template.TEMPLATE_PATH))
+    parser.add_argument("--rules", default=str(RULES.path), help="drawing rules (TOML)")
+    parser.add_argument("--commit", action="store_true", help="also write each LEF to cells/<cell>/")
     args = parser.parse_args(argv)
 
+    RULES.use(args.rules)
     try:
-        tpl = template.load(args.template)
-        modules = [(name, generator(name)) for name in (args.cells or CELLS)]
-    except (TemplateError, UnknownCell) as err:
+        tpl = fit.load(args.template)
+        entries = [cell(name) for name in (args.cells or CELLS)]
+        canvases = [(entry, entry.generator.draw(tpl)) for entry in entries]
+    except (TemplateError, RulesError, UnknownCell, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
 
-    site = Path(args.out) / "site" / f"{tpl['site.name']}.lef"
-    site.parent.mkdir(parents=True, exist_ok=True)
-    site.write_text(lef.render_site(tpl))
+    out = Path(args.out)
+    files.write_text(out / "site" / f"{tpl['site.name']}.lef", lef.render_site(tpl))
+    if args.commit:
+        files.write_text(ROOT / "cells" / f"{tpl['site.name']}.lef", lef.render_site(tpl))
 
-    for name, module in modules:
+    for entry, canvas in canvases:
         start = time.perf_counter()
-        canvas = module.draw(tpl)
-        path = canvas.write(f"{args.out}/gds/{name}.gds")
-        lef.write(canvas, f"{args.out}/lef/{name}.lef", tpl["site.name"], module.PORTS, module.DIRECTIONS,
-                  module.LEF_CLASS)
-        print(f"{name}: {path} ({canvas.width:.2f} x {canvas.height:.2f} um, {time.perf_counter() - start:.2f} s)")
+        path = canvas.write(out / "gds" / f"{entry.name}.gds")
+        lef.write(canvas, entry, out / "lef" / f"{entry.name}.lef")
+        if args.commit:
+            lef.write(canvas, entry, ROOT / "cells" / entry.name / f"{entry.name}.lef")
+        print(f"{entry.name}: {path} ({canvas.width:.2f} x {canvas.height:.2f} um, {time.perf_counter() - start:.2f} s)")
     return 0
 
 

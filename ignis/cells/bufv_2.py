@@ -1,10 +1,8 @@
+from ignis.cells import cell
 from ignis.layout.draw import Canvas
 from ignis.layout.rules import RULES
 
-SITES = 5
-PORTS = ("A", "X", "VPWR", "VGND", "GND")
-DIRECTIONS = {"A": "INPUT", "X": "OUTPUT"}
-LEF_CLASS = "CORE"
+SITES = cell("bufv_2").sites
 
 L = 0.15
 N_DIFF = (0.56, 1.30)
@@ -15,13 +13,13 @@ def draw(tpl):
     c = Canvas("bufv_2", SITES, tpl)
     c.frame()
     c.implants(tpl["well.implant_edge"])
-    band = tpl.pin_y(4)
+    band = tpl.gate_y
     step = c.gate_offset(L)
     li_end = RULES.licon_li_enclosure[1]
 
     # columns: stage 1 (source, A, n1), then stage 2 (source, n1, X, n1, source)
     licon_reach = RULES.licon_width / 2 + RULES.licon_difftap_enclosure[0]
-    source_1 = RULES.difftap_space / 2 + licon_reach
+    source_1 = 0.0
     gate_a = source_1 + step
     net_n1 = gate_a + step
     source_2 = net_n1 + 2 * licon_reach + RULES.difftap_space
@@ -29,6 +27,14 @@ def draw(tpl):
     net_x = gate_1 + step
     gate_2 = net_x + step
     source_3 = gate_2 + step
+
+    # the X drain column goes on li1 column 3, so that it holds a router's mcon
+    shift = tpl.pin_x(3) - net_x
+    source_1, gate_a, net_n1, source_2, gate_1, net_x, gate_2, source_3 = (
+        x + shift for x in (source_1, gate_a, net_n1, source_2, gate_1, net_x, gate_2, source_3)
+    )
+    margin = RULES.difftap_space / 2 + licon_reach
+    assert source_1 >= margin - 1e-9 and source_3 <= c.width - margin + 1e-9
     islands = ([source_1, net_n1], [source_2, net_x, source_3])
 
     # active
@@ -65,5 +71,6 @@ def draw(tpl):
     c.rect("li1", net_n1 - RULES.li_width / 2, pad[1], pad[2], pad[3])
 
     c.npc_band(band)
-    c.rect("hvtp", 0, P_DIFF[0] - RULES.vt_gate_enclosure, c.width, tpl.height)
+    c.threshold("vigilant", "n", 0, 0, c.width, N_DIFF[1] + RULES.vt_gate_enclosure)
+    c.threshold("vigilant", "p", 0, P_DIFF[0] - RULES.vt_gate_enclosure, c.width, tpl.height)
     return c

@@ -1,10 +1,8 @@
+from ignis.cells import cell
 from ignis.layout.draw import Canvas
 from ignis.layout.rules import RULES
 
-SITES = 1
-PORTS = ("VPWR", "VGND", "GND")
-DIRECTIONS = {}
-LEF_CLASS = "CORE WELLTAP"
+SITES = cell("tap_1").sites
 
 
 def draw(tpl):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from ignis import files
 from ignis.layout.rules import RULES
 from ignis.template import Template
 
@@ -31,11 +32,20 @@ LAYERS = {
     "prBoundary": (235, 4),
 }
 
-GRID = RULES.grid
+# kit devices the generators can draw: kind and threshold implant
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": ("n", None),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvtn"),
+    "sky130_fd_pr__pfet_01v8": ("p", None),
+    "sky130_fd_pr__pfet_01v8_hvt": ("p", "hvtp"),
+}
+
+SUPPLIES = ("VPWR", "VGND", "GND")
 
 
 def snap(value: float) -> float:
-    return round(round(value / GRID) * GRID, 4)
+    grid = RULES.grid
+    return round(round(value / grid) * grid, 4)
 
 
 class Canvas:
@@ -118,6 +128,17 @@ class Canvas:
         half = RULES.li_width / 2
         return self.rect("li1", x - half, y0, x + half, y1)
 
+    def threshold(self, role, kind, x0, y0, x1, y1):
+        """The threshold implant, if any, of the template's device for a role."""
+        device = self.tpl.device(role, kind)
+        try:
+            _, implant = DEVICES[device]
+        except KeyError:
+            raise ValueError(f"{self.name}: {device} is not a device the generators draw") from None
+        if implant:
+            return self.rect(implant, x0, y0, x1, y1)
+        return None
+
     def npc_band(self, y):
         """npc across the full width over the poly contacts of one pin row."""
         reach = RULES.licon_width / 2 + RULES.npc_licon_enclosure
@@ -151,35 +172,36 @@ class Canvas:
         self.rect("nsdm", 0, -over, self.width, edge)
         self.rect("psdm", 0, edge, self.width, self.height + over)
 
-    def pin(self, net, layer, box):
-        box = self.rect(f"{layer}.pin", *box)
-        self.pins.append((net, layer, box))
-        x0, y0, x1, y1 = box
-        if net in ("GND", "VPWR", "VGND"):
-            x, y = (x0 + x1) / 2, (y0 + y1) / 2
-        else:
-            x, y = self.grid_point_in(box)
-        self.label(f"{layer}.label", net, x, y)
+    def pin(self, net, layer, *boxes):
+        """Pin shapes of a net; a signal pin is labelled where a router's mcon fits."""
+        drawn = [self.rect(f"{layer}.pin", *box) for box in boxes]
+        self.pins += [(net, layer, box) for box in drawn]
+        if net in SUPPLIES:
+            x0, y0, x1, y1 = drawn[0]
+            self.label(f"{layer}.label", net, (x0 + x1) / 2, (y0 + y1) / 2)
+            return
+        points = self.access_points(net)
+        if not points:
+            raise ValueError(f"{self.name}: pin {net} holds no mcon on a point of the pin grid")
+        self.label(f"{layer}.label", net, *points[0])
 
-    def grid_point_in(self, box):
-        x0, y0, x1, y1 = box
-        tpl = self.tpl
-        for row in tpl["pins.rows"]:
-            y = tpl.pin_y(row)
-            if not y0 <= y <= y1:
-                continue
+    def access_points(self, net):
+        """Points of the li1 pin grid where an mcon lies wholly on one li1 shape of the net."""
+        half = RULES.mcon_width / 2
+        boxes = [box for name, layer, box in self.pins if name == net and layer == "li1"]
+        points = []
+        for row in self.tpl["pins.rows"]:
+            y = self.tpl.pin_y(row)
             for column in range(self.sites):
-                x = tpl.pin_x(column)
-                if x0 <= x <= x1:
-                    return x, y
-        raise ValueError(f"{self.name}: pin box {box} holds no point of the pin grid")
+                x = self.tpl.pin_x(column)
+                if any(
+                    x0 <= x - half + 1e-9 and x + half <= x1 + 1e-9 and y0 <= y - half + 1e-9 and y + half <= y1 + 1e-9
+                    for x0, y0, x1, y1 in boxes
+                ):
+                    points.append((x, y))
+        return points
 
     def write(self, path: Path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)
-        tmp = path.with_suffix(".tmp")
-        library.write_gds(str(tmp))
-        tmp.replace(path)
-        return path
+        return files.replace(path, lambda temporary: library.write_gds(temporary))

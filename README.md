@@ -19,18 +19,32 @@ sky130A kit under `$PDK_ROOT`. Python 3.11 packages are installed into `.venv` f
 
 `signoff run signoff/ignis.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason, and no
-release is cut while that file holds a row.
+release is cut while that file holds a row. `make test` exits 0 on SIGNOFF OPEN, so a green `make test`
+is not a sign-off: read the last line of the sign-off.
+
+Each run empties and rewrites `build/signoff/ignis/`. `report.json` there holds the verdict, every
+figure and every item, and each check has a folder with the scripts, command lines and logs of its
+tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 
 ## Targets
 
 | target | does |
 |---|---|
 | `make cells` | draws every cell into `build/gds/` and updates the committed LEF in `cells/` |
+| `make gds` | draws every cell into `build/gds/` and `build/lef/` only |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
 | `make test` | pytest, `signoff run signoff/ignis.toml`, and the open items |
 | `make signoff` | the sign-off alone |
 
 `.ci/run` runs `make test` on a clean clone and prints the wall time of every step.
+
+## Viewing a cell
+
+The drawn layouts land in `build/gds/<cell>.gds`, with the built LEF in `build/lef/` and the site LEF in
+`build/site/`. To view one with the kit's layer properties:
+
+    klayout -nn $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyt \
+            -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/bufv_2.gds
 
 ## Layout of the repository
 

@@ -352,6 +352,10 @@ def report(corners, chosen, results, worse, choice, ron_checks, ioff_checks, def
         "so a row of these switches leaks least in sleep for a given VGND bounce budget. "
         f"Its Ron x area there is {figures[f'ron_{choice}'] * best.area:.0f} ohm um2.",
         "",
+        "Note that the off-current per finger does not fall with L above 0.18 um at these widths. The kit's "
+        "nfet_01v8 models are binned by W and L, so the ranking follows the bins that each candidate falls in, "
+        "and it holds for these models and the drawn finger width only.",
+        "",
         "## Simulator mode",
         "",
         "The figures need ngspice's HSPICE compatibility mode (`set ngbehavior=hsa`), which the study writes "

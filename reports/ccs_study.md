@@ -54,6 +54,8 @@ For each length the worse corner is the one with the larger Ron x Ioff.
 
 L = 0.18 um is recommended for the CCS. Its Ron x Ioff at the worse corner (3.035e-09 ohm A at ss_100C_1v60) is the lowest of the 5 lengths, so a row of these switches leaks least in sleep for a given VGND bounce budget. Its Ron x area there is 3370 ohm um2.
 
+Note that the off-current per finger does not fall with L above 0.18 um at these widths. The kit's nfet_01v8 models are binned by W and L, so the ranking follows the bins that each candidate falls in, and it holds for these models and the drawn finger width only.
+
 ## Simulator mode
 
 The figures need ngspice's HSPICE compatibility mode (`set ngbehavior=hsa`), which the study writes into the `.spiceinit` of each run folder, as signoff does for its own benches. The study runs the worse corner of the chosen length once more without it to show the difference.

@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ignis import ROOT, spec
+from ignis import ROOT, files, spec
 from ignis.cells import cell
 from ignis.layout import fit
 from ignis.layout.rules import RulesError
@@ -471,8 +471,7 @@ def main(argv: list[str] | None = None) -> int:
         text = report(
             corners, chosen, results, worse, choice, ron_checks, ioff_checks, default_mode, command_line(options)
         )
-        options.report.parent.mkdir(parents=True, exist_ok=True)
-        options.report.write_text(text)
+        files.write_text(options.report, text)
     except (StudyError, spec.SpecError, TemplateError, RulesError, OSError, ValueError,
             subprocess.SubprocessError) as err:
         print(f"ccs_study: {err}", file=sys.stderr)

@@ -9,9 +9,9 @@ SIGNOFF_CONFIG := signoff/ignis.toml
 # wall time of each step, for the budget rows
 timed = start=$$(date +%s); $(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds cells ccs-study ccs-decap test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap test pytest signoff pending clean
 
-all: cells ccs-study
+all: cells lib ccs-study
 
 venv: $(VENV)/.installed
 
@@ -28,6 +28,16 @@ gds: venv
 cells: venv
 	@$(call timed,$(PY) -m ignis.cells --commit,cells)
 
+# extraction and characterisation of every cell; lib writes lib/ and the specify blocks in cells/
+lib: cells
+	@$(call timed,$(PY) -m ignis.char --commit,characterisation)
+
+lib-build: gds
+	@$(call timed,$(PY) -m ignis.char,characterisation)
+
+bench-char: gds
+	$(PY) -m ignis.char --report reports/char.md
+
 ccs-study: venv
 	@$(call timed,$(PY) -m ignis.ccs_study,ccs study)
 
@@ -40,7 +50,7 @@ ccs-decap: gds
 	signoff sim $(CCS_DECAP) ccs_4_decap
 	signoff sim $(CCS_DECAP) ccs_4_decap --schematic
 
-test: gds
+test: lib-build
 	@$(call timed,$(PY) -m pytest -q tests,pytest)
 	@$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 	@$(MAKE) --no-print-directory pending
@@ -48,7 +58,7 @@ test: gds
 pytest: gds
 	$(PY) -m pytest -q tests
 
-signoff: gds
+signoff: lib-build
 	signoff run $(SIGNOFF_CONFIG)
 
 pending:

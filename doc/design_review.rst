@@ -81,8 +81,9 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        ratio of 960 read as 40.
      - ``.options gmin=1e-15`` is set in every deck, in the characteriser and through the ``[spice]`` options.
        The sleep current is checked against a hand calculation of W x Ioff.
-     - Partly now, in ``signoff/ignis.toml`` (through the specification) and the CCS study deck. The
-       characteriser (step 2) and the leakage hand-calculation test (step 10) are not built yet.
+     - Partly now, in ``signoff/ignis.toml`` (through the specification), the CCS study deck and every
+       characteriser session (test of the session deck). The leakage hand-calculation test (step 10) is not
+       built yet.
    * - DR-10
      - serious
      - A cpff_1 fault patch rebuilt everything up to characterisation, about 24 min a fault, and a
@@ -118,7 +119,8 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        pin of vigilant cells.
      - ccs_4 is coarse_grain, the cpff_1 latch ground is backup_ground and vigilant cells carry VGND as a
        pg_pin, as in the architecture, section Views.
-     - Not built yet. Liberty check from step 2, with cpff_1 at step 4, listed in ``signoff/pending``.
+     - The liberty check of ``signoff run`` and the Liberty tests of ``tests/test_char.py`` for bufv_2 and
+       ccs_4. cpff_1 comes at step 4, listed in ``signoff/pending``.
    * - DR-16
      - lesser
      - An inverter in place of the NOR can drop the SCB port and break the instance in acc8, which is a crash
@@ -128,8 +130,10 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
    * - DR-17
      - lesser
      - A failed ``tran`` or ``meas`` in a shared ngspice session could pick up an earlier plot.
-     - A failed ``tran`` or ``meas`` fails its vector.
-     - Not built yet. Characteriser test at step 2.
+     - Every plot is destroyed before a vector runs, and a failed ``tran`` or ``meas`` fails its vector and
+       the run.
+     - Characteriser tests with a planted failing ``meas``, a transient cut short and a figure missing after
+       a good vector (``tests/test_char.py``).
    * - DR-18
      - lesser
      - A ccs_4 signed off early would later be resized by the ACM sizer.

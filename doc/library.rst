@@ -133,7 +133,8 @@ Adding a cell
 
 The cell list is ``LIBRARY`` in ``ignis/cells/__init__.py``. An entry gives the name, the width in
 sites, the role (gated, vigilant, switch or tap), the ports in the schematic's order, the direction of
-each signal port and the LEF class. The Makefile draws every entry, and a test fails when the cell list
+each signal port, the LEF class, the Liberty function of each output and, for a switch, the condition
+under which it is off. The Makefile draws every entry, and a test fails when the cell list
 of the sign-off configuration differs from it. A new cell needs:
 
 .. list-table::
@@ -146,7 +147,7 @@ of the sign-off configuration differs from it. A new cell needs:
    * - ``cells/<cell>/<cell>.spice``
      - the schematic, written by hand, with the role's devices
    * - ``cells/<cell>/<cell>.v``
-     - the Verilog model, written by hand
+     - the Verilog model, written by hand; ``make lib`` writes its ``specify`` block
    * - ``cells/<cell>/<cell>.lef``
      - written by ``make cells``
    * - ``signoff/ignis.toml``
@@ -288,3 +289,129 @@ back little of the bounce, while every wake-up must discharge it. The upper half
 empty. The figures come from ``make ccs-decap``, which runs ``signoff sim`` of the testbench with and
 without ``--schematic`` from a configuration that includes ``signoff/ignis.toml`` and adds the testbench.
 The sign-off configuration does not list it.
+
+Timing and power views
+----------------------
+
+``make lib`` extracts every cell with ``signoff extract signoff/ignis.toml <cell>`` and characterises the
+netlist it writes to ``build/extracted/``, never the schematic. It writes ``lib/ignis__tt_025C_1v80.lib``
+and ``lib/ignis__ss_100C_1v60.lib``, and the ``specify`` block of each Verilog model in ``cells/``.
+``make test`` repeats the run into ``build/lib/``, and the sign-off compares the committed Liberty with it.
+Cells go to workers whole, the largest first, with as many workers as ``nproc`` gives and no more than one
+a cell. Each worker owns ``build/run/w<k>/`` and runs one ngspice session for each corner. A session loads
+the kit's ``libs.tech/combined/sky130.lib.spice`` once, runs in one thread with ``ngbehavior=hsa`` and
+gmin of 1e-15 S, and runs every vector of its cells with ``alterparam`` and ``reset``. Every plot is
+destroyed before a vector runs. A vector fails when one of its figures is missing, when ngspice prints an
+error within it, or when the output has not settled within 10 % of its rail by the end of an edge, and the
+message names the cell, the corner and the vector. No Liberty is written from a run with a failed vector.
+Each transient is bounded by its stop time and a step of at most 1/50 of the input ramp and 1/20 of a
+rough guess of the output edge, because a slow input can still give a fast output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - input slew (index_1)
+     - 0.01, 0.04, 0.15, 0.5 and 1.5 ns, 20 to 80 %, a straight ramp
+   * - output load (index_2)
+     - 0.5, 2.5, 10, 30 and 80 fF times the drive strength in the cell's name
+   * - delay threshold
+     - 50 % of vdd at input and output
+   * - slew thresholds
+     - 20 and 80 % of vdd
+   * - max_transition, max_capacitance
+     - the largest index of each
+   * - leakage_power_unit, capacitive_load_unit, time_unit
+     - 1 pW, 1 pF, 1 ns
+
+Each figure is defined as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - cell_rise, cell_fall, transitions
+     - one transient at each grid point, the input rising and then falling, the other outputs at the
+       smallest load. Where side inputs allow an arc in more than one state, each entry is that of the
+       slowest state.
+   * - rise_power, fall_power (pJ)
+     - supply energy over the window of the edge, less the load's C x vdd^2 where the output rises and less
+       the leakage over the window
+   * - capacitance, rise_capacitance, fall_capacitance
+     - charge drawn from the input source over each edge, divided by vdd, at slew 0.15 ns and the smallest
+       load; capacitance is the larger of the two
+   * - leakage_power
+     - operating point of each input state, summed V x I of the supplies. ccs_4's off state is taken with
+       VGND at vdd, as in a row deep in sleep. cell_leakage_power is the worst state.
+
+Leakage runs with every level lowered by vdd and the GND net renamed, because ngspice joins a net named
+GND to node 0 even inside a subcircuit. A 0.04 ohm wire at 1.8 V resolves its current only to about
+10 fA in double precision, and at 0 V it does not. ccs_4's off-current at tt then reads 0.0779 pA, as in
+the CCS gate length study, where the ccs_4 bench of the sign-off (VGND at vdd) reads 0.064 pA.
+
+The supplies are declared by role, as below. ccs_4 and tap_1 are also ``dont_use`` and ``dont_touch``,
+because the insertion step places them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - VPWR
+     - GND
+     - VGND
+     - Cell attributes
+   * - vigilant (bufv_2)
+     - primary_power
+     - primary_ground
+     - primary_ground, a feed-through
+     - ``always_on``; signal pins relate to VPWR and GND
+   * - switch (ccs_4)
+     - primary_power
+     - primary_ground
+     - internal_ground, ``switch_function : "!SC"``, ``pg_function : "GND"``
+     - ``switch_cell_type : coarse_grain``; SC is the ``switch_pin``
+   * - tap (tap_1)
+     - primary_power
+     - primary_ground
+     - primary_ground, a feed-through
+     - ``is_tap_cell``
+   * - gated
+     - primary_power
+     - pwell
+     - primary_ground
+     - signal pins relate to VPWR and VGND
+
+The ``specify`` delays of a Verilog model are the tt_025C_1v80 entries at slew 0.15 ns and load index 2.
+``make lib`` stops when such a delay lies outside the table of any corner.
+
+The figures below are those of the committed Liberty, which ``make bench-char`` also writes to
+``reports/char.md`` together with the time of the run. The sign-off simulates bufv_2's tables, capacitance, leakage and energy again. ccs_4 has no arc, and its
+bench stands in for the arcs check, so its capacitance is held by a test to a hand calculation of the gate
+oxide and its off leakage to the CCS gate length study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - bufv_2 cell_rise / cell_fall at 0.15 ns, 20 fF
+     - 0.165 / 0.181 ns
+     - 0.232 / 0.239 ns
+   * - bufv_2 A capacitance
+     - 2.62 fF
+     - 2.57 fF
+   * - bufv_2 worst leakage
+     - 5.63 pW (A low)
+     - 14.1 pW (A high)
+   * - ccs_4 SC capacitance
+     - 8.63 fF
+     - 8.36 fF
+   * - ccs_4 leakage, off with VGND at vdd
+     - 0.140 pW
+     - 13.8 pW
+   * - tap_1 leakage
+     - 0
+     - 0

@@ -8,4 +8,8 @@ module bufv_2 (
     inout GND
 );
     buf (X, A);
+    // delays from lib/ignis__tt_025C_1v80.lib at slew 0.15 ns and the cell's load index 2 (make lib)
+    specify
+        (A => X) = (0.165, 0.181);
+    endspecify
 endmodule

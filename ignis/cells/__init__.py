@@ -16,6 +16,8 @@ class Cell:
     ports: tuple[str, ...]
     directions: dict[str, str] = field(default_factory=dict)
     lef_class: str = "CORE"
+    functions: dict[str, str] = field(default_factory=dict)
+    switch: str | None = None
 
     @property
     def generator(self):
@@ -24,8 +26,9 @@ class Cell:
 
 LIBRARY = (
     Cell("tap_1", 1, "tap", ("VPWR", "VGND", "GND"), lef_class="CORE WELLTAP"),
-    Cell("ccs_4", 6, "switch", ("SC", "VPWR", "VGND", "GND"), {"SC": "INPUT"}),
-    Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"}),
+    Cell("ccs_4", 6, "switch", ("SC", "VPWR", "VGND", "GND"), {"SC": "INPUT"}, switch="!SC"),
+    Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"},
+         functions={"X": "A"}),
 )
 
 CELLS = tuple(cell.name for cell in LIBRARY)

@@ -1,0 +1,111 @@
+"""Workers, their run folders and their sessions, and the extraction that feeds them."""
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ignis import ROOT
+from ignis.cells import Cell
+from ignis.char import CharError, netlist, plan
+from ignis.char.session import Session
+from ignis.spec import Corner
+
+CONFIG = ROOT / "signoff" / "ignis.toml"
+
+
+def kit_models() -> Path:
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CharError("PDK_ROOT is not set")
+    return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def assign(counts: dict[str, int], workers: int) -> list[list[str]]:
+    """Whole cells to workers, the largest first onto the least loaded worker."""
+    workers = max(1, min(workers, len(counts)))
+    loads = [0] * workers
+    groups: list[list[str]] = [[] for _ in range(workers)]
+    for name in sorted(counts, key=lambda name: (-counts[name], name)):
+        k = loads.index(min(loads))
+        groups[k].append(name)
+        loads[k] += counts[name]
+    return [group for group in groups if group]
+
+
+def extract(entries: list[Cell], out: Path, config: Path = CONFIG, jobs: int = 1) -> dict[str, Path]:
+    """`signoff extract` of each cell, one signoff folder a cell."""
+
+    def one(entry: Cell) -> Path:
+        folder = out / "extract" / entry.name
+        target = out / "extracted"
+        path = target / f"{entry.name}.spice"
+        path.unlink(missing_ok=True)
+        result = subprocess.run(
+            ["signoff", "extract", str(config), entry.name, "-j", "1", "--out", str(folder), "--to", str(target)],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+        )
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "extract.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not path.is_file():
+            text = (result.stdout + result.stderr).strip()
+            last = text.splitlines()[-1] if text else "no output"
+            raise CharError(f"{entry.name}: signoff extract failed ({last}); see {folder}/extract.log")
+        return path
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(zip((entry.name for entry in entries), pool.map(one, entries)))
+
+
+@dataclass
+class Outcome:
+    figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=dict)
+    sessions: list[Path] = field(default_factory=list)
+    simulations: int = 0
+
+
+def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str, Path], models: Path,
+                 run: Path, workers: int) -> Outcome:
+    missing = [entry.name for entry in entries if entry.name not in netlists]
+    if missing:
+        raise CharError(f"no extracted netlist for {', '.join(missing)}")
+    texts = {entry.name: netlist.read(netlists[entry.name], entry.name, entry.ports) for entry in entries}
+    vectors = {entry.name: plan.vectors(entry) for entry in entries}
+    groups = assign({name: len(found) for name, found in vectors.items()}, workers)
+    by_name = {entry.name: entry for entry in entries}
+
+    def work(k: int, group: list[str]):
+        done = []
+        for corner in corners:
+            session = Session(corner, [by_name[name] for name in group], texts, models)
+            for name in group:
+                for vector in vectors[name]:
+                    session.add(vector)
+            folder = run / f"w{k}" / corner.name
+            try:
+                done.append((corner.name, folder, session.run(folder), len(session.vectors)))
+            except CharError as err:
+                done.append((corner.name, folder, err, 0))
+        return done
+
+    outcome = Outcome(figures={corner.name: {} for corner in corners})
+    failures = []
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        for done in pool.map(lambda item: work(*item), enumerate(groups)):
+            for corner, folder, result, count in done:
+                outcome.sessions.append(folder)
+                if isinstance(result, CharError):
+                    failures.append(str(result))
+                    continue
+                outcome.figures[corner].update(result)
+                outcome.simulations += count
+    if failures:
+        raise CharError("\n".join(failures))
+    return outcome

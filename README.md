@@ -9,8 +9,8 @@ connects each row's VGND to the true ground, GND.
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # creates .venv, draws the cells, writes their LEF and runs the CCS study
-    make test     # pytest, then the sign-off, then prints signoff/pending
+    make          # creates .venv, draws the cells, writes their LEF and Liberty, runs the CCS study
+    make test     # characterises into build/, runs pytest and the sign-off, prints signoff/pending
 
 The project needs the tools of the `chip` machine: `signoff`, Magic, Netgen, KLayout, ngspice and the
 sky130A kit under `$PDK_ROOT`. Python 3.11 packages are installed into `.venv` from `pyproject.toml`.
@@ -32,8 +32,10 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 |---|---|
 | `make cells` | draws every cell into `build/gds/` and updates the committed LEF in `cells/` |
 | `make gds` | draws every cell into `build/gds/` and `build/lef/` only |
+| `make lib` | extracts and characterises every cell, and updates `lib/*.lib` and the `specify` blocks in `cells/` |
+| `make bench-char` | characterises into `build/` only and rewrites `reports/char.md` with the run's time |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
-| `make test` | pytest, `signoff run signoff/ignis.toml`, and the open items |
+| `make test` | characterisation into `build/lib/`, pytest, `signoff run signoff/ignis.toml`, and the open items |
 | `make signoff` | the sign-off alone |
 
 `.ci/run` runs `make test` on a clean clone and prints the wall time of every step.
@@ -52,8 +54,9 @@ The drawn layouts land in `build/gds/<cell>.gds`, with the built LEF in `build/l
 |---|---|
 | `template/ignis_unit.toml` | site, rails, VGND track, wells, pin grid and devices of every cell |
 | `signoff/` | the locked specification, the sign-off configuration and the open items |
-| `cells/<cell>/` | hand-written schematic and Verilog model, generated LEF |
-| `ignis/` | the Python package: template, drawing layer, cell generators, LEF writer, CCS study |
+| `cells/<cell>/` | hand-written schematic and Verilog model (its `specify` block generated), generated LEF |
+| `lib/` | generated Liberty, one file a corner |
+| `ignis/` | the Python package: template, drawing layer, cell generators, LEF and Liberty writers, characteriser, CCS study |
 | `benches/` | ngspice decks |
 | `doc/` | reference manual |
 | `reports/` | generated reports, each naming the command that made it |

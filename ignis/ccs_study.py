@@ -14,6 +14,7 @@ from ignis import ROOT, files, spec
 from ignis.cells import cell
 from ignis.layout import fit
 from ignis.layout.rules import RulesError
+from ignis.ngspice import COMPATIBILITY, GROUND, SPICEINIT, KitError, kit_models
 from ignis.template import TemplateError
 
 DECK = ROOT / "benches" / "ccs_study.sp"
@@ -26,15 +27,12 @@ LENGTHS = {"0p15": 0.15, "0p18": 0.18, "0p25": 0.25, "0p35": 0.35, "0p50": 0.5}
 CHECK_LENGTH = "0p15"
 RON_TOLERANCE = 0.10
 IOFF_TOLERANCE = 0.10
-COMPATIBILITY = "set ngbehavior=hsa\n"
-SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S.*?)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(rf"^(\.subckt\s+){CELL}(\s)", re.IGNORECASE | re.MULTILINE)
 ENDS = re.compile(rf"^(\.ends\s+){CELL}\b", re.IGNORECASE | re.MULTILINE)
-GROUND = re.compile(r"(?<![\w.])GND(?![\w.])")
 
 
 class StudyError(Exception):
@@ -215,10 +213,10 @@ def renamed(candidate: Candidate) -> str:
 
 
 def run_corner(corner: spec.Corner, folder: Path, chosen: dict[str, Candidate], hsa: bool = True) -> dict[str, float]:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StudyError(f"{corner.name}: PDK_ROOT is not set")
-    library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        library = kit_models()
+    except KitError as err:
+        raise StudyError(f"{corner.name}: {err}") from None
     missing = sorted(set(LENGTHS) - set(chosen))
     if missing:
         raise StudyError(f"{corner.name}: no candidate layout for {', '.join(missing)}")

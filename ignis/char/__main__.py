@@ -8,6 +8,7 @@ from pathlib import Path
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, cell
 from ignis.char import CharError, plan, run, tables
+from ignis.ngspice import KitError, kit_models
 from ignis.views import liberty, verilog
 
 
@@ -94,7 +95,7 @@ def main(argv=None) -> int:
         entries = [cell(name) for name in args.cells] if args.cells else list(LIBRARY)
         corners = list(spec.load().corners)
         reference = reference_corner(corners)
-        models = Path(args.models) if args.models else run.kit_models()
+        models = Path(args.models) if args.models else kit_models()
 
         if args.netlists:
             netlists = {entry.name: Path(args.netlists) / f"{entry.name}.spice" for entry in entries}
@@ -113,7 +114,7 @@ def main(argv=None) -> int:
         areas = {entry.name: liberty.area(ROOT / "cells" / entry.name / f"{entry.name}.lef") for entry in entries}
         texts = {corner.name: liberty.render(corner, entries, reduced[corner.name], areas) for corner in corners}
         blocks = {entry.name: verilog.block(entry.name, reduced, reference) for entry in entries}
-    except (CharError, UnknownCell, spec.SpecError, ValueError) as err:
+    except (CharError, KitError, UnknownCell, spec.SpecError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
 

@@ -70,13 +70,16 @@ def functions(entry: Cell) -> dict[str, object]:
     return trees
 
 
+def smallest(entry: Cell) -> dict[str, float]:
+    return {pin: loads(entry)[0] for pin in outputs(entry)}
+
+
 def _side(side: dict[str, bool]) -> str:
     return logic.when(side) if side else "-"
 
 
 def arcs(entry: Cell) -> list[Vector]:
     vectors = []
-    smallest = {pin: loads(entry)[0] for pin in outputs(entry)}
     for output, tree in functions(entry).items():
         for pin in logic.pins(tree):
             for side, sense in logic.sensitising(tree, pin, inputs(entry)):
@@ -93,14 +96,13 @@ def arcs(entry: Cell) -> list[Vector]:
                             output=output,
                             sense=sense,
                             slew=slew,
-                            loads={**smallest, output: load},
+                            loads={**smallest(entry), output: load},
                             point=(i, j),
                         ))
     return vectors
 
 
 def capacitances(entry: Cell) -> list[Vector]:
-    smallest = {pin: loads(entry)[0] for pin in outputs(entry)} if outputs(entry) else {}
     return [
         Vector(
             cell=entry.name,
@@ -108,14 +110,13 @@ def capacitances(entry: Cell) -> list[Vector]:
             name=f"cap {pin}",
             state={name: False for name in inputs(entry)},
             toggle=pin,
-            loads=smallest,
+            loads=smallest(entry),
         )
         for pin in inputs(entry)
     ]
 
 
 def leakages(entry: Cell) -> list[Vector]:
-    smallest = {pin: loads(entry)[0] for pin in outputs(entry)} if outputs(entry) else {}
     vectors = []
     for state in logic.states(inputs(entry)):
         # a switch cell's off state is taken with its virtual ground at vdd, as in a row deep in sleep
@@ -125,7 +126,7 @@ def leakages(entry: Cell) -> list[Vector]:
             kind="leak",
             name=f"leak {_side(state)}",
             state=state,
-            loads=smallest,
+            loads=smallest(entry),
             switch_off=off,
         ))
     return vectors

@@ -15,13 +15,6 @@ from ignis.spec import Corner
 CONFIG = ROOT / "signoff" / "ignis.toml"
 
 
-def kit_models() -> Path:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise CharError("PDK_ROOT is not set")
-    return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
 def cores() -> int:
     return len(os.sched_getaffinity(0))
 

@@ -10,15 +10,12 @@ from pathlib import Path
 from ignis import spec
 from ignis.cells import Cell
 from ignis.char import CharError, plan
+from ignis.ngspice import COMPATIBILITY, GROUND, SPICEINIT
 from ignis.spec import Corner
-
-COMPATIBILITY = "set ngbehavior=hsa\n"
-SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
 
 BEGIN = "@@vector"
 END = "@@done"
 FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)")
-GROUND = re.compile(r"(?<![\w.])GND(?![\w.])")
 TROUBLE = re.compile(r"\berror\b|failed|aborted|too small|singular|not available|no such vector", re.IGNORECASE)
 
 # time points and iterations, never seconds, bound each run
@@ -199,7 +196,6 @@ class Session:
         for fixture in self.fixtures:
             params.update(fixture.values(None))
         lines += [f".param {name}={value:g}" for name, value in params.items()]
-        # ngspice joins a net named GND to node 0, even inside a subcircuit, so it is renamed
         for fixture in self.fixtures:
             lines.append(GROUND.sub("ground", self.netlists[fixture.entry.name]).rstrip())
         for fixture in self.fixtures:

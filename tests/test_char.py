@@ -245,6 +245,7 @@ def test_failed_tran_does_not_reuse_the_plot_before(tmp_path, small_grid):
 def test_model_loads_are_workers_times_corners(tmp_path, small_grid, jobs, workers):
     paths = {name: schematic(name) for name in NAMES}
     outcome = run.characterise([cell(name) for name in NAMES], [TT, SS], paths, MODELS, tmp_path, jobs)
+    assert outcome.workers == workers
     assert len(outcome.sessions) == workers * 2
     decks = sorted(tmp_path.glob("w*/*/session.sp"))
     loads = sum(len(re.findall(r"^\.lib ", deck.read_text(), re.MULTILINE)) for deck in decks)

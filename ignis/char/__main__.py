@@ -24,7 +24,7 @@ def reference_corner(corners) -> str:
     raise CharError("the specification has no tt corner for the Verilog delays")
 
 
-def report(outcome, corners, reduced, wall: float, cpu: float, workers: int, jobs: int) -> str:
+def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int) -> str:
     i, j = plan.REFERENCE
     lines = [
         "# Characterisation",
@@ -39,7 +39,7 @@ def report(outcome, corners, reduced, wall: float, cpu: float, workers: int, job
         f"| cells | {', '.join(entry.name for entry in LIBRARY)} |",
         f"| corners | {', '.join(corner.name for corner in corners)} |",
         f"| cores given (`--jobs`, else nproc) | {jobs} |",
-        f"| workers | {workers} |",
+        f"| workers | {outcome.workers} |",
         f"| ngspice sessions (model loads) | {len(outcome.sessions)} |",
         f"| simulations (vectors) | {outcome.simulations} |",
         f"| CPU time of the sessions | {cpu:.1f} s |",
@@ -103,7 +103,6 @@ def main(argv=None) -> int:
             netlists = run.extract(entries, out, jobs=args.jobs)
 
         cpu, start = cpu_seconds(), time.perf_counter()
-        workers = len(run.assign({entry.name: 1 for entry in entries}, args.jobs))
         outcome = run.characterise(entries, corners, netlists, models, out / "run", args.jobs)
         wall, cpu = time.perf_counter() - start, cpu_seconds() - cpu
 
@@ -130,10 +129,10 @@ def main(argv=None) -> int:
             verilog.write(source, source, blocks[entry.name])
 
     print(f"characterised {', '.join(entry.name for entry in entries)} at {', '.join(c.name for c in corners)}: "
-          f"{outcome.simulations} simulations in {len(outcome.sessions)} sessions of {workers} workers")
+          f"{outcome.simulations} simulations in {len(outcome.sessions)} sessions of {outcome.workers} workers")
     print(f"[bench] {outcome.simulations / cpu:.2f} simulations per CPU-second, {cpu:.1f} CPU-s, {wall:.1f} s wall")
     if args.report:
-        files.write_text(args.report, report(outcome, corners, reduced, wall, cpu, workers, args.jobs))
+        files.write_text(args.report, report(outcome, corners, reduced, wall, cpu, args.jobs))
     return 0
 
 

@@ -62,6 +62,7 @@ class Outcome:
     figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=dict)
     sessions: list[Path] = field(default_factory=list)
     simulations: int = 0
+    workers: int = 0
 
 
 def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str, Path], models: Path,
@@ -88,7 +89,7 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
                 done.append((corner.name, folder, err, 0))
         return done
 
-    outcome = Outcome(figures={corner.name: {} for corner in corners})
+    outcome = Outcome(figures={corner.name: {} for corner in corners}, workers=len(groups))
     failures = []
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
         for done in pool.map(lambda item: work(*item), enumerate(groups)):

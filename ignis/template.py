@@ -51,6 +51,7 @@ ROLES = {
     "vigilant": {"n": "devices.vigilant_n", "p": "devices.vigilant_p"},
     "switch": {"n": "devices.ccs"},
     "tap": {},
+    "fill": {},
 }
 
 

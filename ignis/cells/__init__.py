@@ -29,6 +29,7 @@ LIBRARY = (
     Cell("ccs_4", 6, "switch", ("SC", "VPWR", "VGND", "GND"), {"SC": "INPUT"}, switch="!SC"),
     Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"},
          functions={"X": "A"}),
+    Cell("fill_1", 1, "fill", ("VPWR", "VGND", "GND"), lef_class="CORE SPACER"),
 )
 
 CELLS = tuple(cell.name for cell in LIBRARY)

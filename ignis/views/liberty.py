@@ -17,8 +17,9 @@ PG_TYPES = {
     "vigilant": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
     "switch": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "internal_ground"},
     "tap": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
+    "fill": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
 }
-SIGNAL_GROUND = {"gated": "VGND", "vigilant": "GND", "switch": "GND", "tap": "GND"}
+SIGNAL_GROUND = {"gated": "VGND", "vigilant": "GND", "switch": "GND", "tap": "GND", "fill": "GND"}
 
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
@@ -152,7 +153,9 @@ def cell(out: Writer, entry: Cell, figures: dict, cell_area: float):
         out.attribute("switch_cell_type", "coarse_grain")
     if entry.role == "tap":
         out.attribute("is_tap_cell", "true")
-    if entry.role in ("switch", "tap"):
+    if entry.role == "fill":
+        out.attribute("is_filler_cell", "true")
+    if entry.role in ("switch", "tap", "fill"):
         out.attribute("dont_touch", "true")
         out.attribute("dont_use", "true")
 

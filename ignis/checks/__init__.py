@@ -1,0 +1,1 @@
+"""Sign-off checks that read a placed design."""

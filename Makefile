@@ -9,9 +9,13 @@ SIGNOFF_CONFIG := signoff/ignis.toml
 # wall time of each step, for the budget rows
 timed = start=$$(date +%s); $(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block test pytest signoff pending clean
 
-all: cells lib ccs-study
+all: cells lib ccs-study block
+
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/orfs/results/ignis/block/base
 
 venv: $(VENV)/.installed
 
@@ -50,7 +54,18 @@ ccs-decap: gds
 	signoff sim $(CCS_DECAP) ccs_4_decap
 	signoff sim $(CCS_DECAP) ccs_4_decap --schematic
 
-test: lib-build
+# build-time views of the ORFS platform flow/ignis
+platform: venv
+	$(PY) -m ignis.platform
+
+# the routed block of the row cells, through ORFS on flow/ignis
+block: gds platform
+	@rm -rf $(BLOCK)
+	@$(call timed,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/orfs finish > $(BLOCK).log 2>&1,block) || { tail -40 $(BLOCK).log; exit 1; }
+	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v) $(BLOCK)/
+
+test: lib-build block
 	@$(call timed,$(PY) -m pytest -q tests,pytest)
 	@$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 	@$(MAKE) --no-print-directory pending
@@ -58,7 +73,7 @@ test: lib-build
 pytest: gds
 	$(PY) -m pytest -q tests
 
-signoff: lib-build
+signoff: lib-build block
 	signoff run $(SIGNOFF_CONFIG)
 
 pending:

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The table lists the findings of the design review of the plan ("Design review of the ignis-slice architecture",
-DR-1 to DR-22) and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
+DR-1 to DR-22, and DR-23 to DR-25 of its later findings) and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
 R2-5 are the project's own. R2-1 to R2-4 concern parts not built yet and have not been simulated here, so
@@ -30,7 +30,9 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - Without a fault that deletes a row's switch, a placement check stuck at 0 would pass.
      - The ccs_deleted fault removes one row's ccs_4 in the insertion step, builds with ``make macro`` and must
        fail spec:rows_without_ccs.
-     - Not built yet. Step 8, listed in ``signoff/pending``.
+     - Fault ccs_deleted on the routed block (``tests/faults/ccs_deleted.patch``, build ``make block``), which
+       the sign-off's faults check runs. The macro's insertion step comes at step 8, listed in
+       ``signoff/pending`` with acc8.
    * - DR-3
      - serious
      - A schematic of acc8 taken from its own layout made LVS compare the layout with itself, and a reversed
@@ -61,13 +63,15 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        synthesis of acc8, and the block was built last.
      - A structural top instantiates every row cell and has SC and SCB ports. The block starts at step 3 and
        gains each cell as it lands.
-     - Not built yet. Routed check from step 3, listed in ``signoff/pending``.
+     - Routed check of ``flow/block/`` (``make block``), which holds bufv_2 trees on SC and SCB, tap_1,
+       ccs_4 and fill_1. cpff_1, fpc_1 and the step 5 cells join it as they land.
    * - DR-7
      - serious
      - Fillers placed after detailed routing cover signal wires on met1 track 1 with the VGND bar of fill_1,
        which gives a short or a met1 spacing error.
      - ccs_4, fill_1 and decap_4 are inserted after detailed placement and before global routing.
-     - Not built yet. Routed check (DRC and LVS of the block) from step 3, listed in ``signoff/pending``.
+     - Routed check (DRC and LVS of the block). ``flow/ignis/insert.tcl`` places ccs_4 and fill_1 as
+       ``PRE_GLOBAL_ROUTE_TCL``, and ORFS places no filler after routing. decap_4 joins at step 5.
    * - DR-8
      - serious
      - The CI budget ran past the 60-minute limit on 2 cores, and the plan's own parts added up to more than
@@ -112,7 +116,8 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - lesser
      - Rows of about 30 um with taps only at the ends exceed the 14 um tap reach.
      - Taps are placed no more than 28 um apart, with the row ends within 14 um of a tap.
-     - Not built yet. spec:tap_reach with the placement check at step 8, listed in ``signoff/pending``.
+     - spec:tap_reach, measured by the placement check on the routed block (``tests/test_placement.py``).
+       The macro's rows come at step 8.
    * - DR-15
      - lesser
      - Liberty called the row footer fine grain and the latch ground of cpff_1 a pwell, and left out the VGND
@@ -156,8 +161,8 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        from it streams the same way.
      - Magic rebuilds the reference from the hs cell GDS, the hs technology LEF and the DEF, and ``flow/ignis``
        takes the layer map of the sky130hd .lyt.
-     - Not built yet. Routed check on the block from step 3 (listed in ``signoff/pending``) and the comparison
-       run at step 11.
+     - Routed check on the block, whose GDS is streamed with the sky130hd layer map
+       (``tests/test_platform.py`` refuses the sky130hs technology). The comparison run comes at step 11.
    * - DR-22
      - serious
      - A transient of the extracted acc8 costs about 2.7 s a simulated ns, so 20 sleep clocks of 10 ns per
@@ -165,6 +170,26 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - The bench uses four sleep clocks at 2 ns and short counted phases, about 250 ns in all. Its time is
        corrected in R2-4.
      - Not built yet. Budget row of the retention bench at step 9, listed in ``signoff/pending``.
+   * - DR-23
+     - serious
+     - The sky130hs ``pdn.tcl`` connects every VGND pin to VSS and leaves GND unconnected, while detailed
+       routing reports no violation.
+     - The platform has its own ``pdn.tcl`` with VPWR as power and GND as ground. VGND is joined by abutment
+       and never given to ``global_connect`` or pdngen.
+     - Routed check (LVS of the block).
+   * - DR-24
+     - serious
+     - Unfilled gaps of one to three sites break the nwell spacing and cut wells off from their taps,
+       because every cell's nwell reaches 0.19 um past its sides.
+     - fill_1 carries the template's nwell and implants, and every gap is filled before routing.
+     - Routed check (DRC of the block), fill_1 through the per-cell checks.
+   * - DR-25
+     - serious
+     - Four CK pulses in a 50 ns sleep lift VGND only to 47 to 50 % of vdd, still rising, so retention_depth
+       would pass or fail by chance.
+     - One wake-up of each value starts from the sleep DC operating point solved in the same session, with
+       VGND and the latch nodes preset, and retention_depth reads it.
+     - Not built yet. spec:retention_depth at step 9, listed in ``signoff/pending``.
    * - R2-1
      - serious
      - Waking with CK parked high after a long sleep can let ck_b pulse while the delayed clock recovers, so a

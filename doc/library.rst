@@ -127,12 +127,16 @@ c4m-flexcell trial records.
      - 5
      - vigilant buffer, X = A, on VPWR and GND with VGND passing through
      - nfet_01v8 0.74 um and pfet_01v8_hvt 1.05 um in the first stage, twice that in the second
+   * - fill_1
+     - 1
+     - filler with the rails, the VGND track, the nwell and both implants
+     - none
 
 Adding a cell
 ~~~~~~~~~~~~~
 
 The cell list is ``LIBRARY`` in ``ignis/cells/__init__.py``. An entry gives the name, the width in
-sites, the role (gated, vigilant, switch or tap), the ports in the schematic's order, the direction of
+sites, the role (gated, vigilant, switch, tap or fill), the ports in the schematic's order, the direction of
 each signal port, the LEF class, the Liberty function of each output and, for a switch, the condition
 under which it is off. The Makefile draws every entry, and a test fails when the cell list
 of the sign-off configuration differs from it. A new cell needs:
@@ -351,8 +355,8 @@ GND to node 0 even inside a subcircuit. A 0.04 ohm wire at 1.8 V resolves its cu
 10 fA in double precision, and at 0 V it does not. ccs_4's off-current at tt then reads 0.0779 pA, as in
 the CCS gate length study, where the ccs_4 bench of the sign-off (VGND at vdd) reads 0.064 pA.
 
-The supplies are declared by role, as below. ccs_4 and tap_1 are also ``dont_use`` and ``dont_touch``,
-because the insertion step places them.
+The supplies are declared by role, as below. ccs_4, tap_1 and fill_1 are also ``dont_use`` and
+``dont_touch``, because the insertion step places them.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +381,11 @@ because the insertion step places them.
      - primary_ground
      - primary_ground, a feed-through
      - ``is_tap_cell``
+   * - fill (fill_1)
+     - primary_power
+     - primary_ground
+     - primary_ground, a feed-through
+     - ``is_filler_cell``
    * - gated
      - primary_power
      - pwell
@@ -412,6 +421,143 @@ oxide and its off leakage to the CCS gate length study.
    * - ccs_4 leakage, off with VGND at vdd
      - 0.140 pW
      - 13.8 pW
-   * - tap_1 leakage
+   * - tap_1 and fill_1 leakage
      - 0
      - 0
+
+ORFS platform
+-------------
+
+``flow/ignis/`` is an OpenROAD-flow-scripts platform for the library. ``make platform`` writes the files
+that it reads from ``build/platform/``: the sky130hs technology LEF with the site ``ignis_unit`` added, the
+LEF of every cell merged into one file, a KLayout technology and ``ignis.tcl``, which holds the template's
+tracks and the switch and tap reach of the specification for the platform's Tcl. The cells' GDS comes
+from ``build/gds/`` and the Liberty from ``lib/``. The KLayout technology takes the LEF/DEF layer map of the
+sky130hd platform. The sky130hs one, as the design review records in DR-21, streams routing to GDS layers
+1 to 9, which neither Magic nor the kit's deck reads. ``ignis.platform`` refuses a technology whose
+routing and special routing do not go to the drawing datatype (20). A design uses the platform with ``PLATFORM = ignis`` and ``PLATFORM_DIR`` set to
+``flow/ignis``, after ``make gds platform``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Does
+   * - ``config.mk``
+     - the platform's variables
+   * - ``make_tracks.tcl``
+     - li1 on the pin grid, met1 on the template's tracks, met2 to met5 as in the kit's platforms
+   * - ``tapcell.tcl``
+     - ``tapcell`` with tap_1
+   * - ``pdn.tcl``
+     - VPWR and GND followpins on met1, straps on met4 and met5
+   * - ``insert.tcl``
+     - row switches, fillers and the ``VGND_r<i>`` nets, before global routing
+   * - ``no_buffer.tcl``
+     - replaces the resizer's repairs and clock tree synthesis by a note
+   * - ``setRC.tcl``, ``fastroute.tcl``
+     - the sky130hs wire parasitics and the routing layers
+
+VGND is the virtual ground of each row here, while in the kit's cells it is the true ground. ``pdn.tcl``
+therefore joins only VPWR and GND, and VGND is never given to ``global_connect`` or pdngen.
+
+``insert.tcl`` runs as ``PRE_GLOBAL_ROUTE_TCL``, after the last detailed placement. In every row that holds
+a cell other than tap_1 and fill_1 it places n ccs_4 evenly, where n is the row's length divided by twice
+the switch reach less one switch and one tap width, rounded up. A switch that would overlap a tap moves to
+the tap's right, which that margin allows for. Each switch's SC joins the net of ``IGNIS_SWITCH_NETS``
+whose driver lies nearest, first by row and then along it. Detailed placement then makes room, fill_1
+fills every gap, and each row's VGND pins are tied to a special net ``VGND_r<i>`` that is never routed.
+Fillers go in before routing because a filler placed after detailed routing would lay its VGND bar over a
+signal wire on met1 track 1. The nwell and implants of fill_1 keep the wells of neighbouring cells joined
+to their taps.
+
+``tapcell`` staggers alternate rows, so within one row its taps lie twice the given distance apart. The
+tap reach of the specification is judged within a row, so the distance given is half the reach less one
+site.
+
+bufv_2 is always-on, and the resizer never takes an always-on cell as a buffer. The library therefore holds
+no buffer for the resizer yet: ``repair_design``, ``repair_timing`` and ``clock_tree_synthesis`` would stop
+with RSZ-0022, and ``remove_buffers`` would delete the buffers that a design asks for. ``no_buffer.tcl``
+replaces them by a note, the ports are not buffered, and timing-driven placement is off. A design on this
+platform is therefore placed and routed as written, and its timing is not repaired.
+
+Routed block
+------------
+
+``flow/block/`` is a structural design, ``ignis_block``, that uses every row cell drawn so far. ``make
+block`` runs it through ORFS on the platform into ``build/block/orfs/`` and copies ``6_final.odb``,
+``6_final.gds``, ``6_final.def`` and ``6_final.v`` to ``build/block/``, where the sign-off's routed check
+reads them. The block grows with each new row cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SC
+     - input
+     - root of the SC tree, a bufv_2 driving four bufv_2 leaves
+   * - SCB
+     - input
+     - root of the SCB tree, built the same way
+   * - SC_LEAF[3:0]
+     - output
+     - the SC leaves, which drive the SC pins of the row switches
+   * - SCB_LEAF[3:0]
+     - output
+     - the SCB leaves
+
+The leaves are ports because floorplanning removes cells that drive nothing. The core is 70.56 by 33.3 um
+in ten rows, and the taps and ccs_4 come from the platform.
+
+Placement check
+~~~~~~~~~~~~~~~
+
+``python -m ignis.checks.placement FILE [FILE ...] [--switch-netlist NETLIST]`` reads a DEF, or an ODB
+through ``openroad``, and prints the three figures that the specification bounds. A row extends from its
+origin over all its sites, and a cell's outline is its sites times the site width. A row is non-empty when
+it holds a cell other than tap_1 and fill_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``rows_without_ccs``
+     - non-empty rows with no ccs_4, summed over the files
+   * - ``ccs_reach_um``
+     - over non-empty rows with a ccs_4, the farthest point of the row from the nearest ccs_4 outline
+   * - ``tap_reach_um``
+     - over every row that holds a cell, the farthest point of the row from the nearest tap_1 outline
+
+The check fails, and prints no figure, on a missing or garbled file, a master that is not a library cell, a
+cell on no row, a row that holds cells but no tap_1, or a design whose non-empty rows hold no ccs_4 at
+all. With ``--switch-netlist`` it reads the extracted netlist of ccs_4, fails unless every transistor is
+an nfet from VGND to GND gated by SC, and adds each row's switch width to its row line. The sign-off's
+``placement`` bench runs it on the block with that netlist. The rows hold at both corners, because
+placement has no corner.
+
+The figures below come from ``signoff run signoff/ignis.toml`` on the block of ``make block``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Block
+     - Limit
+   * - rows_without_ccs
+     - 0 (4 non-empty rows of 10)
+     - at most 0
+   * - ccs_reach_um
+     - 19.20
+     - at most 30
+   * - tap_reach_um
+     - 12.96
+     - at most 14
+   * - ccs_4 per non-empty row
+     - 2 (10.8 um of switch width)
+     -
+
+The ccs_deleted fault (``tests/faults/ccs_deleted.patch``) leaves the first non-empty row without a switch,
+and the sign-off's faults check rebuilds the block with it and sees rows_without_ccs read 1.

@@ -1,0 +1,2 @@
+# same metal stack as the kit's sky130hs cells
+source $::env(FLOW_HOME)/platforms/sky130hs/setRC.tcl

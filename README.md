@@ -9,11 +9,13 @@ connects each row's VGND to the true ground, GND.
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # creates .venv, draws the cells, writes their LEF and Liberty, runs the CCS study
+    make          # creates .venv, draws the cells, writes their LEF and Liberty, runs the CCS study,
+                  # places and routes the block of the row cells
     make test     # characterises into build/, runs pytest and the sign-off, prints signoff/pending
 
-The project needs the tools of the `chip` machine: `signoff`, Magic, Netgen, KLayout, ngspice and the
-sky130A kit under `$PDK_ROOT`. Python 3.11 packages are installed into `.venv` from `pyproject.toml`.
+The project needs the tools of the `chip` machine: `signoff`, Magic, Netgen, KLayout, ngspice, OpenROAD,
+Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sky130A kit under
+`$PDK_ROOT`. Python 3.11 packages are installed into `.venv` from `pyproject.toml`.
 
 ## Sign-off
 
@@ -35,7 +37,9 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 | `make lib` | extracts and characterises every cell, and updates `lib/*.lib` and the `specify` blocks in `cells/` |
 | `make bench-char` | characterises into `build/` only and rewrites `reports/char.md` with the run's time |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
-| `make test` | characterisation into `build/lib/`, pytest, `signoff run signoff/ignis.toml`, and the open items |
+| `make platform` | writes the build-time files of the ORFS platform `flow/ignis/` into `build/platform/` |
+| `make block` | places and routes `flow/block/` through ORFS on that platform into `build/block/` |
+| `make test` | characterisation into `build/lib/`, the block, pytest, `signoff run signoff/ignis.toml`, and the open items |
 | `make signoff` | the sign-off alone |
 
 `.ci/run` runs `make test` on a clean clone and prints the wall time of every step.
@@ -56,7 +60,9 @@ The drawn layouts land in `build/gds/<cell>.gds`, with the built LEF in `build/l
 | `signoff/` | the locked specification, the sign-off configuration and the open items |
 | `cells/<cell>/` | hand-written schematic and Verilog model (its `specify` block generated), generated LEF |
 | `lib/` | generated Liberty, one file a corner |
-| `ignis/` | the Python package: template, drawing layer, cell generators, LEF and Liberty writers, characteriser, CCS study |
+| `ignis/` | the Python package: template, drawing layer, cell generators, LEF and Liberty writers, characteriser, CCS study, platform files, placement check |
+| `flow/ignis/`, `flow/block/` | the ORFS platform of the library and the routed block of its row cells |
+| `tests/faults/` | fault patches that the sign-off plants in a copy of the project |
 | `benches/` | ngspice decks |
 | `doc/` | reference manual |
 | `reports/` | generated reports, each naming the command that made it |

@@ -1,8 +1,7 @@
 source $::env(IGNIS_PLATFORM_TCL)
 
-# Runs before global routing (PRE_GLOBAL_ROUTE_TCL). It puts ccs_4 in every non-empty row within the switch
-# reach, fills every gap with fill_1 and ties each row's VGND pins to its own net VGND_r<i>. Fillers go in
-# here and not after detailed routing, because a filler's VGND bar would land on a signal wire on met1.
+# fillers go in here, before global routing, because after detailed routing a filler's VGND bar would
+# land on a signal wire on met1 track 1
 
 namespace eval ::ignis::insert {}
 

@@ -1,4 +1,5 @@
 # ROW_9 of build/block/6_final.def as make block placed it; the other rows, pins and nets are left out
+# components: sed -n '/^COMPONENTS/,/^END COMPONENTS/p' build/block/6_final.def | grep -E '^ *- .* \( [0-9]+ 33300 \) '
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

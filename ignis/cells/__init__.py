@@ -50,13 +50,24 @@ def generator(name: str):
     return cell(name).generator
 
 
-def schematic_devices(text: str, name: str) -> list[tuple[str, str]]:
-    """(instance, model) of every transistor in the subcircuit of a cell."""
+def subckt_cards(text: str, name: str) -> list[str]:
+    """The cards inside the subcircuit of a cell, continuation lines joined and comments left out."""
     body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not body:
         raise ValueError(f"{name}: schematic has no subcircuit {name}")
-    devices = []
+    cards = []
     for line in body.group(0).splitlines()[1:-1]:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line)
+    return cards
+
+
+def schematic_devices(text: str, name: str) -> list[tuple[str, str]]:
+    """(instance, model) of every transistor in the subcircuit of a cell."""
+    devices = []
+    for line in subckt_cards(text, name):
         words = [word for word in line.split() if "=" not in word]
         if not words or words[0].startswith("*"):
             continue

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ignis import template
-from ignis.cells import CELLS, LIBRARY, UnknownCell, cell
+from ignis.cells import CELLS, LIBRARY, UnknownCell, cell, subckt_cards
 from ignis.template import Template, TemplateError
 
 COMMAND = "python -m ignis.checks.placement"
@@ -342,15 +342,10 @@ def _net(name: str) -> str:
 
 def switch_width(text: str, name: str, label: str) -> float:
     """Channel width in um of a switch cell's footer devices: nfets between VGND and GND gated by SC."""
-    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not body:
-        raise PlacementError(f"{label}: no subcircuit {name}")
-    lines = []
-    for line in body.group(0).splitlines()[1:-1]:
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    try:
+        lines = subckt_cards(text, name)
+    except ValueError:
+        raise PlacementError(f"{label}: no subcircuit {name}") from None
 
     width = 0.0
     for line in lines:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ignis import template
 from ignis.cells import CELLS, LIBRARY, UnknownCell, cell, subckt_cards
-from ignis.template import Template, TemplateError
+from ignis.template import ROLES, TEMPLATE_PATH, Template, TemplateError
 
 COMMAND = "python -m ignis.checks.placement"
 OPENROAD = "openroad"
@@ -72,13 +72,45 @@ class Placed:
 
 
 @dataclass(frozen=True)
-class RowReach:
-    name: str
+class Run:
+    start_um: float
+    end_um: float
     cells: int
     logic: bool
+    switches: int
     ccs_um: float | None
-    tap_um: float | None
-    switches: int = 0
+    tap_um: float
+
+
+@dataclass(frozen=True)
+class RowReach:
+    name: str
+    runs: tuple[Run, ...] = ()
+
+    @property
+    def cells(self) -> int:
+        return sum(run.cells for run in self.runs)
+
+    @property
+    def logic(self) -> bool:
+        return any(run.logic for run in self.runs)
+
+    @property
+    def switches(self) -> int:
+        return sum(run.switches for run in self.runs)
+
+    @property
+    def unswitched(self) -> tuple[Run, ...]:
+        return tuple(run for run in self.runs if run.logic and not run.switches)
+
+    @property
+    def ccs_um(self) -> float | None:
+        reaches = [run.ccs_um for run in self.runs if run.ccs_um is not None]
+        return max(reaches) if reaches else None
+
+    @property
+    def tap_um(self) -> float | None:
+        return max((run.tap_um for run in self.runs), default=None)
 
 
 @dataclass(frozen=True)
@@ -176,11 +208,14 @@ def _component(words: list[str], where: str, line: int) -> Component:
 
 def parse(text: str, label: str = "design") -> Design:
     units, rows, components = None, [], []
-    section, declared, seen = None, None, False
+    section, declared, seen, ended = None, None, False, False
 
     for line, words in statements(text, label):
         where = f"{label}:{line}"
         head = words[0] if words else ""
+
+        if ended:
+            raise PlacementError(f"{where}: '{' '.join(words[:3])}' after END DESIGN")
 
         if section == "COMPONENTS" and head == "-":
             components.append(_component(words, where, line))
@@ -208,9 +243,13 @@ def parse(text: str, label: str = "design") -> Design:
                 raise PlacementError(f"{where}: UNITS DISTANCE MICRONS {units} is not positive")
         elif head == "ROW":
             rows.append(_row(words, where, line))
+        elif words == ["END", "DESIGN"]:
+            ended = True
 
     if section is not None:
         raise PlacementError(f"{label}: {section} has no END {section}")
+    if not ended:
+        raise PlacementError(f"{label}: no END DESIGN, so the DEF is cut short")
     if units is None:
         raise PlacementError(f"{label}: no UNITS DISTANCE MICRONS")
     if not rows:
@@ -254,7 +293,7 @@ def _text(path: Path, label: str) -> str:
     except FileNotFoundError:
         raise PlacementError(f"{label}: no such file") from None
     except UnicodeDecodeError:
-        raise PlacementError(f"{label}: not a text DEF") from None
+        raise PlacementError(f"{label}: not UTF-8 text") from None
     except OSError as err:
         raise PlacementError(f"{label}: cannot be read ({err.strerror})") from None
 
@@ -340,8 +379,9 @@ def _net(name: str) -> str:
     return name.split("__")[0]
 
 
-def switch_width(text: str, name: str, label: str) -> float:
-    """Channel width in um of a switch cell's footer devices: nfets between VGND and GND gated by SC."""
+def switch_width(text: str, name: str, label: str, device: str) -> float:
+    """Channel width in um of a switch cell's footer devices, each the template's switch device from VGND to GND
+    with its gate on SC."""
     try:
         lines = subckt_cards(text, name)
     except ValueError:
@@ -357,7 +397,9 @@ def switch_width(text: str, name: str, label: str) -> float:
         if len(nodes) != 5 or "w" not in values:
             raise PlacementError(f"{label}: transistor line '{line.strip()}' does not read as 'X d g s b model w=...'")
         drain, gate, source, _, model = nodes
-        if "nfet" not in model or gate.split("__")[0] != "SC" or {_net(drain), _net(source)} != {"VGND", "GND"}:
+        if model != device:
+            raise PlacementError(f"{label}: {words[0]} of {name} is {model}, but the switch device is {device}")
+        if _net(gate) != "SC" or {_net(drain), _net(source)} != {"VGND", "GND"}:
             raise PlacementError(f"{label}: {words[0]} of {name} is no footer device (nfet from VGND to GND, gate SC)")
         try:
             width += float(values["w"]) * float(values.get("m", 1))
@@ -370,27 +412,56 @@ def switch_width(text: str, name: str, label: str) -> float:
 
 # figures
 
+def runs(row: Row, cells: tuple[Placed, ...], label: str) -> list[list[Placed]]:
+    """The cells of a row in runs of abutted outlines, left to right."""
+    found = []
+    for placed in sorted(cells, key=lambda placed: placed.start):
+        if found and placed.start < found[-1][-1].end:
+            other = found[-1][-1].component
+            raise PlacementError(f"{label}:{placed.component.line}: {placed.component.name} overlaps "
+                                 f"{other.name} in row {row.name}")
+        if found and placed.start == found[-1][-1].end:
+            found[-1].append(placed)
+        else:
+            found.append([placed])
+    return found
+
+
 def measure(design: Design, tpl: Template) -> Result:
+    """Reach of ccs_4 and tap_1 along the abutted runs of every row.
+
+    VGND is joined by abutment alone, so an empty site cuts the track and a switch serves only its own run.
+    A row counts once in rows_without_ccs when any of its runs holds a cell other than tap_1 and fill_1 but
+    no ccs_4, so the figure stays a number of rows. Such a run adds nothing to ccs_reach_um.
+
+    Taps are measured along runs too. The nwell of a cell ends just past its sides, so an empty site parts the
+    wells of two runs, and a run without tap_1 has an untied nwell and cannot be measured.
+    """
     label, units = design.label, design.units
     rows, untapped = [], []
 
     for row, cells in fill(design, tpl):
-        if not cells:
-            rows.append(RowReach(row.name, 0, False, None, None))
-            continue
-        logic = any(placed.role not in PASSIVE for placed in cells)
-        switches = [(placed.start, placed.end) for placed in cells if placed.role == "switch"]
-        taps = [(placed.start, placed.end) for placed in cells if placed.role == "tap"]
-        if not taps:
-            untapped.append(row.name)
-            continue
-        ccs_um = reach(row.start, row.end, switches) / units if switches else None
-        rows.append(RowReach(row.name, len(cells), logic, ccs_um, reach(row.start, row.end, taps) / units,
-                             len(switches)))
+        measured = []
+        for run in runs(row, cells, label):
+            start, end = run[0].start, run[-1].end
+            switches = [(placed.start, placed.end) for placed in run if placed.role == "switch"]
+            taps = [(placed.start, placed.end) for placed in run if placed.role == "tap"]
+            if not taps:
+                untapped.append(f"{row.name} from {start / units:.3f} to {end / units:.3f} um")
+                continue
+            measured.append(Run(
+                start_um=start / units,
+                end_um=end / units,
+                cells=len(run),
+                logic=any(placed.role not in PASSIVE for placed in run),
+                switches=len(switches),
+                ccs_um=reach(start, end, switches) / units if switches else None,
+                tap_um=reach(start, end, taps) / units,
+            ))
+        rows.append(RowReach(row.name, tuple(measured)))
 
     if untapped:
-        raise PlacementError(f"{label}: cells but no tap_1 in {', '.join(untapped)}, "
-                             "so the tap reach cannot be measured")
+        raise PlacementError(f"{label}: no tap_1 in {', '.join(untapped)}, so the nwell there is tied to no tap")
     if not any(row.cells for row in rows):
         raise PlacementError(f"{label}: no cell is placed in a row, so no reach can be measured")
 
@@ -403,7 +474,7 @@ def measure(design: Design, tpl: Template) -> Result:
                              "so the ccs_4 reach cannot be measured")
 
     figures = Figures(
-        rows_without_ccs=len(busy) - len(switched),
+        rows_without_ccs=sum(1 for row in busy if row.unswitched),
         ccs_reach_um=max(switched),
         tap_reach_um=max(row.tap_um for row in rows if row.tap_um is not None),
     )
@@ -428,12 +499,15 @@ def describe(result: Result, width: float | None = None) -> list[str]:
             text = "empty"
         elif not row.logic:
             text = f"empty, {row.cells} taps and fillers, tap reach {row.tap_um:.3f} um"
-        elif row.ccs_um is None:
-            text = f"{row.cells} cells, no ccs_4, tap reach {row.tap_um:.3f} um"
         else:
-            text = f"{row.cells} cells, ccs reach {row.ccs_um:.3f} um, tap reach {row.tap_um:.3f} um"
-            if width is not None:
-                text += f", {row.switches} ccs_4 of {row.switches * width:.2f} um switch width"
+            parts = [f"{row.cells} cells" + (f" in {len(row.runs)} runs" if len(row.runs) > 1 else "")]
+            if row.ccs_um is not None:
+                parts.append(f"ccs reach {row.ccs_um:.3f} um")
+            parts += [f"no ccs_4 from {run.start_um:.3f} to {run.end_um:.3f} um" for run in row.unswitched]
+            parts.append(f"tap reach {row.tap_um:.3f} um")
+            if width is not None and row.switches:
+                parts.append(f"{row.switches} ccs_4 of {row.switches * width:.2f} um switch width")
+            text = ", ".join(parts)
         lines.append(f"{result.label} {row.name}: {text}")
 
     logic = sum(row.logic for row in result.rows)
@@ -455,20 +529,22 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("designs", nargs="+", type=Path, help="DEF files, or OpenROAD databases (.odb)")
     parser.add_argument("--switch-netlist", type=Path,
                         help="extracted netlist of the switch cell; confirms it is a footer and gives its width")
+    parser.add_argument("--template", type=Path, default=TEMPLATE_PATH, help="cell template (TOML)")
     options = parser.parse_args(argv)
 
     try:
-        tpl = template.load()
+        tpl = template.load(options.template)
     except TemplateError as err:
         print(f"placement: {err}", file=sys.stderr)
         return 2
 
     results, failures, width = [], [], None
     if options.switch_netlist is not None:
-        switch = [entry.name for entry in LIBRARY if entry.role == "switch"]
+        switch = next(entry for entry in LIBRARY if entry.role == "switch")
+        label = str(options.switch_netlist)
         try:
-            text = _text(options.switch_netlist, str(options.switch_netlist))
-            width = switch_width(text, switch[0], str(options.switch_netlist))
+            device = tpl[ROLES[switch.role]["n"]]
+            width = switch_width(_text(options.switch_netlist, label), switch.name, label, device)
         except PlacementError as err:
             failures.append(str(err))
     for path in options.designs:
@@ -476,6 +552,8 @@ def main(argv: list[str] | None = None) -> int:
             results.append(measure(read(path), tpl))
         except PlacementError as err:
             failures.append(str(err))
+        except OSError as err:
+            failures.append(f"{path}: {err.strerror or err}")
 
     # no figure at all once one design cannot be measured
     if failures:

@@ -1,5 +1,6 @@
 """Rows of the locked specification, read with tomllib."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,6 +60,11 @@ class Spec:
         raise SpecError(f"specification has no corner '{name}'")
 
 
+REQUIRED = object()
+
+KINDS = {str: "a string", float: "a number", bool: "true or false", dict: "a table", list: "an array of tables"}
+
+
 def _options(text: str) -> dict[str, str]:
     pairs = {}
     for word in text.split():
@@ -67,37 +73,81 @@ def _options(text: str) -> dict[str, str]:
     return pairs
 
 
+def _finite(value) -> bool:
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def _field(path, where, table, key, kind, default=REQUIRED):
+    label = f"{where}: {key}" if where else key
+    if key not in table:
+        if default is REQUIRED:
+            raise SpecError(f"{path}: {label}: missing")
+        return default
+    value = table[key]
+    if kind is float:
+        ok = isinstance(value, (int, float)) and not isinstance(value, bool) and _finite(value)
+    else:
+        ok = isinstance(value, kind)
+    if not ok:
+        raise SpecError(f"{path}: {label}: expected {KINDS[kind]}, got {value!r}")
+    return value
+
+
+def _tables(path, data, key):
+    tables = _field(path, None, data, key, list)
+    for index, table in enumerate(tables):
+        if not isinstance(table, dict):
+            raise SpecError(f"{path}: {key} {index + 1}: expected a table, got {table!r}")
+    return tables
+
+
 def load(path: Path = SPEC_PATH) -> Spec:
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise SpecError(f"{path}: specification not found") from None
+    except UnicodeDecodeError:
+        raise SpecError(f"{path}: specification is not UTF-8 text") from None
+    except OSError as err:
+        raise SpecError(f"{path}: specification cannot be read ({err.strerror})") from None
     except tomllib.TOMLDecodeError as err:
         raise SpecError(f"{path}: {err}") from None
 
-    try:
-        corners = tuple(
-            Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-            for c in data["corner"]
+    kit = _field(path, None, data, "kit", str)
+    options = _field(path, "spice", _field(path, None, data, "spice", dict), "options", str)
+    gmin = _options(options).get("gmin")
+
+    corners = []
+    for index, table in enumerate(_tables(path, data, "corner")):
+        where = f"corner {index + 1}"
+        corners.append(Corner(
+            name=_field(path, where, table, "name", str),
+            process=_field(path, where, table, "process", str),
+            vdd=float(_field(path, where, table, "vdd", float)),
+            temp=float(_field(path, where, table, "temp", float)),
+        ))
+
+    rows = {}
+    for index, table in enumerate(_tables(path, data, "spec")):
+        name = _field(path, f"spec {index + 1}", table, "name", str)
+        where = f"spec '{name}'"
+        if name in rows:
+            raise SpecError(f"{path}: {where}: given twice")
+        rows[name] = Row(
+            name=name,
+            figure=_field(path, where, table, "figure", str),
+            unit=_field(path, where, table, "unit", str, ""),
+            min=_field(path, where, table, "min", float, None),
+            max=_field(path, where, table, "max", float, None),
+            cell=_field(path, where, table, "cell", str, None),
+            stretch=_field(path, where, table, "stretch", bool, False),
         )
-        rows = {}
-        for r in data["spec"]:
-            rows[r["name"]] = Row(
-                name=r["name"],
-                figure=r["figure"],
-                unit=r.get("unit", ""),
-                min=r.get("min"),
-                max=r.get("max"),
-                cell=r.get("cell"),
-                stretch=r.get("stretch", False),
-            )
-        gmin = _options(data["spice"]["options"]).get("gmin")
-        kit = data["kit"]
-    except (KeyError, TypeError, ValueError) as err:
-        raise SpecError(f"{path}: missing or malformed entry {err}") from None
 
     if not corners:
         raise SpecError(f"{path}: no corners")
     if gmin is None:
         raise SpecError(f"{path}: [spice] options set no gmin")
-    return Spec(kit=kit, gmin=gmin, corners=corners, rows=rows)
+    return Spec(kit=kit, gmin=gmin, corners=tuple(corners), rows=rows)

@@ -1,5 +1,7 @@
 """The ignis_unit template: site, rails, VGND track, wells, tracks and pin grid."""
 
+import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,6 +102,14 @@ class Template:
             raise TemplateError(f"role '{role}' has no {kind}fet") from None
 
 
+def _finite(value):
+    # an integer past the float range would overflow in the grid and track sums below
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
 def _typed(key, value, kind):
     if isinstance(kind, list):
         if not isinstance(value, list) or not value:
@@ -108,9 +118,9 @@ def _typed(key, value, kind):
             _typed(key, item, kind[0])
         return
     ok = {
-        NUMBER: isinstance(value, (int, float)) and not isinstance(value, bool),
+        NUMBER: isinstance(value, (int, float)) and not isinstance(value, bool) and _finite(value),
         TEXT: isinstance(value, str),
-        int: isinstance(value, int) and not isinstance(value, bool),
+        int: isinstance(value, int) and not isinstance(value, bool) and _finite(value),
     }[kind]
     if not ok:
         name = {NUMBER: "a number", TEXT: "a string", int: "an integer"}[kind]
@@ -152,6 +162,9 @@ def _grid(values):
 
 
 def _site(values):
+    # the site LEF is written to <name>.lef, so a name holding a path would land outside the output folder
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", values["site.name"]):
+        raise TemplateError(f"site.name: '{values['site.name']}' is not a LEF name (letters, digits and _)")
     for word in values["site.symmetry"].split():
         if word not in AXES:
             raise TemplateError(f"site.symmetry: '{word}' is not one of {', '.join(sorted(AXES))}")
@@ -197,11 +210,14 @@ def check(data: dict) -> Template:
 
 def load(path: Path = TEMPLATE_PATH) -> Template:
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
         raise TemplateError(f"{path}: template not found") from None
+    except UnicodeDecodeError:
+        raise TemplateError(f"{path}: template is not UTF-8 text") from None
+    except OSError as err:
+        raise TemplateError(f"{path}: template cannot be read ({err.strerror})") from None
     try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as err:
+        return check(tomllib.loads(text))
+    except (tomllib.TOMLDecodeError, TemplateError) as err:
         raise TemplateError(f"{path}: {err}") from None
-    return check(data)

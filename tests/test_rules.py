@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 
@@ -83,3 +84,24 @@ def test_cells_refuse_a_bad_rules_file(tmp_path, old, new, says):
     assert says in result.stderr and str(path) in result.stderr
     assert "Traceback" not in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize(
+    "old, new, says",
+    [
+        ("poly_width = 0.15", "poly_width = 150", "poly_width: 150 is not a value in um"),
+        ("poly_width = 0.15", "poly_width = 5", "poly_width: 5 is not a value in um"),
+        ("grid = 0.005", "grid = 5", "grid: 5 is not a value in um"),
+        ("m1_area = 0.083", "m1_area = 83000", "m1_area: 83000 is not a value in um"),
+        ("licon_li_enclosure = [0.0, 0.08]", "licon_li_enclosure = [0, 80]", "licon_li_enclosure: 80"),
+    ],
+)
+def test_value_in_nm_is_refused(tmp_path, old, new, says):
+    path = write(tmp_path, TEXT.replace(old, new))
+    with pytest.raises(RulesError, match=rf"^{re.escape(str(path))}: {says}"):
+        rules.load(path)
+
+
+def test_value_under_the_bound_loads(tmp_path):
+    path = write(tmp_path, TEXT.replace("poly_width = 0.15", "poly_width = 4.995"))
+    assert rules.load(path).poly_width == pytest.approx(4.995)

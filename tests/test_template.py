@@ -1,4 +1,5 @@
 import copy
+import re
 import tomllib
 
 import pytest
@@ -202,3 +203,64 @@ def test_garbled_file_fails(tmp_path):
 def test_absent_file_fails(tmp_path):
     with pytest.raises(TemplateError, match="not found"):
         template.load(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize(
+    "changes, says",
+    [
+        ({"site__width": float("inf")}, r"site\.width: expected a number, got inf"),
+        ({"vgnd__top": float("nan")}, r"vgnd\.top: expected a number, got nan"),
+        ({"tracks__met1_count": 10**400}, r"tracks\.met1_count: expected an integer"),
+    ],
+)
+def test_numbers_must_be_finite(changes, says):
+    with pytest.raises(TemplateError, match=says):
+        template.check(variant(**changes))
+
+
+def write(tmp_path, content):
+    path = tmp_path / "ignis_unit.toml"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    else:
+        path.write_text(content)
+    return path
+
+
+def test_empty_file_names_the_file(tmp_path):
+    path = write(tmp_path, "")
+    with pytest.raises(TemplateError, match=rf"^{re.escape(str(path))}: site\.name: missing$"):
+        template.load(path)
+
+
+def test_failed_check_names_the_file(tmp_path):
+    text = template.TEMPLATE_PATH.read_text()
+    path = write(tmp_path, text.replace('rows = ["N", "FS"]', 'rows = ["N", "FX"]'))
+    for load in (template.load, fit.load):
+        with pytest.raises(TemplateError, match=rf"^{re.escape(str(path))}: site\.rows: 'FX'") as caught:
+            load(path)
+        assert str(caught.value).count(str(path)) == 1
+
+
+def test_failed_fit_names_the_file(tmp_path):
+    path = write(tmp_path, template.TEMPLATE_PATH.read_text().replace(f"l = {template.load()['ccs.l']}", "l = 0.10"))
+    with pytest.raises(TemplateError, match=rf"^{re.escape(str(path))}: ccs\.l: 0\.1 um"):
+        fit.load(path)
+    template.load(path)
+
+
+def test_unreadable_file_fails(tmp_path):
+    path = write(tmp_path, "# lengths in \u00b5m\n".encode("latin-1") + template.TEMPLATE_PATH.read_bytes())
+    with pytest.raises(TemplateError, match=rf"^{re.escape(str(path))}: template is not UTF-8 text$"):
+        template.load(path)
+    folder = tmp_path / "folder.toml"
+    folder.mkdir()
+    with pytest.raises(TemplateError, match=rf"^{re.escape(str(folder))}: template cannot be read"):
+        template.load(folder)
+
+
+def test_site_name_is_a_lef_name():
+    for name in ("../../cells/ignis_unit", "ignis unit", "1unit", "ignis_\u00fcnit", ""):
+        with pytest.raises(TemplateError, match=r"site\.name: .* is not a LEF name"):
+            template.check(variant(site__name=name))
+    assert template.check(variant(site__name="other_unit_2"))["site.name"] == "other_unit_2"

@@ -99,4 +99,8 @@ def check(tpl: Template) -> Template:
 
 
 def load(path: Path = template.TEMPLATE_PATH) -> Template:
-    return check(template.load(path))
+    tpl = template.load(path)
+    try:
+        return check(tpl)
+    except TemplateError as err:
+        raise TemplateError(f"{path}: {err}") from None

@@ -56,21 +56,32 @@ PAIRS = (
 )
 
 
+# a file written in nm fails here, because a length in nm on the kit's 5 nm grid is 0 or at least 5
+# while the widest rule in um (nwell_space) is 1.27
+BOUND = 5.0
+
+
 class RulesError(Exception):
     pass
 
 
 def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
         raise RulesError(f"{path}: {key}: expected a length in um, got {value!r}")
+    if value >= BOUND:
+        raise RulesError(f"{path}: {key}: {value!r} is not a value in um (every rule is under {BOUND:g})")
     return float(value)
 
 
 def load(path: Path = PATH) -> SimpleNamespace:
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise RulesError(f"{path}: drawing rules not found") from None
+    except UnicodeDecodeError:
+        raise RulesError(f"{path}: drawing rules are not UTF-8 text") from None
+    except OSError as err:
+        raise RulesError(f"{path}: drawing rules cannot be read ({err.strerror})") from None
     except tomllib.TOMLDecodeError as err:
         raise RulesError(f"{path}: {err}") from None
 

@@ -10,6 +10,8 @@ SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
 # ngspice joins a net named GND to node 0, even inside a subcircuit
 GROUND = re.compile(r"(?<![\w.])GND(?![\w.])")
 
+INCLUDE = re.compile(r"^\s*(\.inc(?:lude)?)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*$", re.IGNORECASE)
+
 
 class KitError(Exception):
     pass
@@ -20,3 +22,67 @@ def kit_models() -> Path:
     if not pdk:
         raise KitError("PDK_ROOT is not set")
     return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def model_section(library, section: str) -> list[str]:
+    """The cards of one `.lib` section of a model library, with its `.include` paths made absolute.
+
+    Given to ngspice in place of `.lib`, which reads every section of the library, so a session loads only
+    the files of its own corner.
+    """
+    library = Path(library)
+    where = f"{library}, section {section}"
+    try:
+        text = library.read_text()
+    except FileNotFoundError:
+        raise KitError(f"{where}: model library not found") from None
+    except UnicodeDecodeError:
+        raise KitError(f"{where}: model library is not text") from None
+    except OSError as err:
+        raise KitError(f"{where}: cannot read the model library ({err.strerror})") from None
+
+    folder = library.resolve().parent
+    cards, inside, found = [], False, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+
+        # section bounds
+        if keyword == ".lib" and inside:
+            if len(words) == 2:
+                raise KitError(f"{where}: no .endl before line {number}")
+            raise KitError(f"{where}: nested '{line.strip()}' in line {number} is not supported")
+        if keyword == ".lib":
+            if len(words) == 2 and words[1].lower() == section.lower():
+                inside, found = True, found + 1
+            continue
+        if keyword == ".endl":
+            if inside and len(words) > 1 and words[1].lower() != section.lower():
+                raise KitError(f"{where}: line {number} closes it with '{line.strip()}'")
+            inside = False
+            continue
+        if not inside:
+            continue
+
+        # includes, relative to the library
+        if keyword in (".inc", ".include"):
+            match = INCLUDE.match(line)
+            if not match:
+                raise KitError(f"{where}: unparsed include '{line.strip()}' in line {number}")
+            path = folder / next(name for name in match.group(2, 3, 4) if name is not None)
+            if not path.is_file():
+                raise KitError(f"{where}: included file {path} in line {number} not found")
+            line = f'{match.group(1)} "{path}"'
+        cards.append(line.strip())
+
+    if inside:
+        raise KitError(f"{where}: no .endl")
+    if found == 0:
+        raise KitError(f"{where}: no such section")
+    if found > 1:
+        raise KitError(f"{where}: the section appears {found} times")
+    if not cards:
+        raise KitError(f"{where}: the section has no cards")
+    return cards

@@ -2,6 +2,9 @@
 
 import os
 import subprocess
+import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,6 +60,15 @@ def extract(entries: list[Cell], out: Path, config: Path = CONFIG, jobs: int = 1
         return dict(zip((entry.name for entry in entries), pool.map(one, entries)))
 
 
+LOCK = threading.Lock()
+
+
+def progress(line: str):
+    with LOCK:
+        sys.stderr.write(line + "\n")
+        sys.stderr.flush()
+
+
 @dataclass
 class Outcome:
     figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=dict)
@@ -75,18 +87,31 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
     groups = assign({name: len(found) for name, found in vectors.items()}, workers)
     by_name = {entry.name: entry for entry in entries}
 
-    def work(k: int, group: list[str]):
-        done = []
+    # every session is set up, and its models read, before the first one runs
+    sessions = []
+    for group in groups:
+        sessions.append([])
         for corner in corners:
             session = Session(corner, [by_name[name] for name in group], texts, models)
             for name in group:
                 for vector in vectors[name]:
                     session.add(vector)
-            folder = run / f"w{k}" / corner.name
+            sessions[-1].append(session)
+
+    def work(k: int, group: list[str]):
+        done = []
+        for session in sessions[k]:
+            corner = session.corner.name
+            folder = run / f"w{k}" / corner
+            start = time.perf_counter()
             try:
-                done.append((corner.name, folder, session.run(folder), len(session.vectors)))
+                done.append((corner, folder, session.run(folder), len(session.vectors)))
+                state = ""
             except CharError as err:
-                done.append((corner.name, folder, err, 0))
+                done.append((corner, folder, err, 0))
+                state = ", failed"
+            progress(f"[char] w{k} {corner}: {', '.join(group)}, {len(session.vectors)} vectors, "
+                     f"{time.perf_counter() - start:.1f} s{state}")
         return done
 
     outcome = Outcome(figures={corner.name: {} for corner in corners}, workers=len(groups))

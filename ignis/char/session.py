@@ -10,7 +10,7 @@ from pathlib import Path
 from ignis import spec
 from ignis.cells import Cell
 from ignis.char import CharError, plan
-from ignis.ngspice import COMPATIBILITY, GROUND, SPICEINIT
+from ignis.ngspice import COMPATIBILITY, GROUND, SPICEINIT, model_section
 from ignis.spec import Corner
 
 BEGIN = "@@vector"
@@ -116,6 +116,7 @@ class Session:
         self.fixtures = [Fixture(i, entry) for i, entry in enumerate(cells)]
         self.netlists = netlists
         self.models = Path(models).resolve()
+        self.section = model_section(self.models, corner.process)
         self.vectors: list[plan.Vector] = []
 
     def fixture(self, name: str) -> Fixture:
@@ -183,12 +184,15 @@ class Session:
         # to about 10 fA in double precision, more than a tenth of ccs_4's off-current at tt
         return self.corner.vdd if vector.kind == "leak" else 0.0
 
+    def model_cards(self) -> list[str]:
+        return [f"* section {self.corner.process} of {self.models}", *self.section]
+
     def deck(self) -> str:
         corner = self.corner
         lines = [
             f"* characterisation of {', '.join(f.entry.name for f in self.fixtures)} at {corner.name} "
             f"(ngspice mode hsa, set in .spiceinit)",
-            f".lib {self.models} {corner.process}",
+            *self.model_cards(),
             f".temp {corner.temp:g}",
             f".options gmin={self.gmin}",
         ]
@@ -236,7 +240,7 @@ class Session:
         return self.parse(result.stdout, folder / "ngspice.out", result.returncode)
 
     def parse(self, text: str, log, status: int = 0) -> dict[str, dict[str, float]]:
-        segments, current = {}, None
+        segments, current, outside = {}, None, []
         for line in text.splitlines():
             words = line.split()
             if len(words) == 2 and words[0] == BEGIN:
@@ -247,6 +251,13 @@ class Session:
                 current = None
             elif current is not None:
                 segments[current].append(line)
+            else:
+                outside.append(line)
+
+        # a fault in the deck (an unknown device, say) stops every vector, so ngspice's own line goes first
+        cells = ", ".join(fixture.entry.name for fixture in self.fixtures)
+        cause = next((line.strip() for line in outside if TROUBLE.search(line)), None)
+        first = [f"{cells} at {self.corner.name}: ngspice: '{cause}'"] if cause else []
 
         results, failures = {}, []
         for number, vector in enumerate(self.vectors):
@@ -256,9 +267,9 @@ class Session:
             except CharError as err:
                 failures.append(f"{where}: {err}")
         if failures:
-            raise CharError("\n".join(failures) + f"\nsee {log}")
+            raise CharError("\n".join(first + failures) + f"\nsee {log}")
         if status != 0:
-            raise CharError(f"{self.corner.name}: ngspice exited with {status}; see {log}")
+            raise CharError("\n".join(first + [f"{self.corner.name}: ngspice exited with {status}; see {log}"]))
         return results
 
     def figures(self, vector: plan.Vector, lines: list[str] | None) -> dict[str, float]:

@@ -3,11 +3,11 @@
 import re
 from pathlib import Path
 
-from ignis import files
 from ignis.char import CharError, plan
 
 BLOCK = re.compile(r"\n[ \t]*// delays from .*?endspecify[ \t]*\n", re.DOTALL)
 END = re.compile(r"^endmodule\b", re.MULTILINE)
+MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 
 
 def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, str, float, float]]:
@@ -57,9 +57,23 @@ def update(text: str, specify: str, path) -> str:
     return text[: ends[0].start()] + specify + text[ends[0].start():]
 
 
-def write(source: Path, target: Path, specify: str):
+def read(path, name: str) -> str:
+    """A cell's Verilog model, which must hold exactly the one module of the cell."""
+    path = Path(path)
     try:
-        text = Path(source).read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise CharError(f"{source}: Verilog model not found") from None
-    files.write_text(target, update(text, specify, source))
+        raise CharError(f"{path}: Verilog model not found") from None
+    except UnicodeDecodeError as err:
+        raise CharError(f"{path}: not UTF-8 text (byte {err.start})") from None
+    except OSError as err:
+        raise CharError(f"{path}: cannot read the Verilog model ({err.strerror})") from None
+
+    modules = MODULE.findall(text)
+    if modules != [name]:
+        found = ", ".join(modules) or "none"
+        raise CharError(f"{path}: expected module {name}, found {found}")
+    ends = len(END.findall(text))
+    if ends != 1:
+        raise CharError(f"{path}: expected one endmodule, found {ends}")
+    return text

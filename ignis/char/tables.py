@@ -6,6 +6,7 @@ from ignis.char.session import timing
 from ignis.spec import Corner
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS = KEYS[:2]
 
 
 def supply_volts(entry: Cell, vector: plan.Vector, vdd: float) -> dict[str, float]:
@@ -36,6 +37,12 @@ def worst(values: dict[str, float]) -> tuple[str, float]:
         raise CharError("no values to pick from")
     key = max(values, key=lambda name: values[name])
     return key, values[key]
+
+
+def mean(values: dict[str, float]) -> float:
+    if not values:
+        raise CharError("no values to average")
+    return sum(values.values()) / len(values)
 
 
 def capacitance(entry: Cell, figures, corner: Corner) -> dict[str, dict[str, float]]:
@@ -78,8 +85,8 @@ def arc_figures(entry: Cell, vector: plan.Vector, values: dict[str, float], corn
     }
 
 
-def grid(size: int) -> list[list[float | None]]:
-    return [[None] * size for _ in range(size)]
+def grid(rows: int, columns: int) -> list[list[float | None]]:
+    return [[None] * columns for _ in range(rows)]
 
 
 def arcs(entry: Cell, figures, corner: Corner, leak: dict[str, float]) -> list[dict]:
@@ -93,17 +100,59 @@ def arcs(entry: Cell, figures, corner: Corner, leak: dict[str, float]) -> list[d
             "sense": vector.sense,
             "slews": list(plan.SLEWS),
             "loads": list(plan.loads(entry)),
-            **{name: grid(len(plan.SLEWS)) for name in KEYS + ("rise_power", "fall_power")},
+            **{name: grid(len(plan.SLEWS), len(plan.LOADS)) for name in KEYS + ("rise_power", "fall_power")},
         })
         i, j = vector.point
         values = arc_figures(entry, vector, figures[vector.label], corner, leak)
+        positive(entry, vector, values, corner)
         for name, value in values.items():
             arc[name][i][j] = pick_worst(arc[name][i][j], value)
     for arc in merged.values():
         for name in KEYS + ("rise_power", "fall_power"):
             if any(value is None for row in arc[name] for value in row):
                 raise CharError(f"{entry.name}: {name} of {arc['related_pin']}->{arc['output']} has holes")
+        monotonic(entry, arc, corner)
     return list(merged.values())
+
+
+def earliest(vector: plan.Vector) -> float:
+    """Least delay in ns that an output can show: it cannot cross before its input starts to move.
+
+    A delay below zero and above this is real for a slow input and a light load (the kit's own Liberty has such
+    entries), so only a delay at or below it fails, and with it a measurement taken on the wrong edge.
+    """
+    return -timing(vector).ramp * plan.DELAY_AT
+
+
+def positive(entry: Cell, vector: plan.Vector, values: dict[str, float], corner: Corner):
+    i, j = vector.point
+    where = f"{entry.name} at {corner.name}, vector '{vector.name}' (point {i},{j})"
+    for name in DELAYS:
+        if not values[name] > earliest(vector):
+            raise CharError(f"{where}: {name} is {values[name]:.4g} ns, before the input starts to move "
+                            f"({earliest(vector):.4g} ns)")
+    for name in KEYS[2:]:
+        if not values[name] > 0:
+            raise CharError(f"{where}: {name} is {values[name]:.4g} ns, not a positive time")
+
+
+def monotonic(entry: Cell, arc: dict, corner: Corner):
+    """Delays must not fall as the load grows at a fixed slew.
+
+    Transitions are left out because fah_1, xor3_1 and xnor3_1 of sky130_fd_sc_hd have fall_transition tables
+    that dip with load at tt. The slew axis is left out because the delay of a fast gate can fall as its input
+    slows.
+    """
+    loads = arc["loads"]
+    for name in DELAYS:
+        for i, values in enumerate(arc[name]):
+            for j in range(1, len(values)):
+                if values[j] < values[j - 1]:
+                    raise CharError(
+                        f"{entry.name} at {corner.name}: {name} of {arc['related_pin']}->{arc['output']} "
+                        f"({arc['sense']}) falls from {values[j - 1]:.4g} to {values[j]:.4g} ns as the load "
+                        f"grows from {loads[j - 1]:g} to {loads[j]:g} pF at slew {arc['slews'][i]:g} ns "
+                        f"(points {i},{j - 1} and {i},{j})")
 
 
 def pick_worst(old: float | None, new: float) -> float:

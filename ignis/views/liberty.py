@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from ignis.cells import Cell
-from ignis.char import CharError, plan
+from ignis.char import CharError, plan, tables
 from ignis import spec
 from ignis.spec import Corner
 
@@ -14,7 +14,7 @@ MODE = "ngspice mode hsa (set ngbehavior=hsa)"
 # pg_type of each supply port, by role
 PG_TYPES = {
     "gated": {"VPWR": "primary_power", "VGND": "primary_ground", "GND": "pwell"},
-    "vigilant": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
+    "vigilant": {"VPWR": "primary_power", "VGND": "primary_ground", "GND": "backup_ground"},
     "switch": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "internal_ground"},
     "tap": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
     "fill": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
@@ -81,7 +81,30 @@ class Writer:
         self.close()
 
 
-def header(out: Writer, corner: Corner):
+def fits(entry: Cell, arc: dict, key: str):
+    values, slews, loads = arc[key], arc["slews"], arc["loads"]
+    if len(values) != len(slews) or any(len(values_row) != len(loads) for values_row in values):
+        widths = "/".join(str(width) for width in sorted({len(values_row) for values_row in values})) or "0"
+        raise CharError(f"{entry.name}: {key} of {arc['related_pin']}->{arc['output']} has {len(values)} rows of "
+                        f"{widths} values, not {len(slews)} rows (slews) of {len(loads)} (loads)")
+
+
+def templates(entries: list[Cell], reduced: dict[str, dict]) -> dict[tuple, str]:
+    """A name for each pair of slew and load indices that the tables use, one per drive."""
+    names = {}
+    for entry in entries:
+        for arc in reduced[entry.name]["arcs"]:
+            key = (tuple(arc["slews"]), tuple(arc["loads"]))
+            if key in names:
+                continue
+            name = f"x{plan.drive(entry)}"
+            if name in names.values():
+                raise CharError(f"{entry.name}: tables of drive {plan.drive(entry)} with a second pair of indices")
+            names[key] = name
+    return names
+
+
+def header(out: Writer, corner: Corner, indices: dict[tuple, str]):
     out.lines.append(f"/* {HEADER}; {MODE}, gmin {spec.load().gmin} */")
     out.open(f"library ({name(corner)})")
     out.line("technology (cmos);")
@@ -119,14 +142,15 @@ def header(out: Writer, corner: Corner):
     out.close()
     out.attribute("default_operating_conditions", corner.name)
 
-    for kind, template, first in (("lu_table_template", "ignis_delay", "input_net_transition"),
-                                  ("power_lut_template", "ignis_energy", "input_transition_time")):
-        out.open(f"{kind} ({template})")
-        out.attribute("variable_1", first)
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f'index_1 ("{row(plan.SLEWS)}");')
-        out.line(f'index_2 ("{row(plan.LOADS)}");')
-        out.close()
+    for (slews, loads), suffix in indices.items():
+        for kind, template, first in (("lu_table_template", "ignis_delay", "input_net_transition"),
+                                      ("power_lut_template", "ignis_energy", "input_transition_time")):
+            out.open(f"{kind} ({template}_{suffix})")
+            out.attribute("variable_1", first)
+            out.attribute("variable_2", "total_output_net_capacitance")
+            out.line(f'index_1 ("{row(slews)}");')
+            out.line(f'index_2 ("{row(loads)}");')
+            out.close()
 
 
 def pg_pins(out: Writer, entry: Cell):
@@ -144,7 +168,7 @@ def pg_pins(out: Writer, entry: Cell):
         out.close()
 
 
-def cell(out: Writer, entry: Cell, figures: dict, cell_area: float):
+def cell(out: Writer, entry: Cell, figures: dict, cell_area: float, indices: dict[tuple, str]):
     out.open(f"cell ({entry.name})")
     out.attribute("area", number(cell_area))
     if entry.role == "vigilant":
@@ -160,7 +184,7 @@ def cell(out: Writer, entry: Cell, figures: dict, cell_area: float):
         out.attribute("dont_use", "true")
 
     leakage = figures["leakage"]
-    out.attribute("cell_leakage_power", number(max(leakage.values())))
+    out.attribute("cell_leakage_power", number(tables.mean(leakage)))
     for condition, value in leakage.items():
         out.open("leakage_power ()")
         if condition:
@@ -184,41 +208,45 @@ def cell(out: Writer, entry: Cell, figures: dict, cell_area: float):
         out.close()
 
     for pin in plan.outputs(entry):
+        arcs = [arc for arc in figures["arcs"] if arc["output"] == pin]
         out.open(f"pin ({pin})")
         out.attribute("direction", "output")
         out.attribute("function", f'"{entry.functions[pin]}"')
-        out.attribute("max_capacitance", number(plan.loads(entry)[-1]))
+        out.attribute("max_capacitance", number(min((arc["loads"][-1] for arc in arcs),
+                                                    default=plan.loads(entry)[-1])))
         out.attribute("power_down_function", f'"!VPWR + {ground}"')
         out.attribute("related_power_pin", "VPWR")
         out.attribute("related_ground_pin", ground)
-        for arc in figures["arcs"]:
-            if arc["output"] != pin:
-                continue
+        for arc in arcs:
+            suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
             out.open("timing ()")
             out.attribute("related_pin", f'"{arc["related_pin"]}"')
             out.attribute("timing_sense", arc["sense"])
             out.attribute("timing_type", "combinational")
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out.table(key, "ignis_delay", arc["slews"], arc["loads"], arc[key])
+                fits(entry, arc, key)
+                out.table(key, f"ignis_delay_{suffix}", arc["slews"], arc["loads"], arc[key])
             out.close()
-        for arc in figures["arcs"]:
-            if arc["output"] != pin:
-                continue
+        for arc in arcs:
+            suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
             out.open("internal_power ()")
             out.attribute("related_pin", f'"{arc["related_pin"]}"')
             for key in ("rise_power", "fall_power"):
-                out.table(key, "ignis_energy", arc["slews"], arc["loads"], arc[key])
+                fits(entry, arc, key)
+                out.table(key, f"ignis_energy_{suffix}", arc["slews"], arc["loads"], arc[key])
             out.close()
         out.close()
     out.close()
 
 
 def render(corner: Corner, entries: list[Cell], reduced: dict[str, dict], areas: dict[str, float]) -> str:
+    missing = [entry.name for entry in entries if entry.name not in reduced]
+    if missing:
+        raise CharError(f"{', '.join(missing)}: no figures at {corner.name}")
+    indices = templates(entries, reduced)
     out = Writer()
-    header(out, corner)
+    header(out, corner, indices)
     for entry in entries:
-        if entry.name not in reduced:
-            raise CharError(f"{entry.name}: no figures at {corner.name}")
-        cell(out, entry, reduced[entry.name], areas[entry.name])
+        cell(out, entry, reduced[entry.name], areas[entry.name], indices)
     out.close()
     return "\n".join(out.lines) + "\n"

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ignis import ROOT, ccs_study, spec
-from ignis.ccs_study import Candidate, StudyError
+from ignis.ccs_study import Bin, Candidate, Run, StudyError
 from ignis.cells import generator
 from ignis.layout import fit
 from ignis.template import TemplateError
@@ -21,6 +21,15 @@ NETLIST = """* ccs_4, extracted by Magic
 X0 VGND__label2xt0 SC GND__label0xt0 GND sky130_fd_pr__nfet_01v8 w=1.08 l=0.18
 Rw0 GND GND__label0xt0 5.6
 Rw1 VGND VGND__label2xt0 0.04
+.ends ccs_4
+"""
+
+
+FINGERS = """.subckt ccs_4 SC VPWR VGND GND
+X0 VGND SC GND GND sky130_fd_pr__nfet_01v8 w=1.08 l=0.18
+X1 VGND SC GND GND sky130_fd_pr__nfet_01v8 ad=0.1512 pd=1.36
++ w=1.08 l=0.18
+Rw0 GND GND__label0xt0 5.6
 .ends ccs_4
 """
 
@@ -120,6 +129,33 @@ def test_pick_takes_lowest_product():
     assert ccs_study.pick({"0p15": 2.0e-9, "0p50": 1.0e-9}) == "0p50"
 
 
+def figures_of(products):
+    """Ron of 100 ohm at every length, with Ioff set so that Ron x Ioff takes the given value."""
+    figures = {}
+    for tag in ccs_study.LENGTHS:
+        figures[f"ron_{tag}"] = 100.0
+        figures[f"ioff_pa_{tag}"] = products.get(tag, 1e-8) / 100.0 * 1e12
+    return figures
+
+
+@pytest.mark.parametrize("first, second", [("0p17", "0p18"), ("0p18", "0p17")])
+def test_choose_takes_lowest_product_at_the_worse_corner(first, second):
+    # the lower tt product of the second length must not decide, its ss product is the worse one
+    results = {
+        "tt": figures_of({first: 2.0e-9, second: 1.0e-9}),
+        "ss": figures_of({first: 2.5e-9, second: 3.0e-9}),
+    }
+    for order in (results, dict(reversed(results.items()))):
+        worse, choice = ccs_study.choose(order)
+        assert choice == first
+        assert worse[first] == "ss" and worse[second] == "ss"
+
+
+@pytest.mark.parametrize("length, text", [(0.15, "0.15"), (0.165, "0.165"), (0.2, "0.20"), (0.5, "0.50")])
+def test_microns_keeps_the_grid(length, text):
+    assert ccs_study.microns(length) == text
+
+
 # candidate layouts
 
 def test_candidate_template_changes_only_the_length():
@@ -196,6 +232,28 @@ def test_renamed_netlist_must_exist(tmp_path):
         ccs_study.renamed(candidate("0p18", tmp_path / "absent.spice"))
 
 
+@pytest.mark.parametrize(
+    "change, fault",
+    [
+        # one gate snapped off the drawn length, as the generator does at 0.165 um
+        (("nfet_01v8 w=1.08 l=0.18\nX1", "nfet_01v8 w=1.08 l=0.16\nX1"), "X0 has l=0.16, drawn 0.18"),
+        (("+ w=1.08", "+ w=1.02"), "X1 has w=1.02, drawn 1.08"),
+        (("w=1.08 l=0.18\nX1", "w=1.08 l=0.1x8\nX1"), "X0 has l=0.1x8"),
+        (("X0 ", "X5 "), "has no finger X0"),
+        (("X1 VGND SC GND GND sky130_fd_pr__nfet_01v8", "X1 VGND SC GND GND nokit_fd_pr__nfet_01v8"), "mixes devices"),
+    ],
+)
+def test_finger_device_needs_the_drawn_size(tmp_path, change, fault):
+    text = FINGERS.replace(*change)
+    assert text != FINGERS
+    with pytest.raises(StudyError, match=re.escape(fault)):
+        ccs_study.finger_device(candidate("0p18", tmp_path / "ccs_4.spice"), text)
+
+
+def test_finger_device_names_the_device(tmp_path):
+    assert ccs_study.finger_device(candidate("0p18", tmp_path / "ccs_4.spice"), FINGERS) == "sky130_fd_pr__nfet_01v8"
+
+
 LIBRARY = """* models
 .lib {first}
 .param MC_MM_SWITCH=0
@@ -208,29 +266,12 @@ LIBRARY = """* models
 """
 
 
-@pytest.mark.parametrize("first, second", [("tt", "ss"), ("ss", "tt")])
-def test_model_section_picks_its_corner(tmp_path, first, second):
-    library = tmp_path / "sky130.lib.spice"
-    library.write_text(LIBRARY.format(first=first, second=second))
-    for process in ("tt", "ss"):
-        other = "ss" if process == "tt" else "tt"
-        text = ccs_study.model_section(library, process)
-        assert f".include {tmp_path}/continuous/parameters_{process}.spice" in text
-        assert f"parameters_{other}" not in text
-
-
-def test_model_section_fails_without_its_corner(tmp_path):
+def test_model_section_fault_stops_the_study(tmp_path):
+    """The section reader is ignis.ngspice's, tested in test_ngspice; its faults reach the study as its own."""
     library = tmp_path / "sky130.lib.spice"
     library.write_text(LIBRARY.format(first="tt", second="ss"))
-    with pytest.raises(StudyError, match="no section ff"):
+    with pytest.raises(StudyError, match="section ff: no such section"):
         ccs_study.model_section(library, "ff")
-
-
-def test_model_section_fails_without_endl(tmp_path):
-    library = tmp_path / "sky130.lib.spice"
-    library.write_text(LIBRARY.format(first="tt", second="ss").replace(".endl ss\n", ""))
-    with pytest.raises(StudyError, match="section ss has no .endl"):
-        ccs_study.model_section(library, "ss")
 
 
 def test_model_section_fails_without_library(tmp_path):
@@ -238,14 +279,194 @@ def test_model_section_fails_without_library(tmp_path):
         ccs_study.model_section(tmp_path / "absent.lib.spice", "tt")
 
 
+# model bins
+
+# a made-up table: two widths, with edges at 0.18 and 0.25 um for W = 1 to 3 um and at 0.2 um below
+STAND_IN = [
+    Bin("nokit_model.1", 0.15, 0.18, 1.0, 3.0),
+    Bin("nokit_model.2", 0.18, 0.25, 1.0, 3.0),
+    Bin("nokit_model.3", 0.25, 0.5, 1.0, 3.0),
+    Bin("nokit_model.4", 0.15, 0.2, 0.42, 1.0),
+    Bin("nokit_model.5", 0.2, 0.5, 0.42, 1.0),
+]
+
+
+@pytest.mark.parametrize(
+    "length, edge, hsa, default",
+    [
+        (0.15, False, "nokit_model.1", "nokit_model.1"),
+        (0.17, False, "nokit_model.1", "nokit_model.1"),
+        (0.18, True, "nokit_model.2", "nokit_model.1"),
+        (0.2, False, "nokit_model.2", "nokit_model.2"),
+        (0.25, True, "nokit_model.3", "nokit_model.2"),
+        (0.35, False, "nokit_model.3", "nokit_model.3"),
+        (0.5, False, "nokit_model.3", "nokit_model.3"),
+    ],
+)
+def test_bin_edges_of_a_stand_in_table(length, edge, hsa, default):
+    for table in (STAND_IN, STAND_IN[::-1]):
+        assert ccs_study.on_edge(table, length, 1.08) is edge
+        assert ccs_study.binned(table, length, 1.08, hsa=True).name == hsa
+        assert ccs_study.binned(table, length, 1.08, hsa=False).name == default
+
+
+def test_bin_edges_follow_the_width():
+    assert ccs_study.on_edge(STAND_IN, 0.2, 0.5)
+    assert not ccs_study.on_edge(STAND_IN, 0.18, 0.5)
+    assert ccs_study.binned(STAND_IN, 0.2, 0.5, hsa=True).name == "nokit_model.5"
+    assert ccs_study.binned(STAND_IN, 0.2, 0.5, hsa=False).name == "nokit_model.4"
+
+
+@pytest.mark.parametrize("length, width", [(0.145, 1.08), (0.505, 1.08), (0.18, 3.5)])
+def test_length_outside_every_bin_fails(length, width):
+    with pytest.raises(StudyError, match="no bin holds"):
+        ccs_study.binned(STAND_IN, length, width, hsa=True)
+
+
+MODELS = """* stand-in models
+.subckt nokit_fd_pr__nfet_01v8 d g s b mult=1
+.param l = 1 w = 1
+Mnokit_fd_pr__nfet_01v8 d g s b nokit_model l = {l} w = {w}
+.ends nokit_fd_pr__nfet_01v8
+
+.model nokit_model.2 nmos
++ level = 54 lmin = 1.8E-7 lmax = 2.5E-7
+* + lmin = 9
++ wmin = 1E-6 wmax = 3E-6
+.model nokit_model.1 nmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 1E-6
++ wmax = 3E-6 version = 4.5
+.model other_model.1 nmos
++ lmin = 1E-7 lmax = 1E-6 wmin = 1E-6 wmax = 3E-6
+"""
+
+
+def models_section(tmp_path, text):
+    (tmp_path / "models.spice").write_text(text)
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    return f".include {tmp_path}/empty.spice\n.include {tmp_path}/models.spice\n"
+
+
+def test_bin_table_reads_the_bins_of_the_device(tmp_path):
+    source, table = ccs_study.bin_table(models_section(tmp_path, MODELS), "nokit_fd_pr__nfet_01v8")
+    assert source == tmp_path / "models.spice"
+    assert table == [
+        Bin("nokit_model.2", 0.18, 0.25, 1.0, 3.0),
+        Bin("nokit_model.1", 0.15, 0.18, 1.0, 3.0),
+    ]
+
+
+@pytest.mark.parametrize(
+    "old, new, fault",
+    [
+        ("lmin = 1.8E-7", "lmin = 1.8E-7x", "model nokit_model.2 gives lmin = '1.8E-7x'"),
+        ("+ wmax = 3E-6 version", "+ version", "model nokit_model.1 gives no wmax"),
+        ("lmax = 2.5E-7", "lmax = 1.5E-7", "model nokit_model.2 has empty bin"),
+        ("Mnokit_fd_pr__nfet_01v8 d g s b nokit_model l = {l} w = {w}\n", "", "holds no transistor card"),
+        ("nokit_model l = {l}", "nokit_absent l = {l}", "no bins of model nokit_absent"),
+        (".subckt nokit_fd_pr__nfet_01v8", ".subckt nokit_fd_pr__pfet_01v8", "no model file of the corner defines"),
+    ],
+)
+def test_bin_table_fails_on_garbled_models(tmp_path, old, new, fault):
+    assert old in MODELS
+    section = models_section(tmp_path, MODELS.replace(old, new))
+    with pytest.raises(StudyError, match=re.escape(fault)):
+        ccs_study.bin_table(section, "nokit_fd_pr__nfet_01v8")
+
+
+def test_bin_table_fails_on_missing_model_file(tmp_path):
+    with pytest.raises(StudyError, match="absent.spice: model file cannot be read"):
+        ccs_study.bin_table(f".include {tmp_path}/absent.spice\n", "nokit_fd_pr__nfet_01v8")
+
+
+def test_kit_bins_at_the_finger_width():
+    library = ccs_study.kit_models()
+    source, table = ccs_study.bin_table(ccs_study.model_section(library, "tt"), "sky130_fd_pr__nfet_01v8")
+    assert source.name == "models_fet.spice"
+    edges = [length for length in ccs_study.LENGTHS.values() if ccs_study.on_edge(table, length, 1.08)]
+    assert edges == [0.18, 0.25, 0.5]
+    lower = ccs_study.binned(table, 0.18, 1.08, hsa=False)
+    upper = ccs_study.binned(table, 0.18, 1.08, hsa=True)
+    assert (lower.lmin, lower.lmax, upper.lmin, upper.lmax) == (0.15, 0.18, 0.18, 0.25)
+
+
+SHOWMOD = """bin_{tag}
+ BSIM4v5 models (Berkeley Short Channel IGFET Model-4)
+      model xon_{tag}.x0:nshort_m
+
+       lmin               {lmin}
+       lmax               2.5e-07
+       wmin                 1e-06
+       wmax                 3e-06
+
+"""
+
+
+def test_parse_bins_reads_showmod():
+    text = SHOWMOD.format(tag="0p18", lmin="1.8e-07") + SHOWMOD.format(tag="0p20", lmin="1.8e-07")
+    assert ccs_study.parse_bins("tt", text, ["0p18", "0p20"]) == {
+        "0p18": (0.18, 0.25, 1.0, 3.0),
+        "0p20": (0.18, 0.25, 1.0, 3.0),
+    }
+
+
+@pytest.mark.parametrize(
+    "text, fault",
+    [
+        (SHOWMOD.format(tag="0p18", lmin="1.8e-07"),
+         "bin of 0p20 missing from ngspice output (lmin, lmax, wmin, wmax)"),
+        (SHOWMOD.format(tag="0p18", lmin="1.8e-07") + "bin_0p20\nNo matching instances or models\n",
+         "bin of 0p20 missing"),
+        (SHOWMOD.format(tag="0p18", lmin="1.8e-07") + SHOWMOD.format(tag="0p20", lmin="?????????"),
+         "bin of 0p20: lmin garbled"),
+        (SHOWMOD.format(tag="0p18", lmin="1.8e-07").replace("lmax", "lmin", 1)
+         + SHOWMOD.format(tag="0p20", lmin="1.8e-07"), "bin of 0p18: lmin printed twice"),
+    ],
+)
+def test_parse_bins_fails_on_missing_or_garbled_output(text, fault):
+    with pytest.raises(StudyError, match=re.escape(f"tt: {fault}")):
+        ccs_study.parse_bins("tt", text, ["0p18", "0p20"])
+
+
+def stand_in_candidates(tmp_path):
+    return {tag: candidate(tag, tmp_path / f"{tag}.spice") for tag in ("0p17", "0p18", "0p25")}
+
+
+@pytest.mark.parametrize("hsa, names", [(True, ("1", "2", "3")), (False, ("1", "1", "2"))])
+def test_check_bins_names_the_expected_bins(tmp_path, hsa, names):
+    chosen = stand_in_candidates(tmp_path)
+    limits = {b.name: (b.lmin, b.lmax, b.wmin, b.wmax) for b in STAND_IN}
+    reported = {tag: limits[f"nokit_model.{name}"] for tag, name in zip(chosen, names)}
+    taken = ccs_study.check_bins("tt", STAND_IN, reported, chosen, hsa)
+    assert [taken[tag].name for tag in chosen] == [f"nokit_model.{name}" for name in names]
+
+
+@pytest.mark.parametrize("hsa, wrong, expected", [(True, "1", "2"), (False, "2", "1")])
+def test_check_bins_fails_on_the_other_bin_of_an_edge(tmp_path, hsa, wrong, expected):
+    chosen = {"0p18": candidate("0p18", tmp_path / "0p18.spice")}
+    taken = next(b for b in STAND_IN if b.name == f"nokit_model.{wrong}")
+    reported = {"0p18": (taken.lmin, taken.lmax, taken.wmin, taken.wmax)}
+    mode = "hsa" if hsa else "default"
+    fault = f"tt: ngspice took nokit_model.{wrong} for L = 0.18 um in {mode} mode, expected nokit_model.{expected}"
+    with pytest.raises(StudyError, match=re.escape(fault)):
+        ccs_study.check_bins("tt", STAND_IN, reported, chosen, hsa)
+
+
+def test_check_bins_fails_on_a_bin_not_in_the_table(tmp_path):
+    chosen = {"0p18": candidate("0p18", tmp_path / "0p18.spice")}
+    with pytest.raises(StudyError, match="which the model file does not hold"):
+        ccs_study.check_bins("tt", STAND_IN, {"0p18": (0.18, 0.2, 1.0, 3.0)}, chosen, True)
+
+
 # ngspice
 
 def bare_candidates(folder, model="sky130_fd_pr__nfet_01v8"):
-    """Five fingers of W = 1.08 um at every length, with no wiring."""
+    """Five fingers of W = 1.08 um at every length, with no wiring, named X0 to X4 as Magic names them."""
     chosen = {}
     for tag, length in ccs_study.LENGTHS.items():
         netlist = folder / f"{tag}.spice"
-        netlist.write_text(ccs_study.schematic(5, 1.08, length, model))
+        netlist.write_text(re.sub(r"^XM(\d)", lambda m: f"X{int(m.group(1)) - 1}",
+                                  ccs_study.schematic(5, 1.08, length, model), flags=re.MULTILINE))
         chosen[tag] = Candidate(tag, length, 5, 1.08, 9.5904, netlist)
     return chosen
 
@@ -254,7 +475,7 @@ def test_typical_corner_runs(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     corner = next(c for c in spec.load().corners if c.process == "tt")
     run = tmp_path / "run"
-    figures = ccs_study.run_corner(corner, run, bare_candidates(tmp_path))
+    figures = ccs_study.run_corner(corner, run, bare_candidates(tmp_path)).figures
 
     # one transistor a length in a deck of its own; only the models are shared with the study's run
     lines = ["second estimate of Ron x W", ".include corner.spice", ".options gmin=1e-15", "vg g 0 {vdd}"]
@@ -273,6 +494,21 @@ def test_typical_corner_runs(tmp_path):
         assert figures[f"ron_{tag}"] * 5 * 1.08 == pytest.approx(reference, rel=0.10)
 
 
+def test_both_modes_take_their_bins_at_an_edge(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    corner = next(c for c in spec.load().corners if c.process == "tt")
+    chosen = bare_candidates(tmp_path)
+    upper = ccs_study.run_corner(corner, tmp_path / "hsa", chosen, hsa=True)
+    lower = ccs_study.run_corner(corner, tmp_path / "default", chosen, hsa=False)
+    assert "ngbehavior=hsa" in (tmp_path / "hsa" / ".spiceinit").read_text()
+    assert "ngbehavior" not in (tmp_path / "default" / ".spiceinit").read_text()
+    assert upper.edges["0p18"] and not upper.edges["0p17"]
+    assert (upper.bins["0p18"].lmin, upper.bins["0p18"].lmax) == (0.18, 0.25)
+    assert (lower.bins["0p18"].lmin, lower.bins["0p18"].lmax) == (0.15, 0.18)
+    assert upper.bins["0p17"] == lower.bins["0p17"] == lower.bins["0p18"]
+    assert upper.bins["0p20"] == lower.bins["0p20"] == upper.bins["0p18"]
+
+
 def test_ngspice_failure_fails(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     corner = next(c for c in spec.load().corners if c.process == "tt")
@@ -287,6 +523,42 @@ def test_missing_candidate_fails_before_ngspice(tmp_path):
     with pytest.raises(StudyError, match="no candidate layout for 0p35"):
         ccs_study.run_corner(corner, tmp_path / "run", chosen)
     assert not (tmp_path / "run" / "ngspice.out").exists()
+
+
+# report
+
+def stand_in_runs(tmp_path):
+    corners = [spec.Corner("tt", "tt", 1.8, 25.0), spec.Corner("ss", "ss", 1.6, 100.0)]
+    chosen = {tag: Candidate(tag, length, 5, 1.08, 9.5904, tmp_path / f"{tag}.spice")
+              for tag, length in ccs_study.LENGTHS.items()}
+    runs = {}
+    for hsa in (True, False):
+        runs[hsa] = {}
+        for corner in corners:
+            figures = {}
+            for index, tag in enumerate(ccs_study.LENGTHS):
+                figures.update({f"ron_{tag}": 200.0 + 10 * index, f"ioff_pa_{tag}": 1.0 + index % 3,
+                                f"ron_fit_{tag}": 200.0, f"ioff_pa_tran_{tag}": 1.0})
+            bins = {tag: ccs_study.binned(STAND_IN, length, 1.08, hsa)
+                    for tag, length in ccs_study.LENGTHS.items()}
+            edges = {tag: ccs_study.on_edge(STAND_IN, length, 1.08)
+                     for tag, length in ccs_study.LENGTHS.items()}
+            runs[hsa][corner.name] = Run(figures, bins, edges, tmp_path / "models.spice")
+    return corners, chosen, runs
+
+
+def test_report_gives_both_bins_at_every_edge(tmp_path):
+    corners, chosen, runs = stand_in_runs(tmp_path)
+    text = ccs_study.report(corners, chosen, runs, [], [], 0.18)
+    section = text.split("## Simulator mode")[1].split("\n## ")[0]
+    for corner in ("tt", "ss"):
+        for length, upper, lower in [("0.18", "nokit_model.2", "nokit_model.1"),
+                                     ("0.25", "nokit_model.3", "nokit_model.2")]:
+            row = next(line for line in section.splitlines() if line.startswith(f"| {corner} | {length} |"))
+            cells = [cell.strip() for cell in row.split("|")[1:-1]]
+            assert cells[2:4] == ["yes", upper] and cells[6] == lower
+    assert "the library's figures model it with nokit_model.2, the bin from 0.18 to 0.25 um" in section
+    assert "Of the candidates, 0.18 and 0.25 um are edges" in section
 
 
 # command line
@@ -341,6 +613,15 @@ def test_missing_pdk_fails_without_report(tmp_path):
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
     assert not report.exists()
+
+
+@pytest.mark.parametrize("arguments", [("--spec", "absent.toml"), ("--jobs", "0")])
+def test_bad_input_exits_2(tmp_path, arguments):
+    """--jobs 0 cannot fail on af01a13, whose argparse refuses the unknown option with exit 2 as well."""
+    result = run_study(*arguments, "--report", tmp_path / "report.md")
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "report.md").exists()
 
 
 def test_report_directory_fails(tmp_path):

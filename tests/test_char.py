@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ignis import ROOT, spec
+from ignis import ROOT, spec, template
 from ignis.cells import Cell, cell
 from ignis.char import CharError, logic, netlist, plan, run, tables
 from ignis.char.session import BEGIN, END, Session
@@ -116,7 +116,8 @@ def test_session_deck_sets_gmin_threads_and_mode(tmp_path):
     deck = (tmp_path / "session.sp").read_text()
     assert f".options gmin={SPEC.gmin}\n" in deck
     assert "set num_threads=1\n" in deck
-    assert re.findall(r"^\.lib (\S+) tt$", deck, re.MULTILINE) == [str(MODELS)]
+    assert re.findall(r'^\.include "(\S+)"$', deck, re.MULTILINE) == [str(CASES / "devices.spice")]
+    assert not re.search(r"^\.lib\b", deck, re.MULTILINE)
     assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
 
 
@@ -248,7 +249,7 @@ def test_model_loads_are_workers_times_corners(tmp_path, small_grid, jobs, worke
     assert outcome.workers == workers
     assert len(outcome.sessions) == workers * 2
     decks = sorted(tmp_path.glob("w*/*/session.sp"))
-    loads = sum(len(re.findall(r"^\.lib ", deck.read_text(), re.MULTILINE)) for deck in decks)
+    loads = sum(len(re.findall(r'^\.include ".*devices\.spice"$', deck.read_text(), re.MULTILINE)) for deck in decks)
     assert len(decks) == loads == workers * 2
     assert outcome.simulations == 2 * sum(len(plan.vectors(cell(name))) for name in NAMES)
 
@@ -381,7 +382,7 @@ def test_liberty_supplies_by_role():
 def test_liberty_tables_are_five_by_five():
     timing = group(group(rendered(), "cell (bufv_2)"), "timing ()")
     for kind in tables.KEYS:
-        values = group(timing, f"{kind} (ignis_delay)")
+        values = group(timing, f"{kind} (ignis_delay_x2)")
         assert values.count('"') == 2 * 7
 
 
@@ -431,7 +432,7 @@ def committed(corner) -> str:
 
 
 def table_entry(text: str, name: str, kind: str, i: int, j: int) -> float:
-    rows = re.findall(r'"([^"]*)"', group(group(text, f"cell ({name})"), f"{kind} (ignis_delay)").split("values")[1])
+    rows = re.findall(r'"([^"]*)"', group(group(text, f"cell ({name})"), f"{kind} (ignis_delay").split("values")[1])
     return float(rows[i].split(",")[j])
 
 
@@ -450,10 +451,11 @@ def leakage_of(text: str, name: str, when: str) -> float:
 
 
 def study_ioff(corner) -> float:
-    """Ioff in pA of the 0.18 um candidate, from the CCS study's own deck."""
+    """Ioff in pA of the candidate at the template's L, from the CCS study's own deck."""
     text = (ROOT / "reports" / "ccs_study.md").read_text()
     section = text.split(f"## Corner {corner.name}")[1].split("## ")[0]
-    row = next(line for line in section.splitlines() if line.startswith("| 0.18 |"))
+    length = f"| {template.load()['ccs.l']:.2f} |"
+    row = next(line for line in section.splitlines() if line.startswith(length))
     return float(row.split("|")[3])
 
 

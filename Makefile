@@ -6,10 +6,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/ignis.toml
 
-# wall time of each step, for the budget rows
-timed = start=$$(date +%s); $(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+# wall time of each step, for the budget rows, with a line every TICK seconds while it runs; the subshell keeps
+# the step's status for a caller's ||, and the ticker sleeps 1 s at a time so that no sleep outlives the step
+# holding its output open
+TICK ?= 20
+timed = ( start=$$(date +%s); \
+	( while sleep 1; do [ $$(( ($$(date +%s) - start) % $(TICK) )) -eq 0 ] && \
+		echo "[wait] $(2): $$(( $$(date +%s) - start )) s"; done ) & ticker=$$!; \
+	trap 'kill $$ticker 2>/dev/null' EXIT; \
+	$(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block block-locked block-stages test pytest signoff pending clean
 
 all: cells lib ccs-study block
 
@@ -21,7 +28,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@$(call timed,$(PY) -m pip install -q --disable-pip-version-check -e '.[test]',install)
 	touch $@
 
 # every cell of ignis.cells.LIBRARY
@@ -58,11 +65,29 @@ ccs-decap: gds
 platform: venv
 	$(PY) -m ignis.platform
 
-# the routed block of the row cells, through ORFS on flow/ignis
-block: gds platform
-	@rm -rf $(BLOCK)
-	@$(call timed,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
-		WORK_HOME=$(CURDIR)/$(BLOCK)/orfs finish > $(BLOCK).log 2>&1,block) || { tail -40 $(BLOCK).log; exit 1; }
+# the routed block of the row cells, through ORFS on flow/ignis, one stage at a time; the lock keeps a
+# second make block in this clone from deleting the first one's work
+BLOCK_LOCK ?= build/block.lock
+BLOCK_STAGES := synth floorplan place cts route finish
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	WORK_HOME=$(abspath $(BLOCK))/orfs
+
+block:
+	@mkdir -p $(dir $(BLOCK_LOCK))
+	@flock -n -E 75 $(BLOCK_LOCK) $(MAKE) --no-print-directory block-locked || \
+		{ status=$$?; [ $$status -eq 75 ] && echo "make block: another make block holds $(BLOCK_LOCK) in this clone"; \
+		  exit $$status; }
+
+block-locked: gds platform
+	@$(MAKE) --no-print-directory block-stages
+
+block-stages:
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@for stage in $(BLOCK_STAGES); do \
+		$(call timed,$(ORFS) $$stage >> $(BLOCK)/orfs.log 2>&1,block $$stage) || \
+			{ echo "make block: ORFS stage $$stage failed; the last lines of $(BLOCK)/orfs.log:"; \
+			  tail -40 $(BLOCK)/orfs.log; exit 2; }; \
+	done
 	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v) $(BLOCK)/
 
 test: lib-build block

@@ -6,17 +6,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/ignis.toml
 
-# wall time of each step, for the budget rows, with a line every TICK seconds while it runs; the subshell keeps
-# the step's status for a caller's ||, and the ticker sleeps 1 s at a time so that no sleep outlives the step
-# holding its output open
+# wall time of each step, for the budget rows, with a line every TICK seconds while it runs and what the
+# optional third argument prints. The subshell keeps the step's status for a caller's ||, and the ticker
+# sleeps 1 s at a time so that no sleep outlives the step holding its output open.
 TICK ?= 20
 timed = ( start=$$(date +%s); \
 	( while sleep 1; do [ $$(( ($$(date +%s) - start) % $(TICK) )) -eq 0 ] && \
-		echo "[wait] $(2): $$(( $$(date +%s) - start )) s"; done ) & ticker=$$!; \
+		echo "[wait] $(2): $$(( $$(date +%s) - start )) s $(3)"; done ) & ticker=$$!; \
 	trap 'kill $$ticker 2>/dev/null' EXIT; \
 	$(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block block-locked block-stages test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block block-locked block-flow test pytest signoff pending clean
 
 all: cells lib ccs-study block
 
@@ -65,10 +65,11 @@ ccs-decap: gds
 platform: venv
 	$(PY) -m ignis.platform
 
-# the routed block of the row cells, through ORFS on flow/ignis, one stage at a time; the lock keeps a
-# second make block in this clone from deleting the first one's work
+# the routed block of the row cells, through ORFS on flow/ignis; the lock keeps a second make block in this
+# clone from deleting the first one's work. ORFS runs as one finish target, because each stage target run on
+# its own redoes the stages before it.
 BLOCK_LOCK ?= build/block.lock
-BLOCK_STAGES := synth floorplan place cts route finish
+BLOCK_STAGE = $$(grep -o 'stage [0-9][0-9a-z_]*' $(BLOCK)/orfs.log 2>/dev/null | tail -n 1)
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
 	WORK_HOME=$(abspath $(BLOCK))/orfs
 
@@ -79,15 +80,13 @@ block:
 		  exit $$status; }
 
 block-locked: gds platform
-	@$(MAKE) --no-print-directory block-stages
+	@$(MAKE) --no-print-directory block-flow
 
-block-stages:
+block-flow:
 	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
-	@for stage in $(BLOCK_STAGES); do \
-		$(call timed,$(ORFS) $$stage >> $(BLOCK)/orfs.log 2>&1,block $$stage) || \
-			{ echo "make block: ORFS stage $$stage failed; the last lines of $(BLOCK)/orfs.log:"; \
-			  tail -40 $(BLOCK)/orfs.log; exit 2; }; \
-	done
+	@$(call timed,$(ORFS) finish > $(BLOCK)/orfs.log 2>&1,block,$(BLOCK_STAGE)) || \
+		{ echo "make block: ORFS failed in $(BLOCK_STAGE); the last lines of $(BLOCK)/orfs.log:"; \
+		  tail -n 40 $(BLOCK)/orfs.log; exit 2; }
 	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v) $(BLOCK)/
 
 test: lib-build block

@@ -3,14 +3,12 @@ import subprocess
 
 from ignis import ROOT
 
-# a flow whose floorplan stage fails, in place of OpenROAD-flow-scripts
+# a flow that fails in its floorplan stage, in place of OpenROAD-flow-scripts
 FAILING_FLOW = """\
-synth:
-\t@echo synthesised
-floorplan:
+finish:
+\t@echo Running synth_odb.tcl, stage 1_synth
+\t@echo Running floorplan.tcl, stage 2_1_floorplan
 \t@echo floorplan broke here; exit 1
-place cts route finish:
-\t@echo $@
 """
 
 
@@ -19,16 +17,15 @@ def make(*words, timeout=120):
                           timeout=timeout)
 
 
-def test_failing_block_stage_names_the_stage_and_shows_the_log(tmp_path):
+def test_failing_block_names_the_stage_and_shows_the_log(tmp_path):
     flow = tmp_path / "flow"
     flow.mkdir()
     (flow / "Makefile").write_text(FAILING_FLOW)
-    result = make("block-stages", f"FLOW_HOME={flow}", f"BLOCK={tmp_path}/block")
+    result = make("block-flow", f"FLOW_HOME={flow}", f"BLOCK={tmp_path}/block")
     assert result.returncode != 0
-    assert "ORFS stage floorplan failed" in result.stdout
+    assert "ORFS failed in stage 2_1_floorplan" in result.stdout
     assert "floorplan broke here" in result.stdout
-    assert "[time] block synth" in result.stdout
-    assert "block place" not in result.stdout
+    assert "[time] block:" in result.stdout
 
 
 def test_second_block_in_one_clone_stops_with_a_message(tmp_path):

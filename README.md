@@ -38,13 +38,13 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 | `make bench-char` | characterises into `build/` only and rewrites `reports/char.md` with the run's time |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
 | `make platform` | writes the build-time files of the ORFS platform `flow/ignis/` into `build/platform/` |
-| `make block` | places and routes `flow/block/` through ORFS on that platform into `build/block/`, one ORFS stage at a time, with the log in `build/block/orfs.log`; a second `make block` in the same clone stops at once on `build/block.lock` |
+| `make block` | places and routes `flow/block/` through ORFS on that platform into `build/block/`, with the ORFS log in `build/block/orfs.log`; a second `make block` in the same clone stops at once on `build/block.lock` |
 | `make test` | characterisation into `build/lib/`, the block, pytest, `signoff run signoff/ignis.toml`, and the open items |
 | `make signoff` | the sign-off alone |
 
 `.ci/run` runs `make test` on a clean clone and prints the wall time of every step. A step that runs
-longer than 20 s prints a `[wait]` line every 20 s, and a failing ORFS stage prints its name and the last
-lines of its log.
+longer than 20 s prints a `[wait]` line every 20 s (the block adds its current ORFS stage), and a failing
+block prints the stage it stopped in and the last lines of its log.
 
 ## Viewing a cell
 

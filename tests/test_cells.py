@@ -209,6 +209,16 @@ def test_cli_bad_template_writes_nothing(tmp_path, old, new, key):
     assert not out.exists()
 
 
+def test_cli_switch_length_without_a_finger_writes_nothing(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(template.TEMPLATE_PATH.read_text().replace(f"l = {TPL['ccs.l']}", "l = 2.5"))
+    out = tmp_path / "out"
+    result = run_cli("--template", str(bad), "--out", str(out))
+    assert result.returncode == 2
+    assert result.stderr == f"error: {bad}: ccs.l: 2.5 um leaves no ccs_4 finger in 6 sites\n"
+    assert not out.exists()
+
+
 def test_cli_draws_every_cell(tmp_path):
     result = run_cli("--out", str(tmp_path))
     assert result.returncode == 0, result.stderr

@@ -24,9 +24,15 @@ def main(argv=None):
     try:
         tpl = fit.load(args.template)
         entries = [cell(name) for name in (args.cells or CELLS)]
-        canvases = [(entry, entry.generator.draw(tpl)) for entry in entries]
     except (TemplateError, RulesError, UnknownCell, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
+        return 2
+
+    # a generator refuses a template value that leaves its cell no room
+    try:
+        canvases = [(entry, entry.generator.draw(tpl)) for entry in entries]
+    except (RulesError, ValueError) as err:
+        print(f"error: {args.template}: {err}", file=sys.stderr)
         return 2
 
     out = Path(args.out)

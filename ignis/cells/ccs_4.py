@@ -27,6 +27,8 @@ def draw(tpl):
 
     # source, gate, drain, gate, source, ...
     fingers = finger_count(c.width, length)
+    if fingers < 1:
+        raise ValueError(f"ccs.l: {length} um leaves no ccs_4 finger in {SITES} sites")
     first = (c.width - 2 * fingers * step) / 2
     columns = [first + 2 * i * step for i in range(fingers + 1)]
     gates = [x + step for x in columns[:-1]]

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The table lists the findings of the design review of the plan ("Design review of the ignis-slice architecture",
-DR-1 to DR-22, and DR-23 to DR-25 of its later findings) and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
+DR-1 to DR-22, DR-23 to DR-29 of its later findings and DR-30 to DR-33 of its review of the step 5 changes)
+and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
 R2-5 are the project's own. R2-1 to R2-4 concern parts not built yet and have not been simulated here, so
@@ -190,6 +191,70 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - One wake-up of each value starts from the sleep DC operating point solved in the same session, with
        VGND and the latch nodes preset, and retention_depth reads it.
      - Not built yet. spec:retention_depth at step 9, listed in ``signoff/pending``.
+   * - DR-26
+     - serious
+     - The resizer and the clock tree builder never take an always-on cell as a buffer, so with bufv_2 alone
+       ``repair_design``, ``repair_timing`` and ``clock_tree_synthesis`` stop (RSZ-0022, RSZ-0110). Given a
+       gated buffer, the resizer put gated buffers into a net driven by bufv_2 and removed bufv_2 instances.
+     - A gated buffer, buf_2, joins the library, and before every resizer step the platform marks the nets on
+       bufv_2 pins ``dont_touch``.
+     - Not built yet. Comes with buf_2 (issue 17, step 5), listed in ``signoff/pending``. Until then
+       ``flow/ignis/no_buffer.tcl`` leaves the resizer's repairs and the clock tree out.
+   * - DR-27
+     - serious
+     - A row with ccs_4 at 0 um, bufv_2 at 14.40 um and 11.04 um of empty sites between them read
+       rows_without_ccs = 0 and ccs_reach_um = 27.84, as if the row were filled, although VGND is joined by
+       abutment alone and the bufv_2 run reaches no switch.
+     - Switch and tap reach are measured along the abutted runs of a row. A row with a run that holds a cell
+       other than tap_1 and fill_1 and no ccs_4 counts as a row without a switch, and a run with no tap_1 is
+       refused, because its nwell is tied to no tap.
+     - ``tests/test_placement.py`` with ``tests/cases/placement/cut_track.def`` (1 row without a switch, and
+       27.84 um once the gap is filled). The hand-written cases with gaps are now refused as drawn and are
+       measured with their gaps filled.
+   * - DR-28
+     - lesser
+     - ccs_4's L of 0.18 um lies on an nfet_01v8 bin edge. hsa mode takes the 0.18 to 0.25 um bin and the
+       default mode the 0.15 to 0.18 um bin, so the ss off-current of the cell read 8.64 or 6.10 pA by mode.
+     - The CCS gate length study gives both bins at every edge length, checks the bin that ngspice took, and
+       adds 0.17 and 0.20 um inside the bins. 0.17 um has the lowest Ron x Ioff at the worse corner
+       (2.59e-9 against 3.04e-9 ohm A at 0.18 um, in hsa mode), so L moved to 0.17 um, inside one bin, and
+       ccs_4 was signed off again.
+     - CCS gate length study (``reports/ccs_study.md``, section Simulator mode), ``tests/test_ccs_study.py``
+   * - DR-29
+     - serious
+     - With the delay measured from the output edge's sense instead of the input's, an inverter gave
+       cell_fall of -0.66 to -3.55 ns and no test failed, because every arc was positive unate.
+     - A negative-unate stand-in inverter is characterised through the whole path and one delay is held to a
+       hand figure. A run fails on a delay at or below minus half the input ramp, a transition that is not
+       positive, or a delay that falls as the load grows. A table with unequal rows and columns is checked
+       against its grid points.
+     - ``tests/test_liberty.py``, with the wrong trigger planted in a subclass of the session
+   * - DR-30
+     - serious
+     - With only the nets on bufv_2 pins kept, ORFS put gated output buffers after flip-flop Q pins, so a
+       port behind fpc_1 Y or cpff_1 Q would float in sleep.
+     - Every net driven by an always-on, isolation or retention output is ``dont_touch``, and a block test
+       fails on a gated cell in such a net.
+     - Not built yet. Comes with buf_2 (issue 17, step 5), listed in ``signoff/pending``.
+   * - DR-31
+     - serious
+     - ``repair_antennas`` runs after the pre-routing step has filled every site and tied VGND, so a diode
+       finds no site, or lands with its VGND on no net.
+     - The pre-routing step inserts the switches, routes globally and repairs antennas, then places decap_4
+       and fill_1 and ties VGND. No repair runs after detailed routing.
+     - Not built yet. Comes with diode_2 (issue 19, step 5), listed in ``signoff/pending``.
+   * - DR-32
+     - lesser
+     - ``repair_timing`` left negative slack with only a warning, and the routed check covers DRC and LVS
+       only, so a violated SCB arc of cpff_1 would pass.
+     - The block's build runs OpenSTA on the final database and fails on negative slack and on the slew or
+       capacitance limits of the kept nets.
+     - Not built yet. Comes with buf_2 (issue 17, step 5), listed in ``signoff/pending``.
+   * - DR-33
+     - lesser
+     - The bin-edge note named only 0.18 um, while 0.25 and 0.5 um are edges too.
+     - The study gives both bins at every edge length.
+     - CCS gate length study (``reports/ccs_study.md``, section Simulator mode), ``tests/test_ccs_study.py``
    * - R2-1
      - serious
      - Waking with CK parked high after a long sleep can let ck_b pulse while the delayed clock recovers, so a
@@ -312,3 +377,79 @@ are numbered RP-1 to RP-11 in the order of the review.
        ``make test`` exits 0 on SIGNOFF OPEN.
      - The README says each.
      - none needed
+
+Repairs after the routed block
+------------------------------
+
+A probe of the routed block's landing, run from outside the project, found the faults below (DR-27 to DR-29
+and DR-33 are in the table above). Each repair has a test that fails on the code before it, or whose
+docstring says why it cannot. They are numbered RP-12 to RP-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 34 22
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - RP-12
+     - bufv_2 declared two primary grounds, GND and VGND.
+     - Vigilant cells follow the kit's always-on cells: GND is ``backup_ground``, the VGND feed-through
+       ``primary_ground``, and every signal pin relates to GND. OpenSTA, Yosys and OpenROAD read the result
+       without a warning, and the block still passes the routed check.
+     - ``tests/test_liberty.py``
+   * - RP-13
+     - ``cell_leakage_power`` was the worst state, where the kit's Liberty gives the mean.
+     - The mean over the input states. Every state keeps its own ``leakage_power`` group.
+     - ``tests/test_liberty.py`` (unequal states in both orders)
+   * - RP-14
+     - A planted doubling of bufv_2's ``max_capacitance`` to 0.32 pF, past its last load of 0.16 pF, passed
+       every test and the sign-off.
+     - ``max_capacitance`` is taken from the last load index of the pin's own tables.
+     - ``tests/test_liberty.py``
+   * - RP-15
+     - The one delay template declared loads of 0.5 to 80 fF while bufv_2's tables carry 1 to 160 fF.
+     - One template pair for each drive, holding the indices that its tables use, and a table whose shape
+       does not fit its indices is refused.
+     - ``tests/test_liberty.py``
+   * - RP-16
+     - The placement check took a DEF cut before ``END DESIGN`` and a switch netlist of another kit's device
+       (``nokit_fd_pr__nfet_01v8`` gave 10.80 um of switch width).
+     - Both are refused, and the switch device must be the template's. The DEF's ``UNITS DISTANCE MICRONS``
+       was already read, and a test at 2000 holds it.
+     - ``tests/test_placement.py``
+   * - RP-17
+     - ``make platform`` wrote ``ccs_reach_um {-50}`` from a negative limit, and a non-UTF-8 limits file,
+       template or cell LEF gave a traceback.
+     - A reach limit that is missing, zero or negative is refused, every input is read before the first
+       write, and each fault is one line naming the file, with exit code 2.
+     - ``tests/test_platform.py``
+   * - RP-18
+     - ``python -m ignis.cells`` with a folder as ``--template`` or ``--rules``, an empty, cut or garbled
+       template, a garbled rules file or ``poly_width = 150`` gave a traceback or a message without the path.
+     - One line naming the file and the fault, exit code 2. Every template check names the template, and a
+       rule of 5 or more is refused as a value that is not in um.
+     - ``tests/test_errors.py``, ``tests/test_template.py``, ``tests/test_rules.py``, ``tests/test_spec.py``
+   * - RP-19
+     - ``python -m ignis.char`` gave a traceback on a missing or garbled Verilog model, and ``--commit``
+       wrote lib/ and two Verilog models before failing on a third. A netlist of an unknown device listed
+       the vectors that never ran ahead of ngspice's own error.
+     - Every input is read and checked before the first simulation and the first write, and an input fault
+       exits with 2. ngspice's error line comes first.
+     - ``tests/test_char_inputs.py``
+   * - RP-20
+     - A failing ``make block`` printed only ``Error 2``, because the timing macro exited before the
+       caller's ``||``. Two ``make block`` in one clone raced on ``build/block.log``, and long steps printed
+       nothing for a minute or more.
+     - The macro keeps the step's status, the block runs one ORFS stage at a time and names a failing stage
+       with the end of its log, a lock stops a second ``make block``, every timed step prints a line every
+       20 s, and the characteriser prints a line for each session.
+     - ``tests/test_make.py``, ``tests/test_char_inputs.py``
+   * - RP-21
+     - A session spent most of its time loading models, 9.4 s for a ``.lib`` line against 0.33 s for the
+       section's own cards.
+     - The section's cards are taken from the kit's library at run time. The Liberty of bufv_2 is unchanged
+       to the last digit.
+     - ``tests/test_ngspice.py``, ``reports/char.md``
+

@@ -37,7 +37,7 @@ generators can draw. A cell is drawn only from a template that passes both.
    * - poly contacts
      - on pin row 4 (y = 1.665 um)
    * - CCS gate length
-     - 0.18 um
+     - 0.17 um
 
 The VGND track sits 0.04 um lower than a track centred on met1 track 1. A router's mcon pad or via pad on
 a pin of row 2 then keeps the 0.14 um met1 spacing to the track. The nsdm/psdm edge sits 0.16 um above the
@@ -60,7 +60,7 @@ Devices are chosen by role.
      - sky130_fd_pr__nfet_01v8
      - sky130_fd_pr__pfet_01v8_hvt
    * - row footer switch
-     - sky130_fd_pr__nfet_01v8, L = 0.18 um
+     - sky130_fd_pr__nfet_01v8, L = 0.17 um
      -
 
 The template names a device for each role, and a generator draws the threshold implant of that device
@@ -122,7 +122,7 @@ c4m-flexcell trial records.
    * - ccs_4
      - 6
      - row footer switch between VGND and GND, on while SC is high
-     - five nfet_01v8 fingers, W = 1.08 um, L = 0.18 um
+     - five nfet_01v8 fingers, W = 1.08 um, L = 0.17 um
    * - bufv_2
      - 5
      - vigilant buffer, X = A, on VPWR and GND with VGND passing through
@@ -204,17 +204,17 @@ Ports
      - li1
      - buffer output
 
-ccs_4 holds five nfet_01v8 fingers of W = 1.08 um at the template's L of 0.18 um, as many as fit in its
+ccs_4 holds five nfet_01v8 fingers of W = 1.08 um at the template's L of 0.17 um, as many as fit in its
 six sites. Its diffusion runs from y = 0.28 to 1.36 um, the most that the drain strips' spacing to the
 GND rail's li1 and the ndiff spacing to the nwell allow, with three licons in each column. Source and
-drain columns alternate from a source at the left edge, three of each. The source li1 strips are 0.41 um
+drain columns alternate from a source at the left edge, three of each. The source li1 strips are 0.39 um
 wide, as wide as the drain strips beside them allow, and run straight into the li1 under the GND rail,
 over three of the rail's mcons. Each drain column has a met1 strap joined to the VGND track, with three
 mcons down to the drain strip. The straps end at y = 1.35 um, low enough that a router's via pad on the
 SC pin keeps the met1 spacing to them.
 
-At the bounce budget of 5 % of vdd across the switch, a ccs_4 carries 0.37 mA at tt_025C_1v80 (90 mV over
-242.4 ohm) and 0.23 mA at ss_100C_1v60 (80 mV over 351.4 ohm), the worse corner. The resistances are
+At the bounce budget of 5 % of vdd across the switch, a ccs_4 carries 0.38 mA at tt_025C_1v80 (90 mV over
+233.8 ohm) and 0.24 mA at ss_100C_1v60 (80 mV over 339.2 ohm), the worse corner. The resistances are
 those of the Results below. At tt that is about 0.04 mA in each of the nine drain mcons. A row's switch
 width is set by the number of ccs_4 instances placed in it and never by resizing the cell.
 
@@ -235,20 +235,28 @@ lower.
      - ss_100C_1v60
      - Limit
    * - on-resistance, SC = vdd, 50 mV across
-     - 242.4 ohm
-     - 351.4 ohm
+     - 233.8 ohm
+     - 339.2 ohm
      - at most 600 ohm
    * - off-current, SC = 0, vdd across
-     - 0.064 pA
-     - 8.63 pA
+     - 0.199 pA
+     - 7.64 pA
      - at most 40 pA
 
 The bench holds VGND at vdd, where a 0.04 ohm wire of the extracted netlist limits the solution to about
-10 fA, so the tt off-current is good to about 0.01 pA. The CCS gate length study runs the off cell below
-0 V and gives 0.078 pA for it.
+10 fA, so the tt off-current is good to about 0.02 pA. The CCS gate length study runs the off cell below
+0 V and gives 0.181 pA for it.
 
 The choice of L rests on the CCS gate length study, made by ``python -m ignis.ccs_study``, which draws and
-extracts ccs_4 at five lengths and compares Ron x Ioff at the worse corner. Drawn areas are 1.60 um2
+extracts ccs_4 at 0.15, 0.17, 0.18, 0.20, 0.25, 0.35 and 0.50 um and compares Ron x Ioff at the worse
+corner. The kit's nfet_01v8 model is binned in L, and for the 1.08 um fingers of ccs_4 its bins run from
+0.15 to 0.18, 0.18 to 0.25, 0.25 to 0.5 and 0.5 to 1.0 um, so 0.18, 0.25 and 0.50 um lie on bin edges.
+ngspice models a length on an edge with the upper bin in its HSPICE compatibility mode and with the lower
+bin in its default mode. The library's figures come from hsa mode, in which the sign-off and the
+characteriser run ngspice. 0.17 um has the lowest Ron x Ioff at ss_100C_1v60 (2.59e-9 ohm A, against
+3.04e-9 at 0.18 um) and lies inside the bin from 0.15 to 0.18 um (nshort_model.32), so its figures do not
+depend on the mode. At 0.18 um the two modes gave the cell 8.64 and 6.10 pA at ss. The study's report
+(``reports/ccs_study.md``) gives both bins at every edge. Drawn areas are 1.60 um2
 (tap_1), 9.59 um2 (ccs_4) and 7.99 um2 (bufv_2), as ``signoff run signoff/ignis.toml --only lvs`` reports
 them.
 
@@ -272,22 +280,22 @@ capacitance is on VGND, which favours the capacitor.
      - Wake-up without / with (ps)
    * - schematic
      - tt_025C_1v80
-     - 2.47 / 2.32
-     - 16.0 / 39.2
+     - 2.34 / 2.21
+     - 15.0 / 37.8
    * - schematic
      - ss_100C_1v60
-     - 4.48 / 4.06
-     - 26.3 / 52.6
+     - 4.29 / 3.90
+     - 25.1 / 51.4
    * - extracted, rc
      - tt_025C_1v80
-     - 3.27 / 3.03
-     - 26.2 / 48.4
+     - 3.16 / 2.93
+     - 25.1 / 46.9
    * - extracted, rc
      - ss_100C_1v60
-     - 5.33 / 4.76
-     - 38.3 / 61.8
+     - 5.15 / 4.62
+     - 36.9 / 60.2
 
-The capacitor lowers the peak bounce by at most 11 % and lengthens the wake-up by at least 61 %. Its
+The capacitor lowers the peak bounce by at most 10 % and lengthens the wake-up by at least 63 %. Its
 time constant through the switch (Ron x 17 fF, about 6 ps at ss) is short against the pulse, so it holds
 back little of the bounce, while every wake-up must discharge it. The upper half of ccs_4 therefore stays
 empty. The figures come from ``make ccs-decap``, which runs ``signoff sim`` of the testbench with and
@@ -303,13 +311,26 @@ and ``lib/ignis__ss_100C_1v60.lib``, and the ``specify`` block of each Verilog m
 ``make test`` repeats the run into ``build/lib/``, and the sign-off compares the committed Liberty with it.
 Cells go to workers whole, the largest first, with as many workers as ``nproc`` gives and no more than one
 a cell. Each worker owns ``build/run/w<k>/`` and runs one ngspice session for each corner. A session loads
-the kit's ``libs.tech/combined/sky130.lib.spice`` once, runs in one thread with ``ngbehavior=hsa`` and
-gmin of 1e-15 S, and runs every vector of its cells with ``alterparam`` and ``reset``. Every plot is
-destroyed before a vector runs. A vector fails when one of its figures is missing, when ngspice prints an
-error within it, or when the output has not settled within 10 % of its rail by the end of an edge, and the
-message names the cell, the corner and the vector. No Liberty is written from a run with a failed vector.
-Each transient is bounded by its stop time and a step of at most 1/50 of the input ramp and 1/20 of a
-rough guess of the output edge, because a slow input can still give a fast output.
+the models once, runs in one thread with ``ngbehavior=hsa`` and gmin of 1e-15 S, and runs every vector of
+its cells with ``alterparam`` and ``reset``. It takes the cards of its corner's section from the kit's
+``libs.tech/combined/sky130.lib.spice`` at run time, with the include paths made absolute, in place of a
+``.lib`` line, because ngspice 45 reads every section of that file for a ``.lib`` line. That cuts the load
+from 6.4 s to 0.35 s of one core, and the Liberty of bufv_2 came out identical to the last digit (a test
+repeats that comparison on its schematic). Every plot is destroyed before a vector runs. A vector fails when one of its
+figures is missing, when ngspice prints an error within it, or when the output has not settled within
+10 % of its rail by the end of an edge, and the message names the cell, the corner and the vector. Where
+ngspice stops while reading the deck, its own error line is printed first. No Liberty is written from a run
+with a failed vector. Each transient is bounded by its stop time and a step of at most 1/50 of the input
+ramp and 1/20 of a rough guess of the output edge, because a slow input can still give a fast output. Each
+session prints one ``[char]`` line as it ends.
+
+Every input (cells, model sections, netlists, LEF and Verilog models) is read and checked before the first
+simulation and the first write. A fault in an input stops the run with one line and exit code 2, and a
+failed extraction, simulation or table with exit code 1. A table fails the run when a transition is not
+positive, when a delay lies at or below minus half the input ramp (the output would cross before its input
+starts to move, as a measurement on the wrong edge gives), or when ``cell_rise`` or ``cell_fall`` falls as
+the load grows at one slew. A delay between zero and that bound is kept, because a slow input into a light
+load can give one, as the kit's own Liberty shows.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +346,10 @@ rough guess of the output edge, because a slow input can still give a fast outpu
    * - slew thresholds
      - 20 and 80 % of vdd
    * - max_transition, max_capacitance
-     - the largest index of each
+     - the largest index of each, max_capacitance taken from the cell's own tables
+   * - table templates
+     - one pair for each drive (``ignis_delay_x1`` and ``ignis_energy_x1``, and so on), each holding the
+       indices that its tables use
    * - leakage_power_unit, capacitive_load_unit, time_unit
      - 1 pW, 1 pF, 1 ns
 
@@ -347,15 +371,19 @@ Each figure is defined as follows.
      - charge drawn from the input source over each edge, divided by vdd, at slew 0.15 ns and the smallest
        load; capacitance is the larger of the two
    * - leakage_power
-     - operating point of each input state, summed V x I of the supplies. ccs_4's off state is taken with
-       VGND at vdd, as in a row deep in sleep. cell_leakage_power is the worst state.
+     - operating point of each input state, summed V x I of the supplies, in a ``leakage_power`` group with
+       its ``when``. ccs_4's off state is taken with VGND at vdd, as in a row deep in sleep.
+       ``cell_leakage_power`` is the mean over the states, as in the kit's Liberty, so for ccs_4 it is half
+       the sleep figure of its ``when : "!SC"`` group.
 
 Leakage runs with every level lowered by vdd and the GND net renamed, because ngspice joins a net named
 GND to node 0 even inside a subcircuit. A 0.04 ohm wire at 1.8 V resolves its current only to about
-10 fA in double precision, and at 0 V it does not. ccs_4's off-current at tt then reads 0.0779 pA, as in
-the CCS gate length study, where the ccs_4 bench of the sign-off (VGND at vdd) reads 0.064 pA.
+10 fA in double precision, and at 0 V it does not. ccs_4's off-current at tt then reads 0.181 pA, as in
+the CCS gate length study, where the ccs_4 bench of the sign-off (VGND at vdd) reads 0.199 pA.
 
-The supplies are declared by role, as below. ccs_4, tap_1 and fill_1 are also ``dont_use`` and
+The supplies are declared by role, as below. Vigilant cells follow the kit's always-on cells
+(``sky130_fd_sc_hd__lpflow_clkbufkapwr_1`` puts its kept rail on ``backup_power``), so their kept ground,
+GND, is ``backup_ground``. OpenSTA, Yosys and OpenROAD read both files without a warning. ccs_4, tap_1 and fill_1 are also ``dont_use`` and
 ``dont_touch``, because the insertion step places them.
 
 .. list-table::
@@ -368,7 +396,7 @@ The supplies are declared by role, as below. ccs_4, tap_1 and fill_1 are also ``
      - Cell attributes
    * - vigilant (bufv_2)
      - primary_power
-     - primary_ground
+     - backup_ground
      - primary_ground, a feed-through
      - ``always_on``; signal pins relate to VPWR and GND
    * - switch (ccs_4)
@@ -412,15 +440,15 @@ oxide and its off leakage to the CCS gate length study.
    * - bufv_2 A capacitance
      - 2.62 fF
      - 2.57 fF
-   * - bufv_2 worst leakage
-     - 5.63 pW (A low)
-     - 14.1 pW (A high)
+   * - bufv_2 leakage, mean of the states (worst)
+     - 4.42 pW (5.63 pW, A low)
+     - 12.0 pW (14.1 pW, A high)
    * - ccs_4 SC capacitance
-     - 8.63 fF
-     - 8.36 fF
-   * - ccs_4 leakage, off with VGND at vdd
-     - 0.140 pW
-     - 13.8 pW
+     - 8.27 fF
+     - 8.02 fF
+   * - ccs_4 leakage, off with VGND at vdd (``when : "!SC"``)
+     - 0.326 pW
+     - 12.2 pW
    * - tap_1 and fill_1 leakage
      - 0
      - 0
@@ -487,7 +515,11 @@ Routed block
 ``flow/block/`` is a structural design, ``ignis_block``, that uses every row cell drawn so far. ``make
 block`` runs it through ORFS on the platform into ``build/block/orfs/`` and copies ``6_final.odb``,
 ``6_final.gds``, ``6_final.def`` and ``6_final.v`` to ``build/block/``, where the sign-off's routed check
-reads them. The block grows with each new row cell.
+reads them. ORFS writes its output to ``build/block/orfs.log``. While it runs, a line every 20 s gives
+the stage it has reached, and a failing run is named by that stage, with the end of the log. ORFS runs as
+one ``finish`` target, because a stage target run on its own redoes the stages before it. A lock on
+``build/block.lock`` stops a second ``make block`` in the same clone before it deletes the first one's work.
+The block grows with each new row cell.
 
 .. list-table::
    :header-rows: 1
@@ -514,10 +546,12 @@ in ten rows, and the taps and ccs_4 come from the platform.
 Placement check
 ~~~~~~~~~~~~~~~
 
-``python -m ignis.checks.placement FILE [FILE ...] [--switch-netlist NETLIST]`` reads a DEF, or an ODB
-through ``openroad``, and prints the three figures that the specification bounds. A row extends from its
-origin over all its sites, and a cell's outline is its sites times the site width. A row is non-empty when
-it holds a cell other than tap_1 and fill_1.
+``python -m ignis.checks.placement FILE [FILE ...] [--switch-netlist NETLIST] [--template TOML]`` reads a
+DEF, or an ODB through ``openroad``, and prints the three figures that the specification bounds. A cell's
+outline is its sites times the site width, in the DEF's own ``UNITS DISTANCE MICRONS``. VGND is joined by
+abutment alone, so an empty site cuts the track, and the check measures along the runs of a row, a run
+being cells whose outlines touch. The nwell of every cell ends 0.19 um past its sides, so an empty site also
+parts the wells of two runs, and taps are measured along runs as well.
 
 .. list-table::
    :header-rows: 1
@@ -525,16 +559,18 @@ it holds a cell other than tap_1 and fill_1.
    * - Figure
      - Meaning
    * - ``rows_without_ccs``
-     - non-empty rows with no ccs_4, summed over the files
+     - rows with a run that holds a cell other than tap_1 and fill_1 and no ccs_4, summed over the files
    * - ``ccs_reach_um``
-     - over non-empty rows with a ccs_4, the farthest point of the row from the nearest ccs_4 outline
+     - over runs with a ccs_4, the farthest point of the run from the nearest ccs_4 outline in it
    * - ``tap_reach_um``
-     - over every row that holds a cell, the farthest point of the row from the nearest tap_1 outline
+     - over every run, the farthest point of the run from the nearest tap_1 outline in it
 
-The check fails, and prints no figure, on a missing or garbled file, a master that is not a library cell, a
-cell on no row, a row that holds cells but no tap_1, or a design whose non-empty rows hold no ccs_4 at
-all. With ``--switch-netlist`` it reads the extracted netlist of ccs_4, fails unless every transistor is
-an nfet from VGND to GND gated by SC, and adds each row's switch width to its row line. The sign-off's
+A row counts once however many of its runs lack a switch, so the figure stays a number of rows. The check
+fails, and prints no figure, on a missing, garbled or cut file (no ``END DESIGN``, or text after it), a
+master that is not a library cell, a cell on no row, overlapping cells, a run of cells with no tap_1, or a
+design whose non-empty rows hold no ccs_4 at all. With ``--switch-netlist`` it reads the extracted netlist
+of ccs_4, fails unless every transistor is the template's switch device (``sky130_fd_pr__nfet_01v8``)
+from VGND to GND gated by SC, and adds each row's switch width to its row line. The sign-off's
 ``placement`` bench runs it on the block with that netlist. The rows hold at both corners, because
 placement has no corner.
 

@@ -24,3 +24,16 @@ def replace(path, write):
 
 def write_text(path, text: str):
     return replace(path, lambda temporary: Path(temporary).write_text(text))
+
+
+def read_text(path, what: str, error=ValueError, where=None) -> str:
+    """Text of a UTF-8 file, or one line of the given error class naming the file and the fault."""
+    where = where or path
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise error(f"{where}: {what} not found") from None
+    except UnicodeDecodeError:
+        raise error(f"{where}: {what} is not UTF-8 text") from None
+    except OSError as err:
+        raise error(f"{where}: {what} cannot be read ({err.strerror})") from None

@@ -4,6 +4,8 @@ import os
 import re
 from pathlib import Path
 
+from ignis import files
+
 COMPATIBILITY = "set ngbehavior=hsa\n"
 SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
 
@@ -32,14 +34,7 @@ def model_section(library, section: str) -> list[str]:
     """
     library = Path(library)
     where = f"{library}, section {section}"
-    try:
-        text = library.read_text()
-    except FileNotFoundError:
-        raise KitError(f"{where}: model library not found") from None
-    except UnicodeDecodeError:
-        raise KitError(f"{where}: model library is not text") from None
-    except OSError as err:
-        raise KitError(f"{where}: cannot read the model library ({err.strerror})") from None
+    text = files.read_text(library, "model library", KitError, where)
 
     folder = library.resolve().parent
     cards, inside, found = [], False, 0

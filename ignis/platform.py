@@ -24,14 +24,7 @@ class PlatformError(Exception):
 
 
 def _read(path: Path) -> str:
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise PlatformError(f"{path}: not found") from None
-    except UnicodeDecodeError:
-        raise PlatformError(f"{path}: not UTF-8 text") from None
-    except OSError as err:
-        raise PlatformError(f"{path}: cannot be read ({err.strerror})") from None
+    return files.read_text(path, "file", PlatformError)
 
 
 def tech_lef(kit_tlef: str, site: str) -> str:

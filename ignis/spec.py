@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ignis import ROOT
+from ignis import ROOT, files
 
 SPEC_PATH = ROOT / "signoff" / "ignis.limits.toml"
 
@@ -105,14 +105,9 @@ def _tables(path, data, key):
 
 
 def load(path: Path = SPEC_PATH) -> Spec:
+    text = files.read_text(path, "specification", SpecError)
     try:
-        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise SpecError(f"{path}: specification not found") from None
-    except UnicodeDecodeError:
-        raise SpecError(f"{path}: specification is not UTF-8 text") from None
-    except OSError as err:
-        raise SpecError(f"{path}: specification cannot be read ({err.strerror})") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise SpecError(f"{path}: {err}") from None
 

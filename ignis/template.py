@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ignis import ROOT
+from ignis import ROOT, files
 
 TEMPLATE_PATH = ROOT / "template" / "ignis_unit.toml"
 
@@ -209,14 +209,7 @@ def check(data: dict) -> Template:
 
 
 def load(path: Path = TEMPLATE_PATH) -> Template:
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: template not found") from None
-    except UnicodeDecodeError:
-        raise TemplateError(f"{path}: template is not UTF-8 text") from None
-    except OSError as err:
-        raise TemplateError(f"{path}: template cannot be read ({err.strerror})") from None
+    text = files.read_text(path, "template", TemplateError)
     try:
         return check(tomllib.loads(text))
     except (tomllib.TOMLDecodeError, TemplateError) as err:

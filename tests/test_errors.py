@@ -44,7 +44,7 @@ def write(tmp_path, name, content):
 
 # folders
 
-@pytest.mark.parametrize("option, says", [("--template", "template"), ("--rules", "drawing rules")])
+@pytest.mark.parametrize("option, says", [("--template", "template"), ("--rules", "drawing rules file")])
 def test_folder_is_refused(capsys, tmp_path, option, says):
     folder = tmp_path / "inputs.toml"
     folder.mkdir()
@@ -116,7 +116,7 @@ def test_template_check_names_the_file(capsys, tmp_path, old, new, says):
     "content, says",
     [
         (b"\x00\x01 grid == 0.005\n", "Invalid statement"),
-        (LATIN_1.encode("latin-1") + RULES_TEXT.encode(), "drawing rules are not UTF-8 text"),
+        (LATIN_1.encode("latin-1") + RULES_TEXT.encode(), "drawing rules file is not UTF-8 text"),
         (RULES_TEXT.replace("poly_width = 0.15", "poly_width = 150"), "poly_width: 150 is not a value in um"),
     ],
     ids=["not_toml", "not_utf8", "nm"],

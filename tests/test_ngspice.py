@@ -75,14 +75,14 @@ def test_missing_library_fails(tmp_path):
 
 
 def test_unreadable_library_fails(tmp_path):
-    with pytest.raises(KitError, match=re.escape(f"{tmp_path}, section tt: cannot read")):
+    with pytest.raises(KitError, match=re.escape(f"{tmp_path}, section tt: model library cannot be read")):
         model_section(tmp_path, "tt")
 
 
 def test_library_that_is_not_text_fails(tmp_path):
     path = tmp_path / "models.lib"
     path.write_bytes(b".lib tt\n.param x=\xff\n.endl tt\n")
-    with pytest.raises(KitError, match=re.escape(f"{path}, section tt: model library is not text")):
+    with pytest.raises(KitError, match=re.escape(f"{path}, section tt: model library is not UTF-8 text")):
         model_section(path, "tt")
 
 

@@ -365,7 +365,7 @@ def test_cut_design():
 def test_missing_design(tmp_path, capsys):
     status, out, err = run(capsys, filled_case(tmp_path, "inside.def"), tmp_path / "absent.def")
     assert status == 2 and out == ""
-    assert "absent.def: no such file" in err
+    assert "absent.def: file not found" in err
 
 
 def test_template_not_utf8(tmp_path, capsys):
@@ -487,7 +487,7 @@ def test_switch_netlist_on_the_command_line(tmp_path, capsys):
 
     status, out, err = run(capsys, CASES / "block_row9.def", "--switch-netlist", tmp_path / "absent.spice")
     assert status == 2 and out == ""
-    assert "absent.spice: no such file" in err
+    assert "absent.spice: file not found" in err
 
 
 def test_switch_netlist_of_another_kit(tmp_path, capsys):
@@ -505,4 +505,4 @@ def test_switch_netlist_not_utf8(tmp_path, capsys):
     netlist.write_bytes(LATIN_1 + FOOTER.encode())
     status, out, err = run(capsys, CASES / "block_row9.def", "--switch-netlist", netlist)
     assert status == 2 and out == ""
-    assert err == f"{netlist}: not UTF-8 text\n"
+    assert err == f"{netlist}: file is not UTF-8 text\n"

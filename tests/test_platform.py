@@ -50,7 +50,7 @@ def test_merged_lef_garbled(tmp_path):
     empty.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
     with pytest.raises(platform.PlatformError, match="empty.lef: no MACRO block"):
         platform.merged_lef([empty])
-    with pytest.raises(platform.PlatformError, match="absent.lef: not found"):
+    with pytest.raises(platform.PlatformError, match="absent.lef: file not found"):
         platform.merged_lef([tmp_path / "absent.lef"])
 
 
@@ -160,7 +160,7 @@ def test_cell_lef_not_utf8(capsys, tmp_path, monkeypatch):
         (cells / entry.name / f"{entry.name}.lef").write_bytes(LATIN_1 + text if entry.role == "tap" else text)
     monkeypatch.setattr(platform, "CELL_DIR", cells)
     err = refused(capsys, tmp_path)
-    assert err == f"error: {cells / 'tap_1' / 'tap_1.lef'}: not UTF-8 text\n"
+    assert err == f"error: {cells / 'tap_1' / 'tap_1.lef'}: file is not UTF-8 text\n"
 
 
 def test_kit_lef_not_utf8(capsys, tmp_path):
@@ -170,7 +170,7 @@ def test_kit_lef_not_utf8(capsys, tmp_path):
         text = (platform.FLOW_HOME / name).read_bytes()
         (flow_home / name).write_bytes(LATIN_1 + text if name == platform.KIT_TLEF else text)
     err = refused(capsys, tmp_path, "--flow-home", str(flow_home))
-    assert err == f"error: {flow_home / platform.KIT_TLEF}: not UTF-8 text\n"
+    assert err == f"error: {flow_home / platform.KIT_TLEF}: file is not UTF-8 text\n"
 
 
 def test_out_is_a_file(capsys, tmp_path):

@@ -60,7 +60,7 @@ def test_unknown_key_is_named(tmp_path):
 
 
 def test_absent_file(tmp_path):
-    with pytest.raises(RulesError, match="drawing rules not found"):
+    with pytest.raises(RulesError, match="drawing rules file not found"):
         rules.load(tmp_path / "absent.toml")
 
 

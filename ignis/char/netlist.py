@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+from ignis import files
 from ignis.char import CharError
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
@@ -13,12 +14,7 @@ ELEMENTS = {"X": 3, "C": 4, "R": 4, "D": 4, "M": 5}
 def read(path, name: str, ports: tuple[str, ...]) -> str:
     """The subcircuit of one cell from a netlist of `signoff extract`."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CharError(f"{path}: netlist not found; run `signoff extract` for {name}") from None
-    except UnicodeDecodeError:
-        raise CharError(f"{path}: not a text netlist") from None
+    text = files.read_text(path, "netlist", CharError)
 
     lines = [line.strip() for line in text.splitlines()]
     body = [line for line in lines if line and not line.startswith("*")]

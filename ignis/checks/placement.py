@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ignis import template
+from ignis import files, template
 from ignis.cells import CELLS, LIBRARY, UnknownCell, cell, subckt_cards
 from ignis.template import ROLES, TEMPLATE_PATH, Template, TemplateError
 
@@ -288,14 +288,7 @@ def convert(path: Path, folder: Path) -> Path:
 
 
 def _text(path: Path, label: str) -> str:
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise PlacementError(f"{label}: no such file") from None
-    except UnicodeDecodeError:
-        raise PlacementError(f"{label}: not UTF-8 text") from None
-    except OSError as err:
-        raise PlacementError(f"{label}: cannot be read ({err.strerror})") from None
+    return files.read_text(path, "file", PlacementError, label)
 
 
 def read(path: Path) -> Design:

@@ -5,6 +5,8 @@ import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
+from ignis import files
+
 PATH = Path(__file__).with_name("rules.toml")
 
 SCALARS = (
@@ -74,14 +76,9 @@ def _number(path, key, value):
 
 
 def load(path: Path = PATH) -> SimpleNamespace:
+    text = files.read_text(path, "drawing rules file", RulesError)
     try:
-        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise RulesError(f"{path}: drawing rules not found") from None
-    except UnicodeDecodeError:
-        raise RulesError(f"{path}: drawing rules are not UTF-8 text") from None
-    except OSError as err:
-        raise RulesError(f"{path}: drawing rules cannot be read ({err.strerror})") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise RulesError(f"{path}: {err}") from None
 

@@ -12,7 +12,7 @@ SIGNOFF_CONFIG := signoff/ignis.toml
 TICK ?= 20
 timed = ( start=$$(date +%s); \
 	( while sleep 1; do [ $$(( ($$(date +%s) - start) % $(TICK) )) -eq 0 ] && \
-		echo "[wait] $(2): $$(( $$(date +%s) - start )) s $(3)"; done ) & ticker=$$!; \
+		echo "[wait] $(2): $$(( $$(date +%s) - start )) s$(if $(3), $(3))"; done ) & ticker=$$!; \
 	trap 'kill $$ticker 2>/dev/null' EXIT; \
 	$(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
@@ -28,7 +28,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
-	@$(call timed,$(PY) -m pip install -q --disable-pip-version-check -e '.[test]',install)
+	@$(call timed,$(PY) -m pip install -q --disable-pip-version-check -e '.[test]',pip install)
 	touch $@
 
 # every cell of ignis.cells.LIBRARY

@@ -56,6 +56,9 @@ ROLES = {
     "fill": {},
 }
 
+# roles whose cells hold devices of other roles, told apart by the rail each device sits on
+MIXED = {"retention": {"VGND": "gated", "GND": "vigilant"}}
+
 
 class TemplateError(Exception):
     pass

@@ -95,6 +95,37 @@ def test_switch_with_a_pfet_fails():
         check_devices(cell("ccs_4"), text, TPL)
 
 
+def test_retention_latch_with_an_lvt_nfet_fails():
+    text = schematic("cpff_1").replace("XMN11 m mb GND GND sky130_fd_pr__nfet_01v8 ", "XMN11 m mb GND GND sky130_fd_pr__nfet_01v8_lvt ")
+    with pytest.raises(ValueError, match="XMN11 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"):
+        check_devices(cell("cpff_1"), text, TPL)
+
+
+def test_retention_latch_on_vgnd_fails():
+    text = schematic("cpff_1").replace("XMN11 m mb GND GND", "XMN11 m mb VGND GND")
+    with pytest.raises(ValueError, match="XMN11 is sky130_fd_pr__nfet_01v8, but a gated device on VGND"):
+        check_devices(cell("cpff_1"), text, TPL)
+
+
+def test_retention_gated_inverter_on_gnd_fails():
+    text = schematic("cpff_1").replace("XMN1 data_b D VGND GND", "XMN1 data_b D GND GND")
+    with pytest.raises(ValueError, match="XMN1 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"):
+        check_devices(cell("cpff_1"), text, TPL)
+
+
+def test_retention_device_across_both_grounds_fails():
+    text = schematic("cpff_1").replace("XMN1 data_b D VGND GND", "XMN1 GND D VGND GND")
+    with pytest.raises(ValueError, match="XMN1 joins GND and VGND"):
+        check_devices(cell("cpff_1"), text, TPL)
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"])
+def test_retention_pass_gate_takes_either_role(model):
+    text = re.sub(r"^(XMN8 x ck_b m GND) \S+", rf"\1 {model}", schematic("cpff_1"), flags=re.MULTILINE)
+    assert model in text
+    check_devices(cell("cpff_1"), text, TPL)
+
+
 def test_schematic_device_outside_the_kit_fails():
     text = schematic("bufv_2").replace("sky130_fd_pr__nfet_01v8 ", "nokit_fd_pr__nfet_01v8 ", 1)
     with pytest.raises(ValueError, match="XMN1 is nokit_fd_pr__nfet_01v8, not a device"):

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from ignis.layout.draw import DEVICES
-from ignis.template import ROLES, Template
+from ignis.template import MIXED, ROLES, Template
 
 
 @dataclass(frozen=True)
@@ -18,6 +18,7 @@ class Cell:
     lef_class: str = "CORE"
     functions: dict[str, str] = field(default_factory=dict)
     switch: str | None = None
+    clock: str | None = None
 
     @property
     def generator(self):
@@ -29,6 +30,8 @@ LIBRARY = (
     Cell("ccs_4", 6, "switch", ("SC", "VPWR", "VGND", "GND"), {"SC": "INPUT"}, switch="!SC"),
     Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"},
          functions={"X": "A"}),
+    Cell("cpff_1", 18, "retention", ("D", "CK", "SCB", "Q", "VPWR", "VGND", "GND"),
+         {"D": "INPUT", "CK": "INPUT", "SCB": "INPUT", "Q": "OUTPUT"}, clock="CK"),
     Cell("fill_1", 1, "fill", ("VPWR", "VGND", "GND"), lef_class="CORE SPACER"),
 )
 
@@ -66,26 +69,43 @@ def subckt_cards(text: str, name: str) -> list[str]:
 
 def schematic_devices(text: str, name: str) -> list[tuple[str, str]]:
     """(instance, model) of every transistor in the subcircuit of a cell."""
+    return [(instance, model) for instance, model, _ in _transistors(text, name)]
+
+
+def _transistors(text, name):
     devices = []
     for line in subckt_cards(text, name):
         words = [word for word in line.split() if "=" not in word]
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0].upper() not in "XM":
+        if not words or words[0][0].upper() not in "XM":
             continue
         model = words[-1]
         if "fet" in model:
-            devices.append((words[0], model))
+            devices.append((words[0], model, words[1:4]))
     return devices
 
 
 def check_devices(entry: Cell, text: str, tpl: Template) -> None:
-    """Each transistor of the schematic is the template's device for the cell's role."""
-    allowed = {kind: tpl[key] for kind, key in ROLES[entry.role].items()}
-    for instance, model in schematic_devices(text, entry.name):
+    """Each transistor of the schematic is the template's device for the cell's role.
+
+    In a mixed role a device takes the role of the rail on its drain or source; a device on neither rail,
+    such as a pass gate, may be either role's.
+    """
+    roles = MIXED.get(entry.role, {})
+    for instance, model, (drain, _, source) in _transistors(text, entry.name):
         kind = DEVICES.get(model, (None,))[0]
         if kind is None:
             raise ValueError(f"{entry.name}: {instance} is {model}, not a device the generators draw")
-        if allowed.get(kind) != model:
-            wanted = allowed.get(kind, f"no {kind}fet")
-            raise ValueError(f"{entry.name}: {instance} is {model}, but a {entry.role} cell uses {wanted}")
+        if not roles:
+            wanted = tpl[ROLES[entry.role][kind]] if kind in ROLES[entry.role] else f"no {kind}fet"
+            if model != wanted:
+                raise ValueError(f"{entry.name}: {instance} is {model}, but a {entry.role} cell uses {wanted}")
+            continue
+        on = [roles[rail] for rail in (drain, source) if rail in roles]
+        if len(set(on)) > 1:
+            raise ValueError(f"{entry.name}: {instance} joins {drain} and {source}")
+        choices = on or sorted(set(roles.values()))
+        wanted = [tpl[ROLES[role][kind]] for role in choices]
+        if model not in wanted:
+            where = f"on {drain if drain in roles else source}" if on else "off the rails"
+            raise ValueError(f"{entry.name}: {instance} is {model}, but a {'/'.join(choices)} device {where} is "
+                             f"{' or '.join(wanted)}")

@@ -1,5 +1,7 @@
 """gdstk primitives on the ignis_unit template."""
 
+import itertools
+import math
 from pathlib import Path
 
 import gdstk
@@ -104,6 +106,40 @@ class Canvas:
         poly = self.rect("poly", x - half - poly_y, y - half - poly_x, x + half + poly_y, y + half + poly_x)
         li = self.rect("li1", x - half - li_x, y - half - li_y, x + half + li_x, y + half + li_y)
         return poly, li
+
+    def upright_contact(self, x, y):
+        """Licon on poly with its poly and li pads long in y, to fit between contact columns."""
+        half = RULES.licon_width / 2
+        poly_x, poly_y = RULES.licon_poly_enclosure
+        li_y, li_x = RULES.licon_li_enclosure
+        self.licon(x, y)
+        poly = self.rect("poly", x - half - poly_x, y - half - poly_y, x + half + poly_x, y + half + poly_y)
+        li = self.rect("li1", x - half - li_y, y - half - li_x, x + half + li_y, y + half + li_x)
+        return poly, li
+
+    def mcon_pad(self, x, y, along="x"):
+        """Mcon with its met1 pad, the wider enclosure along the given axis."""
+        half = RULES.mcon_width / 2
+        short, wide = RULES.mcon_m1_enclosure
+        dx, dy = (wide, short) if along == "x" else (short, wide)
+        self.mcon(x, y)
+        return self.rect("met1", x - half - dx, y - half - dy, x + half + dx, y + half + dy)
+
+    def npc_cover(self, points):
+        """npc over the poly licons at points; covers closer than the npc spacing become one box."""
+        reach = RULES.licon_width / 2 + RULES.npc_licon_enclosure
+        boxes = [(x - reach, y - reach, x + reach, y + reach) for x, y in points]
+        merging = True
+        while merging:
+            merging = False
+            for a, b in itertools.combinations(boxes, 2):
+                gap = math.hypot(max(b[0] - a[2], a[0] - b[2], 0), max(b[1] - a[3], a[1] - b[3], 0))
+                if gap < RULES.npc_space - 1e-9:
+                    boxes = [box for box in boxes if box not in (a, b)]
+                    boxes.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+                    merging = True
+                    break
+        return [self.rect("npc", *box) for box in boxes]
 
     # devices
 

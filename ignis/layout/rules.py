@@ -46,6 +46,9 @@ SCALARS = (
     "vt_gate_enclosure",
     "tap_diff_space",
     "licon_diff_end_enclosure",
+    "npc_space",
+    "vt_width",
+    "vt_sd_space",
 )
 
 # enclosures given as (short side, long side)

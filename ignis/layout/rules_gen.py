@@ -16,6 +16,9 @@ KIT_ONLY = {
     "vt_gate_enclosure": 0.18,
     "tap_diff_space": 0.13,
     "licon_diff_end_enclosure": 0.06,
+    "npc_space": 0.27,
+    "vt_width": 0.38,
+    "vt_sd_space": 0.415,
 }
 
 

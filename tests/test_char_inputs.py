@@ -10,7 +10,7 @@ from ignis.char import plan, run
 
 MODELS = ROOT / "tests" / "cases" / "char" / "models.lib"
 CORNERS = list(spec.load().corners)
-NAMES = [entry.name for entry in LIBRARY]
+NAMES = [entry.name for entry in LIBRARY if not entry.clock]
 
 
 @pytest.fixture
@@ -92,6 +92,14 @@ def test_commit_with_one_bad_model_changes_nothing(tmp_path, root, netlists, cap
     assert char.main(arguments(tmp_path, netlists, "--commit")) == 2
     assert re.fullmatch(re.escape(f"error: {path}: ") + ".*endmodule.*", only_error(capsys))
     assert snapshot(root, tmp_path / "out") == before
+
+
+def test_clocked_cell_is_refused_by_name(tmp_path, root, netlists, capsys):
+    clocked = [entry.name for entry in LIBRARY if entry.clock]
+    assert clocked
+    assert char.main(arguments(tmp_path, netlists, clocked[0])) == 2
+    assert only_error(capsys) == f"error: {clocked[0]}: clocked cells are not characterised yet"
+    assert not (tmp_path / "out").exists()
 
 
 # other inputs

@@ -1,3 +1,5 @@
-# no clock yet: the block holds only the SC and SCB trees
+create_clock -name CK -period 5.0 [get_ports CK]
+set_input_delay 1.0 -clock CK [get_ports D]
+set_output_delay 1.0 -clock CK [get_ports Q*]
 set_input_transition 0.15 [all_inputs]
 set_load 0.005 [all_outputs]

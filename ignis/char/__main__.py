@@ -122,6 +122,10 @@ def main(argv=None) -> int:
     # inputs
     try:
         entries = [cell(name) for name in args.cells] if args.cells else list(LIBRARY)
+        clocked = [entry.name for entry in entries if entry.clock]
+        if args.cells and clocked:
+            raise CharError(f"{', '.join(clocked)}: clocked cells are not characterised yet")
+        entries = [entry for entry in entries if not entry.clock]
         corners = list(spec.load().corners)
         reference = reference_corner(corners)
         models = Path(args.models) if args.models else kit_models()
@@ -137,6 +141,10 @@ def main(argv=None) -> int:
     except (CharError, KitError, UnknownCell, spec.SpecError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
+
+    if clocked:
+        print(f"note: {', '.join(clocked)} left out: clocked cells are not characterised yet (signoff/pending)",
+              file=sys.stderr)
 
     # extraction, simulation and views
     try:

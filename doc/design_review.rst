@@ -6,8 +6,9 @@ DR-1 to DR-22, DR-23 to DR-29 of its later findings and DR-30 to DR-33 of its re
 and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
-R2-5 are the project's own. R2-1 to R2-4 concern parts not built yet and have not been simulated here, so
-each stands as a rule for its part and a row of ``signoff/pending``. R2-5 was worked out from the template
+R2-5 are the project's own. R2-1 has been simulated on cpff_1 alone, and its macro part waits for acc8.
+R2-2 to R2-4 concern parts not built yet and have not been simulated here, so each stands as a rule for its
+part and a row of ``signoff/pending``. R2-5 was worked out from the template
 geometry and the kit's met1 spacing, and the template test repeats that arithmetic.
 
 .. list-table::
@@ -261,7 +262,9 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        short T2 writes D into the latch. The bench stops CK low and cannot show this.
      - The retention bench must also wake with CK stopped high, D at the complement and VGND preset to its
        settled sleep level. Minimum T1 and T2 must be stated and published in the manual as sequence rules.
-     - Not built yet. Retention bench at step 9, listed in ``signoff/pending``.
+     - The cpff_1 retention testbench (rows cpff_1_retention and cpff_1_retention_mismatch) at the stated
+       T1 = 0.5 ns and T2 = 1 ns, and its search, which found no loss down to zero (CB-1). The macro's
+       wake-up comes with the retention bench at step 9, listed in ``signoff/pending``.
    * - R2-2
      - serious
      - SCB rising just after a CK rise cuts the write pulse short, and SCB falling just after one can open a
@@ -453,3 +456,50 @@ docstring says why it cannot. They are numbered RP-12 to RP-21.
        to the last digit.
      - ``tests/test_ngspice.py``, ``reports/char.md``
 
+Findings of the cpff_1 testbenches
+----------------------------------
+
+The testbenches of cpff_1 gave the findings below. Each names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 34 22
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - CB-1
+     - R2-1 did not appear on the cell. With CK stopped high, ckd follows the risen VGND and holds the
+       NOR output low while SC rises, so the extracted cell kept its data with T2 down to 0 at both corners,
+       and with SCB falling 2 ns before SC rose. T1 down to 0 kept it too.
+     - T1 = 0.5 ns and T2 = 1 ns are stated with margin over the NOR settling (0.08 and 0.12 ns) and one
+       cell's VGND settling (0.04 and 0.05 ns). T2 still matters once CK runs during warm-up, and the
+       macro bench restates both with a row's VGND.
+     - Row cpff_1_retention and the search in ``benches/cpff_1_retention.sp``; ``tests/test_cpff_1.py``
+       plants a loss below a known T1 and T2 in a stand-in cell and checks the bracket.
+   * - CB-2
+     - 13 of 30 mismatch samples reported lost data. Their operating point left Newton for gmin stepping,
+       which drops the nodesets, so the settled copies started from the latch's metastable point.
+     - The operating points start with ``itl1=1000``. A latch that settles in the other state still counts
+       as lost data in the retention testbench and voids the leakage run.
+     - Row cpff_1_retention_mismatch (30 samples, 0 errors)
+   * - CB-3
+     - A sampling pulse of 0.10 ns at ss_100C_1v60 (delay inverters at L = 0.15 um, schematic probe
+       during sizing) did not write the latch.
+     - The delay inverters are drawn at L = 0.4 um. The extracted cell's pulse is 0.29 ns (tt) and
+       0.43 ns (ss).
+     - ``benches/cpff_1_clk_q.sp`` (figure pulse_ns); row cpff_1_retention writes 0 and 1 at both corners
+   * - CB-4
+     - At ss_100C_1v60 the diffusion junctions of the drawn cell carry most of its sleep current (27.0 and
+       28.7 pA, against 7.4 and 9.4 pA from the same netlist without diffusion areas), so a hand sum of
+       channel off-currents holds only at tt.
+     - The hand check is made at tt_025C_1v80, where it agrees within 6 %, and the manual gives the ss
+       figures with their cause.
+     - ``tests/test_cpff_1.py``
+   * - CB-5
+     - With ``parasitics = "rc"`` the sign-off's extraction of cpff_1 failed with "port VPWR lacks 4
+       pfet_01v8 body, 5 pfet_01v8_hvt body and 1 more". The nwell has no tap inside the cell.
+     - cpff_1 is extracted with coupling capacitance only. The CK poly line (about 2 kohm) adds a few ps
+       that the netlist leaves out.
+     - pex check of cpff_1

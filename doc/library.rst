@@ -127,6 +127,10 @@ c4m-flexcell trial records.
      - 5
      - vigilant buffer, X = A, on VPWR and GND with VGND passing through
      - nfet_01v8 0.74 um and pfet_01v8_hvt 1.05 um in the first stage, twice that in the second
+   * - cpff_1
+     - 18
+     - retention flip-flop, Q takes D at the CK rise while SCB = 0 and holds while SCB = 1
+     - gated nfet_01v8_lvt and pfet_01v8 on VGND, vigilant nfet_01v8 and pfet_01v8_hvt on GND
    * - fill_1
      - 1
      - filler with the rails, the VGND track, the nwell and both implants
@@ -136,9 +140,12 @@ Adding a cell
 ~~~~~~~~~~~~~
 
 The cell list is ``LIBRARY`` in ``ignis/cells/__init__.py``. An entry gives the name, the width in
-sites, the role (gated, vigilant, switch, tap or fill), the ports in the schematic's order, the direction of
-each signal port, the LEF class, the Liberty function of each output and, for a switch, the condition
-under which it is off. The Makefile draws every entry, and a test fails when the cell list
+sites, the role (gated, vigilant, retention, switch, tap or fill), the ports in the schematic's order, the
+direction of each signal port, the LEF class, the Liberty function of each output, the clock pin of a
+clocked cell and, for a switch, the condition under which it is off. A test holds every transistor of a
+schematic to the template's device for the role. In a retention cell a device takes the role of the rail on
+its source or drain (gated on VGND, vigilant on GND), a device on neither rail may be either, and a device
+joining VGND to GND is refused. The Makefile draws every entry, and a test fails when the cell list
 of the sign-off configuration differs from it. A new cell needs:
 
 .. list-table::
@@ -161,6 +168,10 @@ Every signal pin must hold a whole mcon on at least one point of the pin grid, w
 labelled, so that a router reaches it without relying on its own via pad. bufv_2 places its output
 column on li1 column 3 (x = 1.68 um) for that reason. Outputs are written to a temporary file in the
 same folder and renamed, so two builds in one clone never see each other's half-written files.
+A threshold implant (lvtn or hvtp) that comes near the top or bottom edge of a cell runs the full width
+of the cell along that edge, or stays 0.38 um clear of it, so that it merges with the implant of the
+flipped row or keeps its spacing. A cell may move its nsdm/psdm edge inside the cell, as cpff_1 does over
+its latch, but it meets the template's edge at both sides.
 
 Ports
 ~~~~~
@@ -203,6 +214,26 @@ Ports
      - output
      - li1
      - buffer output
+   * - cpff_1
+     - D
+     - input
+     - li1
+     - data, sampled at the CK rise
+   * - cpff_1
+     - CK
+     - input
+     - li1
+     - clock
+   * - cpff_1
+     - SCB
+     - input
+     - li1
+     - sleep control bar; while it is high the latch holds and Q keeps its value
+   * - cpff_1
+     - Q
+     - output
+     - li1
+     - output, driven from the latch on VPWR and GND, valid in sleep
 
 ccs_4 holds five nfet_01v8 fingers of W = 1.08 um at the template's L of 0.17 um, as many as fit in its
 six sites. Its diffusion runs from y = 0.28 to 1.36 um, the most that the drain strips' spacing to the
@@ -302,6 +333,165 @@ empty. The figures come from ``make ccs-decap``, which runs ``signoff sim`` of t
 without ``--schematic`` from a configuration that includes ``signoff/ignis.toml`` and adds the testbench.
 The sign-off configuration does not list it.
 
+Retention flip-flop cpff_1
+--------------------------
+
+cpff_1 is the complementary pass-transistor flip-flop of the methodology paper's figure 4, a positive-edge
+flip-flop whose state sits in a latch on the true rails, so a register keeps its value through sleep with
+no save or restore. The data and clock inverters are gated logic on VGND. The NOR that makes ck_b, the
+latch and the Q driver are on VPWR and GND, so Q stays valid in sleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (W / L in um)
+     - Rails
+   * - data_b = !D, data = !data_b
+     - nfet_01v8_lvt 0.42 / 0.15, pfet_01v8 0.64 / 0.15
+     - VPWR, VGND
+   * - clock delay I1, I2 (ck1, ckd)
+     - nfet_01v8_lvt 0.42 / 0.40, pfet_01v8 0.64 / 0.40
+     - VPWR, VGND
+   * - ck_b = NOR(ckd, SCB), SCB on the top pfet
+     - nfet_01v8 0.42 / 0.15, pfet_01v8_hvt 0.84 / 0.15
+     - VPWR, GND
+   * - N1, N2 (gate CK), data to x and data_b to xb
+     - nfet_01v8_lvt 0.64 / 0.15
+     - none
+   * - N3, N4 (gate ck_b), x to m and xb to mb
+     - nfet_01v8 0.64 / 0.15
+     - none
+   * - latch C1-2 (m, mb)
+     - nfet_01v8 0.42 / 0.15, pfet_01v8_hvt 0.42 / 0.15
+     - VPWR, GND
+   * - Q = !mb
+     - nfet_01v8 0.64 / 0.15, pfet_01v8_hvt 0.99 / 0.15
+     - VPWR, GND
+
+While CK is low, N1 and N2 are off and the latch holds. At the CK rise N1 and N2 turn on while ck_b is still
+high, and data and data_b write the latch through the two pass stacks. ck_b falls one delay of I1, I2 and
+the NOR later and closes the stacks. While SCB is high ck_b is held low, so the latch holds whatever CK,
+D and VGND do. The pass stacks write the latch from the 0 side against a minimum pfet_01v8_hvt. The delay
+inverters are drawn at L = 0.4 um to widen the sampling pulse, because in a schematic probe during sizing
+the pulse of a 0.15 um chain (0.10 ns at ss_100C_1v60) did not write the latch. The extracted cell gives
+the pulse below, from the CK rise to the ck_b fall at half vdd.
+
+The cell is 18 sites wide (8.64 by 3.33 um, 28.77 um2), one site more than sky130_fd_sc_hs__dfxtp_1
+(27.17 um2). Each pass stack keeps 0.415 um of diffusion between its lvt and its standard-vt gate (lvtn.3b),
+the delay gates are 0.4 um long, and where gates of two widths share a contact the wider gate's diffusion
+runs 0.25 um past it (poly.7, which the generator also keeps on lvt and hvt devices). CK reaches N1, N2 and
+I1 on a poly line along the bottom of the cell, and data_b and ck_b each take one met1 strap, which the LEF
+lists as obstructions. lvtn covers the gated nfets and a full-width strip along the bottom edge, and hvtp
+the vigilant pfets and a full-width strip along the top edge, so that the cell abuts a flipped row. The
+pins hold router access points at D (4.56, 1.295), CK (7.92, 1.295), SCB (5.52, 1.665) and on the Q column
+at x = 5.04 um. The sign-off extracts cpff_1 with capacitance only (12.6 fF of wiring), because its
+extraction with wire resistance fails with the pfet bodies off VPWR (the nwell has no tap inside the cell). The CK poly
+line is about 7 um long, some 2 kohm, which with its three gates adds a few ps that the netlist leaves out.
+
+Sequence rules
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Minimum
+     - Found by the search (both corners)
+   * - T1, SCB high before SC falls (cool-down)
+     - 0.5 ns
+     - no loss down to 0 ns
+   * - T2, SC high before SCB falls (warm-up)
+     - 1 ns
+     - no loss down to 0 ns
+
+The retention testbench ``benches/cpff_1_retention.sp`` searches for the shortest T1 and T2 that keep the
+data, each by testing zero and then halving the interval between a loss and a hold six times from the stated
+minimum. At both corners the extracted cell kept its data down to zero for both. With CK stopped high, ckd
+follows the risen VGND, which holds the NOR output low while SC rises, and the cell still held with SCB
+falling 2 ns before SC rose (``--at t2=-1n,-2n``). The minima therefore carry margin over what the cell
+itself needs: ck_b settles 0.08 ns (tt) and 0.12 ns (ss) after SCB rises, and one cell's VGND falls below
+10 % of vdd 0.04 and 0.05 ns after SC rises. T2 matters as soon as CK runs during warm-up, because a CK
+rise after SCB falls writes D, which is valid only once VGND has settled. The macro's retention bench
+restates both rules with the VGND of a whole row.
+
+Retention testbench
+~~~~~~~~~~~~~~~~~~~
+
+The testbench runs four copies of the extracted cpff_1 in one transient, each with VGND on its own ccs_4 and
+a gated load of three inverters clocked by CK. Two store 0 and 1 at a CK rise, cool down, sleep with D at
+the complement while CK pulses four times at a 2 ns period and then stops high, and warm up with CK still
+high. The other two start asleep from the sleep operating point of the same session (VGND settled, latch
+set by ``.nodeset``) with CK high and D at the complement, and warm up at 1 ns. Q is read at the end of
+sleep and 3 ns after SCB falls. A read more than 10 % of vdd from its rail is an error. The row
+cpff_1_retention bounds the errors at 0 at both corners with T1 and T2 at the stated minima, and
+cpff_1_retention_mismatch runs the same reads (without the search) on 30 mismatch samples at
+tt_025C_1v80. The figures need ngspice's hsa mode, which signoff sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - errors at T1 = 0.5 ns, T2 = 1 ns
+     - 0
+     - 0
+   * - errors over 30 mismatch samples
+     - 0
+     - not run
+   * - VGND at the end of the short sleep (% of vdd)
+     - 65.8
+     - 62.8
+   * - VGND of the settled sleep (% of vdd)
+     - 93.7
+     - 88.0
+
+The operating point starts ngspice with ``itl1=1000``. With the default of 100 iterations, 13 of the 30
+mismatch samples left Newton for gmin stepping, which drops the nodesets, and the settled copies started
+from the latch's metastable point and woke in the wrong state.
+
+Leakage and clock to Q
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cpff_1_leakage.sp`` solves the operating point of four copies, each on its own VPWR source and
+ccs_4: asleep (SC = 0, SCB = 1, CK high, D at the complement, VGND settled) and active (SC = 1, SCB = 0,
+CK low, D at the stored value), for Q = 0 and Q = 1. A copy whose latch settles in the other state voids
+the run. ``benches/cpff_1_clk_q.sp`` measures CK to Q at a 0.13172 ns CK slew (20 to 80 %) and a 10.08 fF
+load, a grid point of the hs Liberty, with VGND on a ccs_4 that is on, and the sampling pulse. The
+figures come from ``signoff sim signoff/ignis.toml cpff_1_leakage cpff_1_clk_q`` on the extracted cell; no
+row binds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - sleep, Q = 0 / Q = 1 (pA)
+     - 5.51 / 4.13
+     - 27.0 / 28.7
+   * - of which through the switch (pA)
+     - 0.18 / 0.17
+     - 7.18 / 7.12
+   * - active, Q = 0 / Q = 1 (pA)
+     - 113.5 / 112.1
+     - 904.7 / 906.5
+   * - CK to Q rise / fall (ns)
+     - 0.245 / 0.259
+     - 0.384 / 0.441
+   * - sampling pulse (ns)
+     - 0.289
+     - 0.432
+
+At tt_025C_1v80, sky130_fd_sc_hs__dfxtp_1 gives 0.237 ns (rise) and 0.248 ns (fall) from CLK to Q at the
+same slew and load (its tt_025C_1v80 Liberty), so cpff_1 is 3 to 4 % slower. A test sums the off-currents
+of the latch, the Q driver and the NOR's pfet stack in sleep, each simulated alone at vdd with the
+schematic's W and L, and holds the sleep figure at tt within a factor of 1.5 of that sum (5.30 and 3.91
+pA against 5.51 and 4.13). At ss_100C_1v60 the sum of channel currents falls short, because the diffusion
+junctions of the drawn cell carry most of the sleep current there. The same deck on the extracted netlist
+with its diffusion areas and perimeters removed gives 7.4 and 9.4 pA.
+
 Timing and power views
 ----------------------
 
@@ -309,6 +499,8 @@ Timing and power views
 netlist it writes to ``build/extracted/``, never the schematic. It writes ``lib/ignis__tt_025C_1v80.lib``
 and ``lib/ignis__ss_100C_1v60.lib``, and the ``specify`` block of each Verilog model in ``cells/``.
 ``make test`` repeats the run into ``build/lib/``, and the sign-off compares the committed Liberty with it.
+Clocked cells are not characterised yet. The run leaves cpff_1 out with a note, a run that names it is
+refused, and its liberty and arcs items stand in ``signoff/pending``.
 Cells go to workers whole, the largest first, with as many workers as ``nproc`` gives and no more than one
 a cell. Each worker owns ``build/run/w<k>/`` and runs one ngspice session for each corner. A session loads
 the models once, runs in one thread with ``ngbehavior=hsa`` and gmin of 1e-15 S, and runs every vector of
@@ -539,9 +731,20 @@ The block grows with each new row cell.
    * - SCB_LEAF[3:0]
      - output
      - the SCB leaves
+   * - CK
+     - input
+     - clock of the two cpff_1, constrained at a 5 ns period
+   * - D
+     - input
+     - data of the first cpff_1
+   * - Q[1:0]
+     - output
+     - the two cpff_1 outputs; Q[0] also feeds the second cpff_1, whose SCB comes from another leaf
 
 The leaves are ports because floorplanning removes cells that drive nothing. The core is 70.56 by 33.3 um
-in ten rows, and the taps and ccs_4 come from the platform.
+in ten rows, and the taps and ccs_4 come from the platform. cpff_1 has no Liberty yet, so OpenROAD warns
+that its LEF master has no liberty cell and times nothing through it, and the ports take no buffers
+(``DONT_BUFFER_PORTS``), so Q leaves the block straight from the latch's driver.
 
 Placement check
 ~~~~~~~~~~~~~~~

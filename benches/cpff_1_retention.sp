@@ -2,12 +2,6 @@ cpff_1 retention through sleep and a wake-up with CK stopped high
 
 * the figures need ngspice's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets in the .spiceinit
 * of its runs
-*
-* four copies of cpff_1, each with its own ccs_4 and a gated load on its VGND, run in one transient:
-*   xs0, xs1  store 0 and 1, cool down (SCB rises, SC falls t1 later), sleep with D at the complement while CK
-*             pulses 4 times and stops high, warm up (SC rises, SCB falls t2 later)
-*   xd0, xd1  the same wake-up from the sleep operating point, VGND settled, which stands for a long sleep
-* Q is read at the end of sleep and 3 ns after SCB falls; a read more than 10 % of vdd from its rail is an error
 
 .param t1 = 0.5n
 .param t2 = 1n
@@ -17,12 +11,15 @@ cpff_1 retention through sleep and a wake-up with CK stopped high
 .csparam t2_rule = {t2}
 .csparam rail = {vdd}
 
-* timeline of the short sleep
+* timeline of the short sleep; reset evaluates the csparam cards again with each trial's t1 and t2
 .param edge = 0.1n
 .param tc = 3n
 .param ts = {tc + t1 + 0.5n}
 .param tw = {ts + 8.5n}
-.param tstop = {tw + t2 + 3n}
+.csparam t_stop = {tw + t2 + 3n}
+.csparam t_sleep = {tw - 0.2n}
+.csparam t_wake = {tw + t2 + 3n - 0.05n}
+.csparam t_settled_wake = {1n + t2 + 3n - 0.05n}
 
 .subckt gated_load in vpwr vgnd
 xn1 n1 in vgnd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -36,7 +33,7 @@ c3 n3 0 2f
 
 vpwr vpwr 0 {vdd}
 
-* short sleep
+* short sleep: write at the first CK rise, cool down, four CK pulses with D at the complement, warm up
 vsc sc 0 pwl(0 {vdd} {tc + t1} {vdd} {tc + t1 + edge} 0 {tw} 0 {tw + edge} {vdd})
 vscb scb 0 pwl(0 0 {tc} 0 {tc + edge} {vdd} {tw + t2} {vdd} {tw + t2 + edge} 0)
 vck ck 0 pwl(0 0 1n 0 {1n + edge} {vdd} 2n {vdd} {2n + edge} 0
@@ -53,7 +50,7 @@ xsw_s1 sc vpwr vgnd_s1 0 ccs_4
 xload_s0 ck vpwr vgnd_s0 gated_load
 xload_s1 ck vpwr vgnd_s1 gated_load
 
-* deep sleep, CK high and D at the complement from the start
+* settled sleep: the sleep operating point, which stands for a long sleep, then the same warm-up
 vscd scd 0 pwl(0 0 1n 0 {1n + edge} {vdd})
 vscbd scbd 0 pwl(0 {vdd} {1n + t2} {vdd} {1n + t2 + edge} 0)
 vckd ckd 0 {vdd}
@@ -66,7 +63,7 @@ xsw_d1 scd vpwr vgnd_d1 0 ccs_4
 xload_d0 ckd vpwr vgnd_d0 gated_load
 xload_d1 ckd vpwr vgnd_d1 gated_load
 
-* stored values of the deep copies; the short copies start at the complement of what they write
+* stored values of the settled copies; the short copies start at the complement of what they write
 .nodeset v(xd0.m)=0 v(xd0.mb)=1.6 v(xd1.m)=1.6 v(xd1.mb)=0
 .nodeset v(xs0.m)=1.6 v(xs0.mb)=0 v(xs1.m)=0 v(xs1.mb)=1.6
 
@@ -75,7 +72,7 @@ cq1 qs1 0 2f
 cqd0 qd0 0 2f
 cqd1 qd1 0 2f
 
-* more Newton iterations before gmin stepping, which would drop the nodesets and start the deep copies
+* more Newton iterations before gmin stepping, which would drop the nodesets and start the settled copies
 * from the latch's metastable point
 .options gmin=1e-15 itl1=1000
 
@@ -83,8 +80,8 @@ cqd1 qd1 0 2f
 set num_threads=1
 
 * the search keeps its state in the const plot, because each tran makes a new current plot and a let there
-* would be lost with it; reset evaluates the csparam cards again, so the stated t1 and t2 are copied first;
-* a measure must not take the name of a net, which v() would then read
+* would be lost with it; the stated t1 and t2 are copied before reset changes them, and a measure must not
+* take the name of a net, which v() would then read
 
 * trials: 0 at the rules, then a bisection of t1 and one of t2, each bounded by steps
 let steps = 6
@@ -106,7 +103,7 @@ let t2_lost = -1
 let t1_min = 0
 let t2_min = 0
 let short_pct = 0
-let deep_pct = 0
+let settled_pct = 0
 let ckb_settle = 0
 let vgnd_settle = 0
 
@@ -114,11 +111,6 @@ while trial lt trials
   alterparam t1 = $&t1v
   alterparam t2 = $&t2v
   reset
-  let tw = 3n + t1v + 0.5n + 8.5n
-  let t_sleep = tw - 0.2n
-  let t_wake = tw + t2v + 3n - 0.05n
-  let t_deep_wake = 1n + t2v + 3n - 0.05n
-  let t_stop = tw + t2v + 3n
   tran 5p $&t_stop 0 20p
 
   meas tran qs0_sleep find v(qs0) at=$&t_sleep
@@ -127,8 +119,9 @@ while trial lt trials
   meas tran qs1_wake find v(qs1) at=$&t_wake
   meas tran qd0_sleep find v(qd0) at=0.9n
   meas tran qd1_sleep find v(qd1) at=0.9n
-  meas tran qd0_wake find v(qd0) at=$&t_deep_wake
-  meas tran qd1_wake find v(qd1) at=$&t_deep_wake
+  meas tran qd0_wake find v(qd0) at=$&t_settled_wake
+  meas tran qd1_wake find v(qd1) at=$&t_settled_wake
+  * a read more than a tenth of vdd from its rail is lost data
   let lost_now = (qs0_sleep gt 0.1 * rail) + (qs1_sleep lt 0.9 * rail) + (qs0_wake gt 0.1 * rail) + (qs1_wake lt 0.9 * rail)
   let lost_now = lost_now + (qd0_sleep gt 0.1 * rail) + (qd1_sleep lt 0.9 * rail) + (qd0_wake gt 0.1 * rail) + (qd1_wake lt 0.9 * rail)
   set lost_text = "$&lost_now"
@@ -160,9 +153,9 @@ while trial lt trials
     if level_s1 lt level_s0
       let short_pct = 100 * level_s1 / rail
     end
-    let deep_pct = 100 * level_d0 / rail
+    let settled_pct = 100 * level_d0 / rail
     if level_d1 lt level_d0
-      let deep_pct = 100 * level_d1 / rail
+      let settled_pct = 100 * level_d1 / rail
     end
     let ckb_settle = $level_text[5]
     let vgnd_settle = $level_text[6]
@@ -215,7 +208,7 @@ end
 
 echo "errors = $&errors"
 echo "vgnd_short_pct = $&short_pct"
-echo "vgnd_deep_pct = $&deep_pct"
+echo "vgnd_settled_pct = $&settled_pct"
 let ckb_settle_ns = ckb_settle * 1e9
 let vgnd_settle_ns = vgnd_settle * 1e9
 echo "ckb_settle_ns = $&ckb_settle_ns"

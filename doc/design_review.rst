@@ -26,7 +26,10 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        read after wake-up alone misses the latch_on_vgnd fault.
      - The retention bench reads q at the end of sleep and after wake-up, and a bit more than 10 % of vdd from
        its rail is an error. q is a top-level port and every ``VGND_r<i>`` is labelled in the acc8 top cell.
-     - Not built yet. Step 9 (fault latch_on_vgnd must fail spec:retention), listed in ``signoff/pending``.
+     - On the cell, ``tests/test_cpff_1.py`` plants the latch on VGND in the cpff_1 retention testbench,
+       where the short sleep's stored 1 reads 0 at the end of sleep and comes back after wake-up. The
+       macro part is not built yet: step 9 (fault latch_on_vgnd must fail spec:retention), listed in
+       ``signoff/pending``.
    * - DR-2
      - serious
      - Without a fault that deletes a row's switch, a placement check stuck at 0 would pass.

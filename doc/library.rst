@@ -447,6 +447,12 @@ tt_025C_1v80. The figures need ngspice's hsa mode, which signoff sets.
      - 93.7
      - 88.0
 
+``tests/test_cpff_1.py`` runs the testbench on a copy of the schematic with the latch's nfets on VGND.
+There the stored 1 reads 0 at the end of the short sleep and comes back after wake-up, as finding DR-1
+describes, the settled copy loses it for good, and the run counts 3 errors. The same tests run the
+testbench on a behavioural stand-in of the cell whose Q stops short of its rail, whose VGND leaks, or
+which loses its data below a known T1 or T2, to hold the read limit, the sleep depth and the search.
+
 The operating point starts ngspice with ``itl1=1000``. With the default of 100 iterations, 13 of the 30
 mismatch samples left Newton for gmin stepping, which drops the nodesets, and the settled copies started
 from the latch's metastable point and woke in the wrong state.

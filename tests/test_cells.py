@@ -95,27 +95,17 @@ def test_switch_with_a_pfet_fails():
         check_devices(cell("ccs_4"), text, TPL)
 
 
-def test_retention_latch_with_an_lvt_nfet_fails():
-    text = schematic("cpff_1").replace("XMN11 m mb GND GND sky130_fd_pr__nfet_01v8 ", "XMN11 m mb GND GND sky130_fd_pr__nfet_01v8_lvt ")
-    with pytest.raises(ValueError, match="XMN11 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"):
-        check_devices(cell("cpff_1"), text, TPL)
-
-
-def test_retention_latch_on_vgnd_fails():
-    text = schematic("cpff_1").replace("XMN11 m mb GND GND", "XMN11 m mb VGND GND")
-    with pytest.raises(ValueError, match="XMN11 is sky130_fd_pr__nfet_01v8, but a gated device on VGND"):
-        check_devices(cell("cpff_1"), text, TPL)
-
-
-def test_retention_gated_inverter_on_gnd_fails():
-    text = schematic("cpff_1").replace("XMN1 data_b D VGND GND", "XMN1 data_b D GND GND")
-    with pytest.raises(ValueError, match="XMN1 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"):
-        check_devices(cell("cpff_1"), text, TPL)
-
-
-def test_retention_device_across_both_grounds_fails():
-    text = schematic("cpff_1").replace("XMN1 data_b D VGND GND", "XMN1 GND D VGND GND")
-    with pytest.raises(ValueError, match="XMN1 joins GND and VGND"):
+@pytest.mark.parametrize("old, new, fault", [
+    ("XMN11 m mb GND GND sky130_fd_pr__nfet_01v8 ", "XMN11 m mb GND GND sky130_fd_pr__nfet_01v8_lvt ",
+     "XMN11 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"),
+    ("XMN11 m mb GND GND", "XMN11 m mb VGND GND", "XMN11 is sky130_fd_pr__nfet_01v8, but a gated device on VGND"),
+    ("XMN1 data_b D VGND GND", "XMN1 data_b D GND GND", "XMN1 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"),
+    ("XMN1 data_b D VGND GND", "XMN1 GND D VGND GND", "XMN1 joins GND and VGND"),
+])
+def test_retention_device_off_its_rail_role_fails(old, new, fault):
+    text = schematic("cpff_1").replace(old, new)
+    assert text != schematic("cpff_1")
+    with pytest.raises(ValueError, match=fault):
         check_devices(cell("cpff_1"), text, TPL)
 
 

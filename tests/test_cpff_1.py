@@ -59,7 +59,7 @@ def hand_sum(tmp_path, corner, stored):
     (tmp_path / ".spiceinit").write_text(COMPATIBILITY + SPICEINIT)
     (tmp_path / "hand.sp").write_text(text)
     out = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert ran(out), out.stdout + out.stderr
+    assert out.returncode == 0, out.stdout + out.stderr
     currents = [float(value) for value in re.findall(r"^abs\(i\(\w+\)\) = (\S+)", out.stdout, re.MULTILINE)]
     assert len(currents) == len(names), out.stdout
     return sum(currents) * 1e12
@@ -69,7 +69,7 @@ def bench_figures(tmp_path):
     command = ["signoff", "sim", "signoff/ignis.toml", "cpff_1_leakage", "--corner", CORNER,
                "--out", str(tmp_path / "sim")]
     out = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert ran(out), out.stdout + out.stderr
+    assert out.returncode == 0, out.stdout + out.stderr
     line = next(line for line in out.stdout.splitlines() if line.startswith(f"cpff_1_leakage {CORNER}:"))
     return {name: float(value) for name, value in FIGURE.findall(line.split(":", 1)[1])}
 
@@ -103,8 +103,8 @@ def ran(out):
     return out.returncode in (0, 1) and "ngspice" not in out.stdout and "found nothing" not in out.stdout
 
 
-def retention(tmp_path, *at, text=None, **params):
-    """Figures of each retention run on the stand-in, and the logs of every run."""
+def retention(tmp_path, *at, text=None, bench="cpff_1_retention", **params):
+    """Figures of each run of a testbench on the stand-in, and the logs of every run."""
     values = dict(HEALTHY, **params)
     header = ".param " + " ".join(f"{name}={value}" for name, value in values.items())
     tmp_path.mkdir(parents=True, exist_ok=True)
@@ -113,7 +113,7 @@ def retention(tmp_path, *at, text=None, **params):
     config = (ROOT / "signoff" / "ignis.toml").read_text().replace('include = ', 'name = "standin"\ninclude = ', 1)
     config += f'\n[[cell]]\nname = "cpff_1"\nschematic = "{standin}"\n'
     (tmp_path / "standin.toml").write_text(config)
-    command = ["signoff", "sim", str(tmp_path / "standin.toml"), "cpff_1_retention", "--schematic",
+    command = ["signoff", "sim", str(tmp_path / "standin.toml"), bench, "--schematic",
                "--corner", CORNER, "--samples", "0", "--out", str(tmp_path / "sim")]
     for item in at:
         command += ["--at", item]
@@ -182,6 +182,13 @@ def test_cell_without_the_nor_output_fails_the_run(tmp_path):
     assert "ck_b" in out.stdout
 
 
+def test_leakage_run_with_a_latch_in_the_wrong_state_fails(tmp_path):
+    text = re.sub(r"^bm .*$", "bm 0 m i = -v(m) / 10k", STANDIN.read_text(), flags=re.MULTILINE)
+    out, _, _ = retention(tmp_path, text=text, bench="cpff_1_leakage")
+    assert out.returncode != 0
+    assert "a latch settled in the wrong state" in out.stdout
+
+
 # clock to Q, measured again from the waveform of the same run
 
 def crossings(time, value, level, rising):
@@ -215,3 +222,12 @@ def test_clock_to_q_agrees_with_the_waveform(tmp_path):
     fall = crossings(time, q, half, rising=False)[0] - clock[1]
     assert figures["clk_q_rise_ns"] == pytest.approx(rise * 1e9, rel=0.02)
     assert figures["clk_q_fall_ns"] == pytest.approx(fall * 1e9, rel=0.02)
+
+
+def test_latch_on_vgnd_loses_the_data_in_sleep(tmp_path):
+    text = (ROOT / "cells" / "cpff_1" / "cpff_1.spice").read_text()
+    planted = text.replace("XMN11 m mb GND GND", "XMN11 m mb VGND GND").replace("XMN12 mb m GND GND", "XMN12 mb m VGND GND")
+    assert planted.count("VGND GND sky130_fd_pr__nfet_01v8 ") == 2
+    out, figures, _ = retention(tmp_path, "search=0", text=planted)
+    assert ran(out), out.stdout + out.stderr
+    assert figures[0]["errors"] > 0

@@ -159,7 +159,7 @@ def draw(tpl):
 
     def contact(cx, cy, upright=True):
         contacts.append((cx, cy))
-        return c.upright_contact(cx, cy) if upright else c.poly_contact(cx, cy)
+        return c.poly_contact(cx, cy, upright)
 
     # data inverter gate, its pad pushed towards the free source column
     mn2_x = x["data"] - 2 * li - space

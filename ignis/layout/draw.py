@@ -97,24 +97,18 @@ class Canvas:
             boxes.append(self.rect("licon", x - size / 2, bottom, x + size / 2, bottom + size))
         return boxes
 
-    def poly_contact(self, x, y):
-        """Licon on poly with its poly pad and li1 pad, the pads long in x."""
+    def poly_contact(self, x, y, upright=False):
+        """Licon on poly with its poly pad and li1 pad, the pads long in x, or in y where upright."""
         half = RULES.licon_width / 2
-        poly_x, poly_y = RULES.licon_poly_enclosure
-        li_y, li_x = RULES.licon_li_enclosure
-        self.licon(x, y)
-        poly = self.rect("poly", x - half - poly_y, y - half - poly_x, x + half + poly_y, y + half + poly_x)
-        li = self.rect("li1", x - half - li_x, y - half - li_y, x + half + li_x, y + half + li_y)
-        return poly, li
-
-    def upright_contact(self, x, y):
-        """Licon on poly with its poly and li pads long in y, to fit between contact columns."""
-        half = RULES.licon_width / 2
-        poly_x, poly_y = RULES.licon_poly_enclosure
-        li_y, li_x = RULES.licon_li_enclosure
+        poly_short, poly_long = RULES.licon_poly_enclosure
+        li_short, li_long = RULES.licon_li_enclosure
+        if upright:
+            poly_x, poly_y, li_x, li_y = poly_short, poly_long, li_short, li_long
+        else:
+            poly_x, poly_y, li_x, li_y = poly_long, poly_short, li_long, li_short
         self.licon(x, y)
         poly = self.rect("poly", x - half - poly_x, y - half - poly_y, x + half + poly_x, y + half + poly_y)
-        li = self.rect("li1", x - half - li_y, y - half - li_x, x + half + li_y, y + half + li_x)
+        li = self.rect("li1", x - half - li_x, y - half - li_y, x + half + li_x, y + half + li_y)
         return poly, li
 
     def mcon_pad(self, x, y, along="x"):

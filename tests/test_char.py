@@ -8,6 +8,7 @@ from ignis.cells import Cell, cell
 from ignis.char import CharError, logic, netlist, plan, run, tables
 from ignis.char.session import BEGIN, END, Session
 from ignis.views import liberty, verilog
+from liberty_text import group
 
 CASES = ROOT / "tests" / "cases" / "char"
 MODELS = CASES / "models.lib"
@@ -341,19 +342,6 @@ def reduced_library():
 def rendered() -> str:
     areas = {name: liberty.area(ROOT / "cells" / name / f"{name}.lef") for name in NAMES}
     return liberty.render(TT, [cell(name) for name in NAMES], reduced_library(), areas)
-
-
-def group(text: str, head: str) -> str:
-    start = text.index(head)
-    depth = 0
-    for k in range(start, len(text)):
-        if text[k] == "{":
-            depth += 1
-        elif text[k] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:k + 1]
-    raise AssertionError(f"{head} not closed")
 
 
 def test_liberty_header_follows_the_corner():

@@ -10,7 +10,7 @@ from ignis.char import plan, run
 
 MODELS = ROOT / "tests" / "cases" / "char" / "models.lib"
 CORNERS = list(spec.load().corners)
-NAMES = [entry.name for entry in LIBRARY if not entry.clock]
+NAMES = [entry.name for entry in LIBRARY]
 
 
 @pytest.fixture
@@ -94,11 +94,11 @@ def test_commit_with_one_bad_model_changes_nothing(tmp_path, root, netlists, cap
     assert snapshot(root, tmp_path / "out") == before
 
 
-def test_clocked_cell_is_refused_by_name(tmp_path, root, netlists, capsys):
-    clocked = [entry.name for entry in LIBRARY if entry.clock]
-    assert clocked
-    assert char.main(arguments(tmp_path, netlists, clocked[0])) == 2
-    assert only_error(capsys) == f"error: {clocked[0]}: clocked cells are not characterised yet"
+def test_clocked_cell_without_its_latch_nodes_fails_before_any_write(tmp_path, root, netlists, capsys):
+    path = netlists / "cpff_1.spice"
+    path.write_text(re.sub(r"\bmb\b", "nb", path.read_text()))
+    assert char.main(arguments(tmp_path, netlists, "cpff_1")) == 2
+    assert only_error(capsys) == f"error: {path}: latch node mb of cpff_1 is not in the netlist"
     assert not (tmp_path / "out").exists()
 
 

@@ -19,6 +19,12 @@ class Cell:
     functions: dict[str, str] = field(default_factory=dict)
     switch: str | None = None
     clock: str | None = None
+    # clocked cells: the Liberty next_state of the ff group over IQ, the pin that keeps the state, the latch
+    # nodes that hold IQ and !IQ in the netlist, and each signal pin's ground where it is not the role's
+    state: str | None = None
+    retention: str | None = None
+    storage: tuple[str, str] | None = None
+    grounds: dict[str, str] = field(default_factory=dict)
 
     @property
     def generator(self):
@@ -31,7 +37,9 @@ LIBRARY = (
     Cell("bufv_2", 5, "vigilant", ("A", "X", "VPWR", "VGND", "GND"), {"A": "INPUT", "X": "OUTPUT"},
          functions={"X": "A"}),
     Cell("cpff_1", 18, "retention", ("D", "CK", "SCB", "Q", "VPWR", "VGND", "GND"),
-         {"D": "INPUT", "CK": "INPUT", "SCB": "INPUT", "Q": "OUTPUT"}, clock="CK"),
+         {"D": "INPUT", "CK": "INPUT", "SCB": "INPUT", "Q": "OUTPUT"}, functions={"Q": "IQ"}, clock="CK",
+         state="(D&!SCB) | (IQ&SCB)", retention="SCB", storage=("m", "mb"),
+         grounds={"D": "VGND", "CK": "VGND", "SCB": "GND", "Q": "GND"}),
     Cell("fill_1", 1, "fill", ("VPWR", "VGND", "GND"), lef_class="CORE SPACER"),
 )
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, cell
-from ignis.char import CharError, netlist, plan, run, tables
+from ignis.char import CharError, netlist, plan, run, sequential, tables
 from ignis.ngspice import KitError, kit_models, model_section
 from ignis.views import liberty, verilog
 
@@ -38,7 +38,7 @@ def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, comman
         ("cores given (`--jobs`, else nproc)", jobs, old["cores"]),
         ("workers", outcome.workers, old["workers"]),
         ("ngspice sessions (model loads)", len(outcome.sessions), old["sessions"]),
-        ("simulations (vectors)", outcome.simulations, old["simulations"]),
+        ("simulations (transients and operating points)", outcome.simulations, old["simulations"]),
         ("CPU time of the sessions", f"{cpu:.1f} s", f"{old['cpu']:.1f} s"),
         ("simulations per CPU-second", f"{outcome.simulations / cpu:.2f}", f"{old['simulations'] / old['cpu']:.2f}"),
         ("wall time of the sessions", f"{wall:.1f} s", f"{old['wall']:.1f} s"),
@@ -84,6 +84,20 @@ def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, comman
             for pin, caps in pins.items():
                 cap = f"{caps['capacitance'] * 1000:.2f}" if caps else "-"
                 lines.append(f"| {name} | {corner.name} | {pin} | {cap} | {value:.4g} | {state or '-'} |")
+    k = sequential.CONSTRAINT_SLEWS.index(plan.SLEWS[i])
+    found = [(corner, name, group) for corner in corners for name, figures in reduced[corner.name].items()
+             for group in figures.get("constraints", [])]
+    if found:
+        lines += [
+            "",
+            f"Constraints at clock and pin slew {plan.SLEWS[i]:g} ns, the worst side state of each:",
+            "",
+            "| cell | corner | pin | kind | rise (ns) | fall (ns) |",
+            "|---|---|---|---|---:|---:|",
+        ]
+        for corner, name, group in found:
+            lines.append(f"| {name} | {corner.name} | {group['pin']} | {group['type']} | "
+                         f"{group['rise_constraint'][k][k]:.4f} | {group['fall_constraint'][k][k]:.4f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -122,10 +136,6 @@ def main(argv=None) -> int:
     # inputs
     try:
         entries = [cell(name) for name in args.cells] if args.cells else list(LIBRARY)
-        clocked = [entry.name for entry in entries if entry.clock]
-        if args.cells and clocked:
-            raise CharError(f"{', '.join(clocked)}: clocked cells are not characterised yet")
-        entries = [entry for entry in entries if not entry.clock]
         corners = list(spec.load().corners)
         reference = reference_corner(corners)
         models = Path(args.models) if args.models else kit_models()
@@ -137,14 +147,11 @@ def main(argv=None) -> int:
         if args.netlists:
             netlists = {entry.name: Path(args.netlists) / f"{entry.name}.spice" for entry in entries}
             for entry in entries:
-                netlist.read(netlists[entry.name], entry.name, entry.ports)
+                text = netlist.read(netlists[entry.name], entry.name, entry.ports)
+                sequential.check_netlist(entry, text, netlists[entry.name])
     except (CharError, KitError, UnknownCell, spec.SpecError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
-
-    if clocked:
-        print(f"note: {', '.join(clocked)} left out: clocked cells are not characterised yet (signoff/pending)",
-              file=sys.stderr)
 
     # extraction, simulation and views
     try:

@@ -28,6 +28,11 @@ class Vector:
     loads: dict[str, float] = field(default_factory=dict)
     switch_off: bool = False
     point: tuple[int, int] | None = None
+    # clocked cells: the edge of the toggled pin, Q at the end, setup or hold, and the constrained pin's slew
+    edge: str | None = None
+    expect: bool | None = None
+    check: str | None = None
+    pin_slew: float | None = None
 
     @property
     def label(self) -> str:
@@ -139,4 +144,7 @@ def _switch_off(entry: Cell, state: dict[str, bool]) -> bool:
 
 
 def vectors(entry: Cell) -> list[Vector]:
+    if entry.clock:
+        from ignis.char import sequential
+        return sequential.vectors(entry)
     return arcs(entry) + capacitances(entry) + leakages(entry)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ignis import ROOT
 from ignis.cells import Cell
-from ignis.char import CharError, netlist, plan
+from ignis.char import CharError, netlist, plan, sequential
 from ignis.char.session import Session
 from ignis.spec import Corner
 
@@ -69,6 +69,11 @@ def progress(line: str):
         sys.stderr.flush()
 
 
+def simulations(vectors: list[plan.Vector]) -> int:
+    """Transients and operating points of some vectors; a constraint search runs one a trial."""
+    return sum(sequential.STEPS + 2 if vector.kind == "constraint" else 1 for vector in vectors)
+
+
 @dataclass
 class Outcome:
     figures: dict[str, dict[str, dict[str, float]]] = field(default_factory=dict)
@@ -83,8 +88,10 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
     if missing:
         raise CharError(f"no extracted netlist for {', '.join(missing)}")
     texts = {entry.name: netlist.read(netlists[entry.name], entry.name, entry.ports) for entry in entries}
+    for entry in entries:
+        sequential.check_netlist(entry, texts[entry.name], netlists[entry.name])
     vectors = {entry.name: plan.vectors(entry) for entry in entries}
-    groups = assign({name: len(found) for name, found in vectors.items()}, workers)
+    groups = assign({name: simulations(found) for name, found in vectors.items()}, workers)
     by_name = {entry.name: entry for entry in entries}
 
     # every session is set up, and its models read, before the first one runs
@@ -98,33 +105,34 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
                     session.add(vector)
             sessions[-1].append(session)
 
-    def work(k: int, group: list[str]):
-        done = []
-        for session in sessions[k]:
-            corner = session.corner.name
-            folder = run / f"w{k}" / corner
-            start = time.perf_counter()
-            try:
-                done.append((corner, folder, session.run(folder), len(session.vectors)))
-                state = ""
-            except CharError as err:
-                done.append((corner, folder, err, 0))
-                state = ", failed"
-            progress(f"[char] w{k} {corner}: {', '.join(group)}, {len(session.vectors)} vectors, "
-                     f"{time.perf_counter() - start:.1f} s{state}")
+    # sessions, the largest first, share the cores; each keeps its worker's run folder
+    queue = sorted(((k, session) for k in range(len(groups)) for session in sessions[k]),
+                   key=lambda item: -simulations(item[1].vectors))
+
+    def work(k: int, session: Session):
+        corner = session.corner.name
+        folder = run / f"w{k}" / corner
+        start = time.perf_counter()
+        try:
+            done = (corner, folder, session.run(folder), simulations(session.vectors))
+            state = ""
+        except CharError as err:
+            done = (corner, folder, err, 0)
+            state = ", failed"
+        progress(f"[char] w{k} {corner}: {', '.join(f.entry.name for f in session.fixtures)}, "
+                 f"{len(session.vectors)} vectors, {time.perf_counter() - start:.1f} s{state}")
         return done
 
     outcome = Outcome(figures={corner.name: {} for corner in corners}, workers=len(groups))
     failures = []
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        for done in pool.map(lambda item: work(*item), enumerate(groups)):
-            for corner, folder, result, count in done:
-                outcome.sessions.append(folder)
-                if isinstance(result, CharError):
-                    failures.append(str(result))
-                    continue
-                outcome.figures[corner].update(result)
-                outcome.simulations += count
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for corner, folder, result, count in pool.map(lambda item: work(*item), queue):
+            outcome.sessions.append(folder)
+            if isinstance(result, CharError):
+                failures.append(str(result))
+                continue
+            outcome.figures[corner].update(result)
+            outcome.simulations += count
     if failures:
         raise CharError("\n".join(failures))
     return outcome

@@ -1,8 +1,7 @@
 """Figures of the vectors reduced to what Liberty holds: tables, capacitances and leakage by state."""
 
 from ignis.cells import Cell
-from ignis.char import CharError, logic, plan
-from ignis.char.session import timing
+from ignis.char import CharError, logic, plan, sequential, session
 from ignis.spec import Corner
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -67,7 +66,7 @@ def arc_figures(entry: Cell, vector: plan.Vector, values: dict[str, float], corn
     high_state = {**vector.state, vector.toggle: True}
     leaking = (leak[logic.when(low_state)] + leak[logic.when(high_state)]) / 2 * 1e-12
 
-    t = timing(vector)
+    t = session.timing(vector)
     energy = {}
     for n, span in ((1, t.t1 - t.t0), (2, t.t2 - t.t1)):
         drawn = sum(-volts[pin] * values[f"q{n}_{pin.lower()}"] for pin in volts if f"q{n}_{pin.lower()}" in values)
@@ -121,7 +120,7 @@ def earliest(vector: plan.Vector) -> float:
     A delay below zero and above this is real for a slow input and a light load (the kit's own Liberty has such
     entries), so only a delay at or below it fails, and with it a measurement taken on the wrong edge.
     """
-    return -timing(vector).ramp * plan.DELAY_AT
+    return -session.timing(vector).ramp * plan.DELAY_AT
 
 
 def positive(entry: Cell, vector: plan.Vector, values: dict[str, float], corner: Corner):
@@ -162,6 +161,9 @@ def pick_worst(old: float | None, new: float) -> float:
 def reduce(entries: list[Cell], figures: dict[str, dict[str, float]], corner: Corner) -> dict[str, dict]:
     cells = {}
     for entry in entries:
+        if entry.clock:
+            cells[entry.name] = sequential.reduce(entry, figures, corner)
+            continue
         leak = leakage(entry, figures, corner)
         cells[entry.name] = {
             "leakage": leak,

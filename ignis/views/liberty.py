@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from ignis.cells import Cell
-from ignis.char import CharError, plan, tables
+from ignis.char import CharError, plan, sequential, tables
 from ignis import spec
 from ignis.spec import Corner
 
@@ -18,8 +18,9 @@ PG_TYPES = {
     "switch": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "internal_ground"},
     "tap": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
     "fill": {"VPWR": "primary_power", "GND": "primary_ground", "VGND": "primary_ground"},
+    "retention": {"VPWR": "primary_power", "VGND": "primary_ground", "GND": "backup_ground"},
 }
-SIGNAL_GROUND = {"gated": "VGND", "vigilant": "GND", "switch": "GND", "tap": "GND", "fill": "GND"}
+SIGNAL_GROUND = {"gated": "VGND", "vigilant": "GND", "switch": "GND", "tap": "GND", "fill": "GND", "retention": "GND"}
 
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
@@ -97,14 +98,18 @@ def templates(entries: list[Cell], reduced: dict[str, dict]) -> dict[tuple, str]
             key = (tuple(arc["slews"]), tuple(arc["loads"]))
             if key in names:
                 continue
-            name = f"x{plan.drive(entry)}"
+            name = f"x{plan.drive(entry)}" + ("" if key[0] == tuple(plan.SLEWS) else "_clock")
             if name in names.values():
                 raise CharError(f"{entry.name}: tables of drive {plan.drive(entry)} with a second pair of indices")
             names[key] = name
     return names
 
 
-def header(out: Writer, corner: Corner, indices: dict[tuple, str]):
+def ground(entry: Cell, pin: str) -> str:
+    return entry.grounds.get(pin, SIGNAL_GROUND[entry.role])
+
+
+def header(out: Writer, corner: Corner, indices: dict[tuple, str], clocked: bool = False):
     out.lines.append(f"/* {HEADER}; {MODE}, gmin {spec.load().gmin} */")
     out.open(f"library ({name(corner)})")
     out.line("technology (cmos);")
@@ -151,6 +156,18 @@ def header(out: Writer, corner: Corner, indices: dict[tuple, str]):
             out.line(f'index_1 ("{row(slews)}");')
             out.line(f'index_2 ("{row(loads)}");')
             out.close()
+    if clocked:
+        out.open("lu_table_template (ignis_constraint)")
+        out.attribute("variable_1", "related_pin_transition")
+        out.attribute("variable_2", "constrained_pin_transition")
+        out.line(f'index_1 ("{row(sequential.CONSTRAINT_SLEWS)}");')
+        out.line(f'index_2 ("{row(sequential.CONSTRAINT_PIN_SLEWS)}");')
+        out.close()
+        for template, slews in (("ignis_pin_energy", plan.SLEWS), ("ignis_clock_energy", sequential.CLOCK_SLEWS)):
+            out.open(f"power_lut_template ({template})")
+            out.attribute("variable_1", "input_transition_time")
+            out.line(f'index_1 ("{row(slews)}");')
+            out.close()
 
 
 def pg_pins(out: Writer, entry: Cell):
@@ -193,7 +210,6 @@ def cell(out: Writer, entry: Cell, figures: dict, cell_area: float, indices: dic
         out.close()
     pg_pins(out, entry)
 
-    ground = SIGNAL_GROUND[entry.role]
     for pin in plan.inputs(entry):
         caps = figures["pins"][pin]
         out.open(f"pin ({pin})")
@@ -204,40 +220,98 @@ def cell(out: Writer, entry: Cell, figures: dict, cell_area: float, indices: dic
         if entry.role == "switch":
             out.attribute("switch_pin", "true")
         out.attribute("related_power_pin", "VPWR")
-        out.attribute("related_ground_pin", ground)
+        out.attribute("related_ground_pin", ground(entry, pin))
         out.close()
 
     for pin in plan.outputs(entry):
-        arcs = [arc for arc in figures["arcs"] if arc["output"] == pin]
-        out.open(f"pin ({pin})")
-        out.attribute("direction", "output")
-        out.attribute("function", f'"{entry.functions[pin]}"')
-        out.attribute("max_capacitance", number(min((arc["loads"][-1] for arc in arcs),
-                                                    default=plan.loads(entry)[-1])))
-        out.attribute("power_down_function", f'"!VPWR + {ground}"')
-        out.attribute("related_power_pin", "VPWR")
-        out.attribute("related_ground_pin", ground)
-        for arc in arcs:
-            suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
-            out.open("timing ()")
-            out.attribute("related_pin", f'"{arc["related_pin"]}"')
-            out.attribute("timing_sense", arc["sense"])
-            out.attribute("timing_type", "combinational")
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                fits(entry, arc, key)
-                out.table(key, f"ignis_delay_{suffix}", arc["slews"], arc["loads"], arc[key])
-            out.close()
-        for arc in arcs:
-            suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
-            out.open("internal_power ()")
-            out.attribute("related_pin", f'"{arc["related_pin"]}"')
-            for key in ("rise_power", "fall_power"):
-                fits(entry, arc, key)
-                out.table(key, f"ignis_energy_{suffix}", arc["slews"], arc["loads"], arc[key])
-            out.close()
+        output_pin(out, entry, pin, [arc for arc in figures["arcs"] if arc["output"] == pin], indices)
+    out.close()
+
+
+def output_pin(out: Writer, entry: Cell, pin: str, arcs: list[dict], indices: dict[tuple, str]):
+    out.open(f"pin ({pin})")
+    out.attribute("direction", "output")
+    out.attribute("function", f'"{entry.functions[pin]}"')
+    out.attribute("max_capacitance", number(min((arc["loads"][-1] for arc in arcs), default=plan.loads(entry)[-1])))
+    out.attribute("power_down_function", f'"!VPWR + {ground(entry, pin)}"')
+    out.attribute("related_power_pin", "VPWR")
+    out.attribute("related_ground_pin", ground(entry, pin))
+    for arc in arcs:
+        suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
+        out.open("timing ()")
+        out.attribute("related_pin", f'"{arc["related_pin"]}"')
+        out.attribute("timing_sense", arc["sense"])
+        out.attribute("timing_type", arc.get("type", "combinational"))
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            fits(entry, arc, key)
+            out.table(key, f"ignis_delay_{suffix}", arc["slews"], arc["loads"], arc[key])
+        out.close()
+    for arc in arcs:
+        suffix = indices[(tuple(arc["slews"]), tuple(arc["loads"]))]
+        out.open("internal_power ()")
+        out.attribute("related_pin", f'"{arc["related_pin"]}"')
+        for key in ("rise_power", "fall_power"):
+            fits(entry, arc, key)
+            out.table(key, f"ignis_energy_{suffix}", arc["slews"], arc["loads"], arc[key])
         out.close()
     out.close()
 
+
+def clocked_cell(out: Writer, entry: Cell, figures: dict, cell_area: float, indices: dict[tuple, str]):
+    """A flip-flop: its ff group, constraints on each data pin, clock to Q arcs and energy per pin."""
+    out.open(f"cell ({entry.name})")
+    out.attribute("area", number(cell_area))
+    if entry.retention:
+        out.attribute("retention_cell", f'"{entry.name}"')
+    leakage = figures["leakage"]
+    out.attribute("cell_leakage_power", number(tables.mean(leakage)))
+    for condition, value in leakage.items():
+        out.open("leakage_power ()")
+        out.attribute("when", f'"{condition}"')
+        out.attribute("value", number(value))
+        out.close()
+    pg_pins(out, entry)
+    out.open(f"ff ({sequential.IQ}, {sequential.IQ}N)")
+    out.attribute("clocked_on", f'"{entry.clock}"')
+    out.attribute("next_state", f'"{entry.state}"')
+    out.close()
+
+    for pin in plan.inputs(entry):
+        caps = figures["pins"][pin]
+        out.open(f"pin ({pin})")
+        out.attribute("direction", "input")
+        if pin == entry.clock:
+            out.attribute("clock", "true")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            out.attribute(key, number(caps[key]))
+        out.attribute("max_transition", number(caps["slews"][-1]))
+        if pin == entry.retention:
+            # retention is off while the pin is 0
+            out.line("retention_pin (save_restore, 0);")
+        out.attribute("related_power_pin", "VPWR")
+        out.attribute("related_ground_pin", ground(entry, pin))
+        out.open("internal_power ()")
+        template = "ignis_clock_energy" if pin == entry.clock else "ignis_pin_energy"
+        for key in ("rise_power", "fall_power"):
+            out.open(f"{key} ({template})")
+            out.line(f'index_1 ("{row(caps["slews"])}");')
+            out.line(f'values ("{row(caps[key])}");')
+            out.close()
+        out.close()
+        for group in figures["constraints"]:
+            if group["pin"] != pin:
+                continue
+            out.open("timing ()")
+            out.attribute("related_pin", f'"{group["related_pin"]}"')
+            out.attribute("timing_type", group["type"])
+            for key in ("rise_constraint", "fall_constraint"):
+                out.table(key, "ignis_constraint", group["slews"], group["pin_slews"], group[key])
+            out.close()
+        out.close()
+
+    for pin in plan.outputs(entry):
+        output_pin(out, entry, pin, [arc for arc in figures["arcs"] if arc["output"] == pin], indices)
+    out.close()
 
 def render(corner: Corner, entries: list[Cell], reduced: dict[str, dict], areas: dict[str, float]) -> str:
     missing = [entry.name for entry in entries if entry.name not in reduced]
@@ -245,8 +319,9 @@ def render(corner: Corner, entries: list[Cell], reduced: dict[str, dict], areas:
         raise CharError(f"{', '.join(missing)}: no figures at {corner.name}")
     indices = templates(entries, reduced)
     out = Writer()
-    header(out, corner, indices)
+    header(out, corner, indices, clocked=any(entry.clock for entry in entries))
     for entry in entries:
-        cell(out, entry, reduced[entry.name], areas[entry.name], indices)
+        write = clocked_cell if entry.clock else cell
+        write(out, entry, reduced[entry.name], areas[entry.name], indices)
     out.close()
     return "\n".join(out.lines) + "\n"

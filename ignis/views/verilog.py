@@ -3,11 +3,18 @@
 import re
 from pathlib import Path
 
-from ignis.char import CharError, plan
+from ignis.char import CharError, plan, sequential
 
 BLOCK = re.compile(r"\n[ \t]*// delays from .*?endspecify[ \t]*\n", re.DOTALL)
 END = re.compile(r"^endmodule\b", re.MULTILINE)
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
+
+
+def bounding(arc: dict) -> bool:
+    """Whether every corner's table must hold the reference delay of an arc. A clock to Q delay at tt lies
+    below the whole ss table (cpff_1: 0.259 ns against 0.303 ns and up), so an edge arc's delay, like a
+    setup or hold, needs only its arc at every corner."""
+    return arc.get("type", "combinational") == "combinational"
 
 
 def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, str, float, float]]:
@@ -21,6 +28,8 @@ def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> li
             other = next((a for a in cells[name]["arcs"] if (a["related_pin"], a["output"], a["sense"]) == key), None)
             if other is None:
                 raise CharError(f"{name}: no arc {key[0]}->{key[1]} at {corner}")
+            if not bounding(arc):
+                continue
             for key, value in (("cell_rise", rise), ("cell_fall", fall)):
                 values = [v for row in other[key] for v in row]
                 if not min(values) <= round(value, 3) <= max(values):
@@ -32,17 +41,51 @@ def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> li
     return found
 
 
+def checks(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, str, float, float]]:
+    """(pin, edge, setup, hold) of each constrained pin edge at the middle of the constraint tables of the
+    reference corner, which every corner must have."""
+    k = sequential.CONSTRAINT_SLEWS.index(plan.SLEWS[plan.REFERENCE[0]])
+    groups = reduced[reference][name].get("constraints", [])
+    pins = list(dict.fromkeys(group["pin"] for group in groups))
+    found = []
+    for pin in pins:
+        for edge in ("rise", "fall"):
+            values = []
+            for check in ("setup", "hold"):
+                group = next((g for g in groups if g["pin"] == pin and g["type"] == f"{check}_rising"), None)
+                if group is None:
+                    raise CharError(f"{name}: no {check} of {pin} at {reference}")
+                for corner, cells in reduced.items():
+                    kinds = [(g["pin"], g["type"]) for g in cells[name].get("constraints", [])]
+                    if (pin, group["type"]) not in kinds:
+                        raise CharError(f"{name}: no {check} of {pin} at {corner}")
+                values.append(group[f"{edge}_constraint"][k][k])
+            found.append((pin, edge, *values))
+    return found
+
+
 def block(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> str:
     arcs = delays(name, reduced, reference)
     if not arcs:
         return ""
     i, j = plan.REFERENCE
     slew = plan.SLEWS[i]
-    lines = [f"    // delays from lib/ignis__{reference}.lib at slew {slew:g} ns and the cell's load index {j} "
+    limits = checks(name, reduced, reference)
+    also = f", setup and hold at clock and pin slew {slew:g} ns" if limits else ""
+    lines = [f"    // delays from lib/ignis__{reference}.lib at slew {slew:g} ns and the cell's load index {j}{also} "
              "(make lib)",
              "    specify"]
+    edges = {arc["related_pin"]: arc.get("type") for arc in reduced[reference][name]["arcs"]}
     for related, output, rise, fall in arcs:
-        lines.append(f"        ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        if edges[related] == "rising_edge":
+            data = next(pin for pin, *_ in limits)
+            lines.append(f"        (posedge {related} => ({output} : {data})) = ({rise:.3f}, {fall:.3f});")
+        else:
+            lines.append(f"        ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    for pin, edge, setup, hold in limits:
+        clock = next(related for related, kind in edges.items() if kind == "rising_edge")
+        lines.append(f"        $setuphold(posedge {clock}, {'posedge' if edge == 'rise' else 'negedge'} {pin}, "
+                     f"{setup:.3f}, {hold:.3f});")
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 

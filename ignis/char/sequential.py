@@ -1,0 +1,437 @@
+"""Clocked cells: their vectors, the search for each setup and hold, and the figures that Liberty holds.
+
+A vector starts from the operating point with the latch set by `.nodeset` to IQ, so no clock pulse is spent on
+loading it. A constraint is searched in the session itself: the easy end of its bracket first, which must pass
+and gives the settled clock to Q delay, then the hard end, which must fail, then a bisection of a fixed number
+of steps. A trial passes when Q lies within a tenth of vdd of the rail that the ff group's next_state gives, a
+fixed time after the later edge, and either Q changes with a clock to Q delay at most 10 % above the settled
+one, or Q does not change and never leaves its rail by more than a tenth of vdd.
+"""
+
+import re
+
+from ignis.cells import Cell
+from ignis.char import CharError, logic, plan, session, tables
+
+IQ = "IQ"
+
+# clock slews (ns): cpff_1 at ss 100C writes nothing with a 1.5 ns clock edge, and still writes at 1.45 ns
+CLOCK_SLEWS = (0.01, 0.04, 0.15, 0.5, 1.0)
+# constraint tables: slew of the clock (index_1) by slew of the constrained pin (index_2)
+CONSTRAINT_SLEWS = (CLOCK_SLEWS[0], CLOCK_SLEWS[2], CLOCK_SLEWS[4])
+CONSTRAINT_PIN_SLEWS = (plan.SLEWS[0], plan.SLEWS[2], plan.SLEWS[4])
+STEPS = 10
+PUSHOUT = 1.10
+LEVEL = 0.1
+
+# bracket of a search beyond the two half ramps, and the read of Q after the later edge, ns
+EASY_NS = 1.0
+HARD_NS = 0.5
+CHECK_NS = 1.0
+# bisection trials take a coarser step than the tables; ngspice still shortens it on every edge
+SEARCH_STEP_NS = 0.01
+
+
+def data_pins(entry: Cell) -> list[str]:
+    return [pin for pin in plan.inputs(entry) if pin != entry.clock]
+
+
+def output(entry: Cell) -> str:
+    found = [pin for pin in plan.outputs(entry) if entry.functions.get(pin) == IQ]
+    if len(found) != 1 or len(plan.outputs(entry)) != 1:
+        raise CharError(f"{entry.name}: a clocked cell needs one output whose function is {IQ}")
+    return found[0]
+
+
+def state_tree(entry: Cell):
+    if not entry.state:
+        raise CharError(f"{entry.name}: a clocked cell needs its next_state")
+    if entry.clock not in plan.inputs(entry):
+        raise CharError(f"{entry.name}: clock {entry.clock} is not an input")
+    try:
+        tree = logic.parse(entry.state)
+    except logic.FunctionError as err:
+        raise CharError(f"{entry.name}: {err}") from None
+    stray = [name for name in logic.pins(tree) if name not in data_pins(entry) + [IQ]]
+    if stray:
+        raise CharError(f"{entry.name}: next_state reads {', '.join(stray)}, which are neither data pins nor {IQ}")
+    return tree
+
+
+def check_netlist(entry: Cell, text: str, path) -> None:
+    """The latch nodes that `.nodeset` loads must be nets of the cell's netlist."""
+    if not entry.clock:
+        return
+    if not entry.storage:
+        raise CharError(f"{entry.name}: a clocked cell needs the latch nodes that hold IQ and !IQ")
+    nets = set(re.findall(r"[^\s=]+", "\n".join(line for line in text.splitlines() if not line.startswith("*"))))
+    missing = [node for node in entry.storage if node not in nets]
+    if missing:
+        raise CharError(f"{path}: latch node {', '.join(missing)} of {entry.name} is not in the netlist")
+
+
+def when(entry: Cell, state: dict[str, bool]) -> str:
+    """A Liberty condition of the inputs and the stored value, which Liberty names by the output."""
+    return logic.when({(output(entry) if name == IQ else name): value for name, value in state.items()})
+
+
+def loads(entry: Cell) -> tuple[float, ...]:
+    return plan.loads(entry)
+
+
+def reference_load(entry: Cell) -> float:
+    return loads(entry)[plan.REFERENCE[1]]
+
+
+# vectors
+
+def clock_arcs(entry: Cell) -> list[plan.Vector]:
+    tree, out, clock = state_tree(entry), output(entry), entry.clock
+    vectors = []
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        for side in logic.states(data_pins(entry)):
+            if logic.evaluate(tree, {**side, IQ: not rising}) != rising:
+                continue
+            for i, slew in enumerate(CLOCK_SLEWS):
+                for j, load in enumerate(loads(entry)):
+                    vectors.append(plan.Vector(
+                        cell=entry.name,
+                        kind="clk_q",
+                        name=f"clock {clock}->{out} {edge} when {logic.when(side)} slew {slew:g} load {load:g}",
+                        state={**side, clock: False, IQ: not rising},
+                        toggle=clock,
+                        output=out,
+                        edge=edge,
+                        expect=rising,
+                        slew=slew,
+                        loads={out: load},
+                        point=(i, j),
+                    ))
+    return vectors
+
+
+def quiet_states(entry: Cell, pin: str) -> list[dict[str, bool]]:
+    """States in which pin can rise and fall without moving Q: the first such state in counting order with the
+    pin low, and for a data pin that state with the clock low and with it high."""
+    tree = state_tree(entry)
+    for state in logic.states(data_pins(entry) + [IQ]):
+        if state.get(pin):
+            continue
+        if pin == entry.clock:
+            if logic.evaluate(tree, state) == state[IQ]:
+                return [{**state, entry.clock: False}]
+            continue
+        return [{**state, entry.clock: False}, {**state, entry.clock: True}]
+    raise CharError(f"{entry.name}: no state holds Q while {pin} toggles")
+
+
+def slews(entry: Cell, pin: str) -> tuple[float, ...]:
+    return CLOCK_SLEWS if pin == entry.clock else plan.SLEWS
+
+
+def pins(entry: Cell) -> list[plan.Vector]:
+    """Each input rising and falling with Q held, over the slews: capacitance and internal energy."""
+    out = output(entry)
+    vectors = []
+    for pin in plan.inputs(entry):
+        for state in quiet_states(entry, pin):
+            for i, slew in enumerate(slews(entry, pin)):
+                vectors.append(plan.Vector(
+                    cell=entry.name,
+                    kind="pin",
+                    name=f"pin {pin} when {when(entry, state)} slew {slew:g}",
+                    state=state,
+                    toggle=pin,
+                    output=out,
+                    slew=slew,
+                    loads={out: reference_load(entry)},
+                    point=(i, 0),
+                ))
+    return vectors
+
+
+def leakages(entry: Cell) -> list[plan.Vector]:
+    out = output(entry)
+    return [
+        plan.Vector(
+            cell=entry.name,
+            kind="leak",
+            name=f"leak {when(entry, {**state, entry.clock: False})}",
+            state={**state, entry.clock: False},
+            output=out,
+            loads={out: loads(entry)[0]},
+        )
+        for state in logic.states(data_pins(entry) + [IQ])
+    ]
+
+
+def constraints(entry: Cell) -> list[plan.Vector]:
+    """Setup and hold of each data pin's rise and fall against the clock rise, for every side state of the
+    other data pins and IQ under which that pin changes the next state; the tables keep the worst."""
+    tree, out = state_tree(entry), output(entry)
+    vectors = []
+    for pin in data_pins(entry):
+        others = [name for name in data_pins(entry) if name != pin] + [IQ]
+        for edge, old in (("rise", False), ("fall", True)):
+            for side in logic.states(others):
+                before = logic.evaluate(tree, {**side, pin: old})
+                after = logic.evaluate(tree, {**side, pin: not old})
+                if before == after:
+                    continue
+                for check, expect in (("setup", after), ("hold", before)):
+                    for i, slew in enumerate(CONSTRAINT_SLEWS):
+                        for k, pin_slew in enumerate(CONSTRAINT_PIN_SLEWS):
+                            vectors.append(plan.Vector(
+                                cell=entry.name,
+                                kind="constraint",
+                                name=f"{check} {pin} {edge} when {when(entry, side)} clock slew {slew:g} "
+                                     f"pin slew {pin_slew:g}",
+                                state={**side, pin: old, entry.clock: False},
+                                toggle=pin,
+                                output=out,
+                                edge=edge,
+                                expect=expect,
+                                check=check,
+                                slew=slew,
+                                pin_slew=pin_slew,
+                                loads={out: reference_load(entry)},
+                                point=(i, k),
+                            ))
+    return vectors
+
+
+def vectors(entry: Cell) -> list[plan.Vector]:
+    return clock_arcs(entry) + pins(entry) + leakages(entry) + constraints(entry)
+
+
+# times
+
+def ramp(slew: float) -> float:
+    return slew / (plan.SLEW_SPAN[1] - plan.SLEW_SPAN[0])
+
+
+def settle(vector: plan.Vector, slew: float) -> float:
+    load = max(vector.loads.values(), default=0.0)
+    return session.SETTLE_NS + session.SETTLE_PER_RAMP * ramp(slew) + session.SETTLE_NS_PER_PF * load
+
+
+def step(vector: plan.Vector, slew: float) -> float:
+    load = max(vector.loads.values(), default=0.0)
+    edge = session.EDGE_NS + session.EDGE_NS_PER_PF * load
+    return max(session.STEP_NS, min(ramp(slew) / session.STEPS_PER_RAMP, edge / session.STEPS_PER_EDGE))
+
+
+def edges(vector: plan.Vector) -> tuple[float, float, float]:
+    """Half-swing times (ns) of the toggled pin's first and second edge, and the end of the run.
+
+    The second edge closes the first window of a pin vector; a clock to Q vector has one edge only.
+    """
+    r = ramp(vector.slew)
+    first = session.START_NS + r / 2
+    second = first + r + settle(vector, vector.slew)
+    if vector.kind == "clk_q":
+        return first, second, second - r / 2
+    return first, second, second + r / 2 + settle(vector, vector.slew)
+
+
+def bracket(vector: plan.Vector) -> tuple[float, float]:
+    """(hard, easy) offsets in ns of a constraint search: the pin's edge after (setup) or before (hold) the
+    clock's by the hard one fails, and ahead of (setup) or behind (hold) it by the easy one passes."""
+    halves = (ramp(vector.slew) + ramp(vector.pin_slew)) / 2
+    return -(HARD_NS + halves), EASY_NS + halves
+
+
+def check_after(vector: plan.Vector) -> float:
+    return CHECK_NS + session.SETTLE_NS_PER_PF * max(vector.loads.values(), default=0.0)
+
+
+# the search, read back
+
+def replay(vector: plan.Vector, figures: dict[str, float]) -> tuple[float, float]:
+    """The constraint in ns and the settled clock to Q delay in ns, from the trials that ngspice printed.
+
+    The trials are replayed: each must sit where the bisection puts it, the easy end must pass and the hard end
+    must fail, so a search that went astray or a bracket that does not hold the constraint fails its vector.
+    """
+    hard, easy = bracket(vector)
+    trials = []
+    for k in range(STEPS + 2):
+        try:
+            at, passed, delay = figures[f"t{k}"] * 1e9, figures[f"p{k}"], figures[f"d{k}"] * 1e9
+        except KeyError as err:
+            raise CharError(f"no trial {k} ({err.args[0]})") from None
+        if passed not in (0.0, 1.0):
+            raise CharError(f"trial {k} has pass flag {passed:g}, not 0 or 1")
+        trials.append((at, passed == 1.0, delay))
+
+    def placed(k: int, wanted: float):
+        # ngspice prints six digits
+        if abs(trials[k][0] - wanted) > 1e-4:
+            raise CharError(f"trial {k} at {trials[k][0]:.6g} ns, where the search puts {wanted:.6g} ns")
+
+    placed(0, easy)
+    placed(1, hard)
+    if not trials[0][1]:
+        raise CharError(f"fails at the easy end of its bracket, {easy:.4g} ns")
+    if trials[1][1]:
+        raise CharError(f"passes at the hard end of its bracket, {hard:.4g} ns, so the constraint lies beyond it")
+    low, high = hard, easy
+    for k in range(2, STEPS + 2):
+        middle = (low + high) / 2
+        placed(k, middle)
+        if trials[k][1]:
+            high = middle
+        else:
+            low = middle
+    return high, trials[0][2]
+
+
+# reduction
+
+def pick_worst(old: float | None, new: float) -> float:
+    return new if old is None else max(old, new)
+
+
+def _grid(rows: int, columns: int) -> list[list[float | None]]:
+    return [[None] * columns for _ in range(rows)]
+
+
+def _filled(entry: Cell, what: str, table: list[list[float | None]]):
+    if any(value is None for row in table for value in row):
+        raise CharError(f"{entry.name}: {what} has holes")
+
+
+def leakage(entry: Cell, figures, corner) -> dict[str, float]:
+    states = {}
+    for vector in leakages(entry):
+        values = figures[vector.label]
+        volts = tables.supply_volts(entry, vector, corner.vdd)
+        states[when(entry, vector.state)] = sum(-volts[pin] * values[f"i_{pin.lower()}"] for pin in volts) * 1e12
+    return states
+
+
+def drawn(entry: Cell, vector: plan.Vector, values: dict[str, float], n: int, vdd: float) -> float:
+    """Energy in J that the supplies gave in window n."""
+    volts = tables.supply_volts(entry, vector, vdd)
+    return sum(-volts[pin] * values[f"q{n}_{pin.lower()}"] for pin in volts if f"q{n}_{pin.lower()}" in values)
+
+
+def pin_figures(entry: Cell, figures, corner, leak: float) -> dict[str, dict]:
+    """Capacitance at the reference slew, and the internal energy in pJ of each input's rise and fall."""
+    vdd = corner.vdd
+    found = {}
+    for vector in pins(entry):
+        values = figures[vector.label]
+        i = vector.point[0]
+        first, second, stop = edges(vector)
+        middle = second - ramp(vector.slew) / 2
+        count = len(slews(entry, vector.toggle))
+        pin = found.setdefault(vector.toggle, {"slews": list(slews(entry, vector.toggle)),
+                                               "rise_power": [None] * count, "fall_power": [None] * count})
+        for n, key, span in ((1, "rise_power", middle), (2, "fall_power", stop - middle)):
+            energy = (drawn(entry, vector, values, n, vdd) - leak * span * 1e-9) * 1e12
+            pin[key][i] = pick_worst(pin[key][i], energy)
+        if i == plan.REFERENCE[0]:
+            rise = -values["q1_in"] / vdd * 1e12
+            fall = values["q2_in"] / vdd * 1e12
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{entry.name}: pin {vector.toggle} takes {rise:.3g} / {fall:.3g} pF, not a load")
+            for key, value in (("rise_capacitance", rise), ("fall_capacitance", fall)):
+                pin[key] = pick_worst(pin.get(key), value)
+            pin["capacitance"] = max(pin["rise_capacitance"], pin["fall_capacitance"])
+    for name, pin in found.items():
+        if "capacitance" not in pin or None in pin["rise_power"] + pin["fall_power"]:
+            raise CharError(f"{entry.name}: pin {name} lacks a slew")
+    return found
+
+
+def clock_arc(entry: Cell, figures, corner, leak: float, clock_energy: list[float]) -> dict:
+    """Clock to Q tables, each entry the slowest side state; the energy is what Q's change adds to the clock's
+    own rise, less the load's charge and the leakage."""
+    vdd = corner.vdd
+    arc = {
+        "related_pin": entry.clock,
+        "output": output(entry),
+        "sense": "non_unate",
+        "type": "rising_edge",
+        "slews": list(CLOCK_SLEWS),
+        "loads": list(loads(entry)),
+        **{name: _grid(len(CLOCK_SLEWS), len(plan.LOADS))
+           for name in tables.KEYS + ("rise_power", "fall_power")},
+    }
+    for vector in clock_arcs(entry):
+        values = figures[vector.label]
+        i, j = vector.point
+        load = vector.loads[vector.output] * 1e-12
+        stop = edges(vector)[2]
+        charge = load * vdd * vdd if vector.edge == "rise" else 0.0
+        energy = (drawn(entry, vector, values, 1, vdd) - charge - leak * stop * 1e-9) * 1e12 - clock_energy[i]
+        found = {f"cell_{vector.edge}": values["d1"] * 1e9, f"{vector.edge}_transition": values["s1"] * 1e9,
+                 f"{vector.edge}_power": energy}
+        for name, value in found.items():
+            if name != f"{vector.edge}_power" and not value > 0:
+                raise CharError(f"{entry.name} at {corner.name}, vector '{vector.name}': {name} is {value:.4g} ns, "
+                                "not a positive time")
+            arc[name][i][j] = tables.pick_worst(arc[name][i][j], value)
+    for name in tables.KEYS + ("rise_power", "fall_power"):
+        _filled(entry, f"{name} of {entry.clock}->{arc['output']}", arc[name])
+    tables.monotonic(entry, arc, corner)
+    return arc
+
+
+def constraint_tables(entry: Cell, figures, corner) -> list[dict]:
+    """One setup and one hold group a data pin, rise and fall constraints in each, the worst side state kept."""
+    found = {}
+    for vector in constraints(entry):
+        where = f"{entry.name} at {corner.name}, vector '{vector.name}'"
+        try:
+            value = replay(vector, figures[vector.label])[0]
+        except CharError as err:
+            raise CharError(f"{where}: {err}") from None
+        group = found.setdefault((vector.toggle, vector.check), {
+            "pin": vector.toggle,
+            "related_pin": entry.clock,
+            "type": f"{vector.check}_rising",
+            "slews": list(CONSTRAINT_SLEWS),
+            "pin_slews": list(CONSTRAINT_PIN_SLEWS),
+            "rise_constraint": _grid(len(CONSTRAINT_SLEWS), len(CONSTRAINT_PIN_SLEWS)),
+            "fall_constraint": _grid(len(CONSTRAINT_SLEWS), len(CONSTRAINT_PIN_SLEWS)),
+        })
+        i, k = vector.point
+        table = group[f"{vector.edge}_constraint"]
+        table[i][k] = value if table[i][k] is None else max(table[i][k], value)
+    for (pin, check), group in found.items():
+        for key in ("rise_constraint", "fall_constraint"):
+            _filled(entry, f"{key} of {check} {pin}", group[key])
+    window(entry, found, corner)
+    return list(found.values())
+
+
+def window(entry: Cell, found: dict, corner):
+    """Setup plus hold of the same edge is the width of the window in which the pin must not move; it cannot
+    be negative."""
+    for pin in data_pins(entry):
+        if (pin, "setup") not in found or (pin, "hold") not in found:
+            continue
+        for key in ("rise_constraint", "fall_constraint"):
+            setup, hold = found[(pin, "setup")][key], found[(pin, "hold")][key]
+            for i, row in enumerate(setup):
+                for k, value in enumerate(row):
+                    if value + hold[i][k] < 0:
+                        raise CharError(
+                            f"{entry.name} at {corner.name}: {key} of {pin}, setup {value:.4g} ns and hold "
+                            f"{hold[i][k]:.4g} ns leave a window of {value + hold[i][k]:.4g} ns (point {i},{k})")
+
+
+def reduce(entry: Cell, figures, corner) -> dict:
+    leak = leakage(entry, figures, corner)
+    mean = tables.mean(leak) * 1e-12
+    pins_found = pin_figures(entry, figures, corner, mean)
+    clock_energy = pins_found[entry.clock]["rise_power"]
+    return {
+        "leakage": leak,
+        "pins": pins_found,
+        "arcs": [clock_arc(entry, figures, corner, mean, clock_energy)],
+        "constraints": constraint_tables(entry, figures, corner),
+    }

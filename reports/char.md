@@ -9,30 +9,51 @@ Each session reads the `.param` and `.include` cards of its corner's section fro
 
 | item | this run | af01a13, models by `.lib` |
 |---|---|---|
-| cells | tap_1, ccs_4, bufv_2, fill_1 | tap_1, ccs_4, bufv_2 |
+| cells | tap_1, ccs_4, bufv_2, cpff_1, fill_1 | tap_1, ccs_4, bufv_2 |
 | corners | tt_025C_1v80, ss_100C_1v60 | tt_025C_1v80, ss_100C_1v60 |
 | cores given (`--jobs`, else nproc) | 2 | 8 |
 | workers | 2 | 3 |
 | ngspice sessions (model loads) | 4 | 6 |
-| simulations (vectors) | 66 | 64 |
-| CPU time of the sessions | 11.3 s | 72.4 s |
-| simulations per CPU-second | 5.85 | 0.88 |
-| wall time of the sessions | 10.1 s | 33.0 s |
+| simulations (transients and operating points) | 3688 | 64 |
+| CPU time of the sessions | 585.4 s | 72.4 s |
+| simulations per CPU-second | 6.30 | 0.88 |
+| wall time of the sessions | 302.4 s | 33.0 s |
 
 ## Figures at the reference grid point (slew 0.15 ns, load index 2)
 
 | cell | corner | arc | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | fall_transition (ns) |
 |---|---|---|---:|---:|---:|---:|
 | bufv_2 | tt_025C_1v80 | A->X | 0.1651 | 0.1811 | 0.1115 | 0.0504 |
+| cpff_1 | tt_025C_1v80 | CK->Q | 0.2426 | 0.2587 | 0.1243 | 0.0783 |
 | bufv_2 | ss_100C_1v60 | A->X | 0.2317 | 0.2393 | 0.1530 | 0.0750 |
+| cpff_1 | ss_100C_1v60 | CK->Q | 0.3778 | 0.4372 | 0.1750 | 0.1259 |
 
 | cell | corner | pin | capacitance (fF) | worst leakage (pW) | state |
 |---|---|---|---:|---:|---|
 | tap_1 | tt_025C_1v80 | - | - | 0 | - |
-| ccs_4 | tt_025C_1v80 | SC | 8.63 | 0.1402 | !SC |
+| ccs_4 | tt_025C_1v80 | SC | 8.27 | 0.3265 | !SC |
 | bufv_2 | tt_025C_1v80 | A | 2.62 | 5.632 | !A |
+| cpff_1 | tt_025C_1v80 | D | 1.80 | 209.1 | D&!SCB&!Q&!CK |
+| cpff_1 | tt_025C_1v80 | CK | 5.98 | 209.1 | D&!SCB&!Q&!CK |
+| cpff_1 | tt_025C_1v80 | SCB | 1.99 | 209.1 | D&!SCB&!Q&!CK |
 | fill_1 | tt_025C_1v80 | - | - | 0 | - |
 | tap_1 | ss_100C_1v60 | - | - | 0 | - |
-| ccs_4 | ss_100C_1v60 | SC | 8.36 | 13.82 | !SC |
+| ccs_4 | ss_100C_1v60 | SC | 8.02 | 12.2 | !SC |
 | bufv_2 | ss_100C_1v60 | A | 2.57 | 14.1 | A |
+| cpff_1 | ss_100C_1v60 | D | 1.77 | 1484 | !D&!SCB&Q&!CK |
+| cpff_1 | ss_100C_1v60 | CK | 5.91 | 1484 | !D&!SCB&Q&!CK |
+| cpff_1 | ss_100C_1v60 | SCB | 1.94 | 1484 | !D&!SCB&Q&!CK |
 | fill_1 | ss_100C_1v60 | - | - | 0 | - |
+
+Constraints at clock and pin slew 0.15 ns, the worst side state of each:
+
+| cell | corner | pin | kind | rise (ns) | fall (ns) |
+|---|---|---|---|---:|---:|
+| cpff_1 | tt_025C_1v80 | D | setup_rising | 0.0371 | 0.1016 |
+| cpff_1 | tt_025C_1v80 | D | hold_rising | 0.1797 | 0.1797 |
+| cpff_1 | tt_025C_1v80 | SCB | setup_rising | -0.0645 | 0.1621 |
+| cpff_1 | tt_025C_1v80 | SCB | hold_rising | 0.0898 | -0.0371 |
+| cpff_1 | ss_100C_1v60 | D | setup_rising | 0.0469 | 0.1152 |
+| cpff_1 | ss_100C_1v60 | D | hold_rising | 0.2598 | 0.2852 |
+| cpff_1 | ss_100C_1v60 | SCB | setup_rising | -0.0996 | 0.2246 |
+| cpff_1 | ss_100C_1v60 | SCB | hold_rising | 0.1387 | -0.0449 |

@@ -7,8 +7,8 @@ and the cases of a second review of the plan (R2-1 to R2-5), each with the fix t
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
 R2-5 are the project's own. R2-1 has been simulated on cpff_1 alone, and its macro part waits for acc8.
-R2-2 to R2-4 concern parts not built yet and have not been simulated here, so each stands as a rule for its
-part and a row of ``signoff/pending``. R2-5 was worked out from the template
+R2-2 has been characterised and simulated again on cpff_1. R2-3 and R2-4 concern parts not built yet and
+have not been simulated here, so each stands as a rule for its part and a row of ``signoff/pending``. R2-5 was worked out from the template
 geometry and the kit's met1 spacing, and the template test repeats that arithmetic.
 
 .. list-table::
@@ -130,7 +130,7 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - ccs_4 is coarse_grain, the cpff_1 latch ground is backup_ground and vigilant cells carry VGND as a
        pg_pin, as in the architecture, section Views.
      - The liberty check of ``signoff run`` and the Liberty tests of ``tests/test_char.py`` for bufv_2 and
-       ccs_4. cpff_1 comes at step 4, listed in ``signoff/pending``.
+       ccs_4, and of ``tests/test_char_clocked.py`` for cpff_1's backup_ground and retention constructs.
    * - DR-16
      - lesser
      - An inverter in place of the NOR can drop the SCB port and break the instance in acc8, which is a crash
@@ -274,7 +274,9 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        short pulse, yet only D has setup and hold limits.
      - Setup and hold of both SCB edges against CK rise must be measured at each corner, written as Liberty
        constraint arcs and Verilog timing checks, and stated in the manual.
-     - Not built yet. cpff_1 arcs at step 4, listed in ``signoff/pending``.
+     - The liberty and arcs checks of cpff_1 at both corners, which simulate each setup and hold again
+       and 30 % short of it; ``tests/test_cpff_1_constraints.py`` (D setup and both SCB holds against
+       the bench ``cpff_1_constraint``); the figures in the manual's cpff_1 sequence rules (CB-6, CB-7).
    * - R2-3
      - serious
      - A report that counts the ungated current twice doubles the ratio and still passes, because both planned
@@ -506,3 +508,24 @@ The testbenches of cpff_1 gave the findings below. Each names the run that shows
      - cpff_1 is extracted with coupling capacitance only. The CK poly line (about 2 kohm) adds a few ps
        that the netlist leaves out.
      - pex check of cpff_1
+   * - CB-6
+     - At ss_100C_1v60 the extracted cell writes nothing with a 1.5 ns CK edge (20 to 80 %), and still
+       writes at 1.45 ns: the pass stacks open on a clock only some 0.4 V above their threshold before
+       ck_b closes them.
+     - The clock axis of cpff_1's tables, and CK's ``max_transition``, stop at 1.0 ns, so timing analysis
+       flags a slower clock edge.
+     - ``make lib`` (a clock edge past the table is a max_transition violation in OpenSTA)
+   * - CB-7
+     - At the middle of the tables the hold of the SCB fall is negative at both corners (-0.037 ns at tt),
+       so SCB falling after the CK rise opens no pulse that writes; with a sharp SCB edge or a slow clock it
+       turns positive (up to 0.10 ns at ss). SCB rising up to 0.09 ns (tt) after the CK rise cuts the pulse
+       short, which the hold of the SCB rise bounds.
+     - Both SCB edges carry setup and hold in Liberty and ``$setuphold`` in the Verilog model.
+     - The arcs check of cpff_1 and ``tests/test_cpff_1_constraints.py``
+   * - CB-8
+     - D's hold (0.14 to 0.18 ns at tt) is close to or above the fastest clock to Q (0.126 ns at 0.01 ns
+       and 0.5 fF), because the cell samples through its whole pulse. The block's reg_0 to reg_1
+       has 0.023 ns of hold slack at tt with an ideal clock.
+     - Stated in the manual. The block's build does not check hold yet; that comes with its timing check
+       (DR-32, issue 17).
+     - OpenSTA on the routed block's final database with each corner's Liberty (run for this release)

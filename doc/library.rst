@@ -405,6 +405,50 @@ Sequence rules
      - 1 ns
      - no loss down to 0 ns
 
+Setup and hold against the CK rise stand beside those rules in the Liberty and as ``$setuphold`` in the
+Verilog model. The table gives the middle point of the constraint tables (clock and pin slew 0.15 ns, Q
+10 fF), each the worst state, from ``make lib`` of this release. A negative setup lets the pin move after
+the CK rise, a negative hold before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and edge
+     - Setup, tt (ns)
+     - Hold, tt (ns)
+     - Setup, ss (ns)
+     - Hold, ss (ns)
+   * - D rise
+     - 0.037
+     - 0.180
+     - 0.047
+     - 0.260
+   * - D fall
+     - 0.102
+     - 0.180
+     - 0.115
+     - 0.285
+   * - SCB rise (the cell then keeps Q)
+     - -0.064
+     - 0.090
+     - -0.100
+     - 0.139
+   * - SCB fall (the cell then takes D)
+     - 0.162
+     - -0.037
+     - 0.225
+     - -0.045
+
+D's hold is long because the cell samples during the whole pulse, 0.29 ns (tt) from the CK rise. SCB rising
+within 0.064 to 0.090 ns after the CK rise at tt cuts that pulse short enough to write only part of the
+way, and SCB falling later than 0.037 ns before the CK rise opens no pulse that writes, so the R2-2 window
+of each SCB edge is 0.026 and 0.125 ns wide at tt. A cpff_1 driving another with no logic between meets
+hold by little: in the routed block reg_0 to reg_1 has 0.023 ns of hold slack at tt and 0.074 ns at ss
+with an ideal clock (OpenSTA on the final database, run for this release), and with a lighter load and
+a sharper clock the clock to Q (0.126 ns at 0.01 ns and 0.5 fF) falls below D's hold (0.16 ns) (CB-8).
+``tests/test_cpff_1_constraints.py`` runs the D setup and both SCB holds again in
+``benches/cpff_1_constraint.sp``, just past the figure and 30 % short of it.
+
 The retention testbench ``benches/cpff_1_retention.sp`` searches for the shortest T1 and T2 that keep the
 data, each by testing zero and then halving the interval between a loss and a hold six times from the stated
 minimum. At both corners the extracted cell kept its data down to zero for both. With CK stopped high, ckd
@@ -505,10 +549,9 @@ Timing and power views
 netlist it writes to ``build/extracted/``, never the schematic. It writes ``lib/ignis__tt_025C_1v80.lib``
 and ``lib/ignis__ss_100C_1v60.lib``, and the ``specify`` block of each Verilog model in ``cells/``.
 ``make test`` repeats the run into ``build/lib/``, and the sign-off compares the committed Liberty with it.
-Clocked cells are not characterised yet. The run leaves cpff_1 out with a note, a run that names it is
-refused, and its liberty and arcs items stand in ``signoff/pending``.
 Cells go to workers whole, the largest first, with as many workers as ``nproc`` gives and no more than one
-a cell. Each worker owns ``build/run/w<k>/`` and runs one ngspice session for each corner. A session loads
+a cell. Each worker owns ``build/run/w<k>/`` and one ngspice session for each corner, and the sessions of
+all workers share the cores, the longest first, so that the two corners of cpff_1 run side by side. A session loads
 the models once, runs in one thread with ``ngbehavior=hsa`` and gmin of 1e-15 S, and runs every vector of
 its cells with ``alterparam`` and ``reset``. It takes the cards of its corner's section from the kit's
 ``libs.tech/combined/sky130.lib.spice`` at run time, with the include paths made absolute, in place of a
@@ -579,6 +622,67 @@ GND to node 0 even inside a subcircuit. A 0.04 ohm wire at 1.8 V resolves its cu
 10 fA in double precision, and at 0 V it does not. ccs_4's off-current at tt then reads 0.181 pA, as in
 the CCS gate length study, where the ccs_4 bench of the sign-off (VGND at vdd) reads 0.199 pA.
 
+Clocked cells
+~~~~~~~~~~~~~
+
+A clocked cell (cpff_1) carries an ``ff`` group whose ``next_state`` is given with the cell, and the latch
+nodes that hold IQ and its complement, which ``.nodeset`` loads before each vector, so no clock pulse is
+spent on setting the state. A run stops before any simulation when the netlist lacks those nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - CK to Q (``rising_edge``, ``non_unate``)
+     - one transient at each grid point of clock slew and load, from the stored complement of the new
+       value, for each state of the data pins that changes Q; each entry is that of the slowest state
+   * - setup and hold (``setup_rising``, ``hold_rising``) of each data pin's rise and fall
+     - a search at each grid point of clock slew and pin slew, for each state of the other data pins and
+       the stored value under which the pin moves the next state; each entry is the worst state
+   * - capacitance and internal energy of each input
+     - the input rising and falling with Q held, over its slews; a data pin with the clock low and high, and
+       each figure the larger. The clock's state is the first in which its rise keeps Q.
+   * - energy of the CK to Q arc
+     - supply energy of the clock rise that moves Q, less the load's C x vdd^2 where Q rises, the leakage,
+       and the energy of the clock's own rise at that slew, so that a tool adding the clock pin's and the
+       arc's energy counts the clock once
+   * - leakage_power
+     - operating point of each state of the data pins and the stored value with the clock low, ``when``
+       naming the stored value by the output (``D&!SCB&Q&!CK``)
+
+A search runs inside the session. It tries the easy end of its bracket, which must pass and gives the
+settled CK to Q delay, then the hard end, which must fail, then halves the bracket 10 times. The bracket
+runs from 0.5 ns plus the two half ramps on the failing side of the clock edge to 1.0 ns plus the two half
+ramps on the passing side, so a step is 1.5 to 3.9 ps. Offsets are taken between the half-vdd points of the
+pin and the clock. Q is read 1 ns after the later edge's ramp has ended, plus 60 ps a pF of load. A trial
+passes when Q lies within 10 % of vdd of the rail that ``next_state`` gives and either Q changes with a CK
+to Q delay no more than 10 % above the settled one, or Q does not change and never leaves its rail by more
+than 10 % of vdd. Trials take a step of at most 10 ps, which ngspice shortens on every edge. Python reads
+back every trial: each must sit where the bisection puts it, the easy end must pass and the hard end fail,
+or the vector fails. A table whose setup and hold of the same edge add up to less than zero fails the run.
+cpff_1 takes 144 searches and 83 other vectors a corner, 1,844 simulations; its two sessions run side by
+side and take about 5 min on 2 cores, nearly the whole run (``reports/char.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - clock slew (index_1 of CK to Q, CK's max_transition)
+     - 0.01, 0.04, 0.15, 0.5 and 1.0 ns
+   * - constraint tables
+     - clock slew 0.01, 0.15 and 1.0 ns (index_1) by pin slew 0.01, 0.15 and 1.5 ns (index_2), template
+       ``ignis_constraint``
+   * - pin energy tables
+     - ``ignis_pin_energy`` over the input slews, ``ignis_clock_energy`` over the clock slews
+   * - Q load of the searches and of the pin vectors
+     - 10 fF (load index 2)
+
+The clock axis stops at 1.0 ns because cpff_1 writes nothing at ss_100C_1v60 with a 1.5 ns clock edge,
+while a 1.45 ns edge still writes (CB-6): the pass stacks open on a clock only some 0.4 V above their
+threshold before ck_b closes them.
+
 The supplies are declared by role, as below. Vigilant cells follow the kit's always-on cells
 (``sky130_fd_sc_hd__lpflow_clkbufkapwr_1`` puts its kept rail on ``backup_power``), so their kept ground,
 GND, is ``backup_ground``. OpenSTA, Yosys and OpenROAD read both files without a warning. ccs_4, tap_1 and fill_1 are also ``dont_use`` and
@@ -617,12 +721,24 @@ GND, is ``backup_ground``. OpenSTA, Yosys and OpenROAD read both files without a
      - pwell
      - primary_ground
      - signal pins relate to VPWR and VGND
+   * - retention (cpff_1)
+     - primary_power
+     - backup_ground, the latch's
+     - primary_ground
+     - ``retention_cell``; SCB carries ``retention_pin (save_restore, 0)``; D and CK relate to VGND, SCB
+       and Q to GND, and Q's ``power_down_function`` is ``!VPWR + GND``
 
 The ``specify`` delays of a Verilog model are the tt_025C_1v80 entries at slew 0.15 ns and load index 2.
-``make lib`` stops when such a delay lies outside the table of any corner.
+``make lib`` stops when a combinational delay lies outside the table of any corner, or when an arc or a
+constraint is missing at one. A clock to Q delay at tt lies below the whole ss table (cpff_1: 0.259 ns
+against 0.303 ns and up), so an edge arc is held to its presence only. A clocked cell's block also holds
+``$setuphold`` for each edge of each data pin, at clock and pin slew 0.15 ns. The simulators on this
+machine (Icarus Verilog 13 and Verilator 5.046) do not run timing checks; Verilator warns "Timing checks
+are not supported", so no gate-level run here shows a violation being flagged.
 
 The figures below are those of the committed Liberty, which ``make bench-char`` also writes to
-``reports/char.md`` together with the time of the run. The sign-off simulates bufv_2's tables, capacitance, leakage and energy again. ccs_4 has no arc, and its
+``reports/char.md`` together with the time of the run. The sign-off simulates bufv_2's and cpff_1's tables,
+constraints, capacitance, leakage and energy again. ccs_4 has no arc, and its
 bench stands in for the arcs check, so its capacitance is held by a test to a hand calculation of the gate
 oxide and its off leakage to the CCS gate length study.
 
@@ -650,6 +766,15 @@ oxide and its off leakage to the CCS gate length study.
    * - tap_1 and fill_1 leakage
      - 0
      - 0
+   * - cpff_1 CK to Q rise / fall at 0.15 ns, 10 fF
+     - 0.243 / 0.259 ns
+     - 0.378 / 0.437 ns
+   * - cpff_1 D / CK / SCB capacitance
+     - 1.80 / 5.98 / 1.99 fF
+     - 1.77 / 5.91 / 1.94 fF
+   * - cpff_1 leakage, mean of the states with CK low (worst)
+     - 204 pW (209 pW, D&!SCB&!Q)
+     - 1459 pW (1484 pW, !D&!SCB&Q)
 
 ORFS platform
 -------------
@@ -748,9 +873,11 @@ The block grows with each new row cell.
      - the two cpff_1 outputs; Q[0] also feeds the second cpff_1, whose SCB comes from another leaf
 
 The leaves are ports because floorplanning removes cells that drive nothing. The core is 70.56 by 33.3 um
-in ten rows, and the taps and ccs_4 come from the platform. cpff_1 has no Liberty yet, so OpenROAD warns
-that its LEF master has no liberty cell and times nothing through it, and the ports take no buffers
-(``DONT_BUFFER_PORTS``), so Q leaves the block straight from the latch's driver.
+in ten rows, and the taps and ccs_4 come from the platform. OpenROAD times the paths through cpff_1 with
+the tt_025C_1v80 Liberty: the finish report of the build for this release gives a worst setup slack of
+3.74 ns at the 5 ns clock, and no slew, capacitance or fanout violation. The block's build does not yet
+check hold or the ss corner (issue 17, DR-32). The ports take no buffers (``DONT_BUFFER_PORTS``), so Q
+leaves the block straight from the latch's driver.
 
 Placement check
 ~~~~~~~~~~~~~~~

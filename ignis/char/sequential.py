@@ -211,28 +211,15 @@ def ramp(slew: float) -> float:
     return slew / (plan.SLEW_SPAN[1] - plan.SLEW_SPAN[0])
 
 
-def settle(vector: plan.Vector, slew: float) -> float:
-    load = max(vector.loads.values(), default=0.0)
-    return session.SETTLE_NS + session.SETTLE_PER_RAMP * ramp(slew) + session.SETTLE_NS_PER_PF * load
-
-
-def step(vector: plan.Vector, slew: float) -> float:
-    load = max(vector.loads.values(), default=0.0)
-    edge = session.EDGE_NS + session.EDGE_NS_PER_PF * load
-    return max(session.STEP_NS, min(ramp(slew) / session.STEPS_PER_RAMP, edge / session.STEPS_PER_EDGE))
-
-
 def edges(vector: plan.Vector) -> tuple[float, float, float]:
-    """Half-swing times (ns) of the toggled pin's first and second edge, and the end of the run.
+    """Half-swing times (ns) of the toggled pin's first and second edge, and the end of the run, on the
+    combinational vectors' timing.
 
     The second edge closes the first window of a pin vector; a clock to Q vector has one edge only.
     """
-    r = ramp(vector.slew)
-    first = session.START_NS + r / 2
-    second = first + r + settle(vector, vector.slew)
-    if vector.kind == "clk_q":
-        return first, second, second - r / 2
-    return first, second, second + r / 2 + settle(vector, vector.slew)
+    t = session.timing(vector)
+    first, second = t.t0 + t.ramp / 2, t.t1 + t.ramp / 2
+    return first, second, t.t1 if vector.kind == "clk_q" else t.t2
 
 
 def bracket(vector: plan.Vector) -> tuple[float, float]:
@@ -289,10 +276,6 @@ def replay(vector: plan.Vector, figures: dict[str, float]) -> tuple[float, float
 
 # reduction
 
-def pick_worst(old: float | None, new: float) -> float:
-    return new if old is None else max(old, new)
-
-
 def _grid(rows: int, columns: int) -> list[list[float | None]]:
     return [[None] * columns for _ in range(rows)]
 
@@ -331,14 +314,14 @@ def pin_figures(entry: Cell, figures, corner, leak: float) -> dict[str, dict]:
                                                "rise_power": [None] * count, "fall_power": [None] * count})
         for n, key, span in ((1, "rise_power", middle), (2, "fall_power", stop - middle)):
             energy = (drawn(entry, vector, values, n, vdd) - leak * span * 1e-9) * 1e12
-            pin[key][i] = pick_worst(pin[key][i], energy)
+            pin[key][i] = tables.pick_worst(pin[key][i], energy)
         if i == plan.REFERENCE[0]:
             rise = -values["q1_in"] / vdd * 1e12
             fall = values["q2_in"] / vdd * 1e12
             if rise <= 0 or fall <= 0:
                 raise CharError(f"{entry.name}: pin {vector.toggle} takes {rise:.3g} / {fall:.3g} pF, not a load")
             for key, value in (("rise_capacitance", rise), ("fall_capacitance", fall)):
-                pin[key] = pick_worst(pin.get(key), value)
+                pin[key] = tables.pick_worst(pin.get(key), value)
             pin["capacitance"] = max(pin["rise_capacitance"], pin["fall_capacitance"])
     for name, pin in found.items():
         if "capacitance" not in pin or None in pin["rise_power"] + pin["fall_power"]:
@@ -400,7 +383,7 @@ def constraint_tables(entry: Cell, figures, corner) -> list[dict]:
         })
         i, k = vector.point
         table = group[f"{vector.edge}_constraint"]
-        table[i][k] = value if table[i][k] is None else max(table[i][k], value)
+        table[i][k] = tables.pick_worst(table[i][k], value)
     for (pin, check), group in found.items():
         for key in ("rise_constraint", "fall_constraint"):
             _filled(entry, f"{key} of {check} {pin}", group[key])

@@ -198,7 +198,7 @@ class ClockedFixture(Fixture):
             return self.search(vector, vdd)
 
         first, second, stop = sequential.edges(vector)
-        step = sequential.step(vector, vector.slew)
+        step = timing(vector).step
         lines = [f"tran {step:g}n {stop + 0.01:g}n 0 {step:g}n"]
         names = []
         half = plan.DELAY_AT * vdd

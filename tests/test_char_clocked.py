@@ -5,7 +5,7 @@ import pytest
 from ignis import ROOT, spec
 from ignis.cells import cell
 from ignis.char import CharError, logic, plan, sequential, tables
-from ignis.char.session import ClockedFixture
+from ignis.char.session import Session
 from ignis.views import liberty, verilog
 from liberty_text import group
 
@@ -121,7 +121,7 @@ def test_replay_refuses_a_missing_trial():
 
 
 def test_search_times_put_the_pin_ahead_for_setup_and_behind_for_hold():
-    fixture = ClockedFixture(0, FF)
+    fixture = sequential.ClockedFixture(0, FF)
     setup = next(v for v in sequential.constraints(FF) if v.check == "setup")
     hold = next(v for v in sequential.constraints(FF) if v.check == "hold")
     clock, pin = fixture.search_times(setup, 0.2)
@@ -133,7 +133,7 @@ def test_search_times_put_the_pin_ahead_for_setup_and_behind_for_hold():
 
 
 def test_search_deck_reads_q_against_the_expected_rail():
-    fixture = ClockedFixture(0, FF)
+    fixture = sequential.ClockedFixture(0, FF)
     change = next(v for v in sequential.constraints(FF) if v.expect != v.state["IQ"] and v.expect)
     hold = next(v for v in sequential.constraints(FF) if v.expect == v.state["IQ"] and not v.expect)
     lines = "\n".join(fixture.search(change, 1.8)[0])
@@ -290,9 +290,8 @@ bq Q GND v = {amp} * min(1, max(0, (150e-12 - abs(time - {peak})) / 100e-12))"""
 
 
 def searched(tmp_path, name, body):
-    from ignis.char.session import Session
     vector = next(v for v in sequential.constraints(FF) if v.name == name)
-    session = Session(TT, [FF], {"cpff_1": STAND_IN.format(body=body)}, MODELS)
+    session = Session(TT, [FF], {"cpff_1": STAND_IN.format(body=body)}, MODELS, fixture=sequential.fixture)
     session.add(vector)
     value, settled = sequential.replay(vector, session.run(tmp_path)[vector.label])
     hard, easy = sequential.bracket(vector)
@@ -308,3 +307,14 @@ def test_search_stops_where_clock_to_q_is_10_percent_late(tmp_path):
 def test_search_stops_where_q_leaves_its_rail_by_a_tenth(tmp_path):
     value, settled, step = searched(tmp_path, "hold SCB fall when D&!Q clock slew 0.15 pin slew 0.15", BUMPED)
     assert 0.1 - 0.001 <= value <= 0.1 + step + 0.001
+
+
+# the clocked code sits above plan, session and tables
+
+def test_lower_modules_refuse_a_clocked_cell():
+    with pytest.raises(CharError, match="cpff_1: a clocked cell takes its vectors"):
+        plan.vectors(FF)
+    with pytest.raises(CharError, match="cpff_1: a clocked cell's figures are reduced"):
+        tables.reduce([FF], {}, TT)
+    with pytest.raises(CharError, match="cpff_1: a clocked cell needs the fixture"):
+        Session(TT, [FF], {"cpff_1": STAND_IN.format(body="")}, MODELS)

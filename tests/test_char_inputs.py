@@ -175,7 +175,7 @@ def test_one_progress_line_per_session(tmp_path, capsys, jobs):
     seen = {(name, match.group(2)) for match in found for name in match.group(3).split(", ")}
     assert seen == {(entry.name, corner.name) for entry in entries for corner in CORNERS}
     for match in found:
-        count = sum(len(plan.vectors(cell(name))) for name in match.group(3).split(", "))
+        count = sum(len(run.vectors(cell(name))) for name in match.group(3).split(", "))
         assert int(match.group(4)) == count
 
 

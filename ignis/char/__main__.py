@@ -163,7 +163,7 @@ def main(argv=None) -> int:
         wall, cpu = time.perf_counter() - start, cpu_seconds() - cpu
         files.write_text(out / "char" / "figures.json", json.dumps(outcome.figures, indent=1, sort_keys=True))
 
-        reduced = {corner.name: tables.reduce(entries, outcome.figures[corner.name], corner) for corner in corners}
+        reduced = {corner.name: run.reduce(entries, outcome.figures[corner.name], corner) for corner in corners}
         files.write_text(out / "char" / "tables.json", json.dumps(reduced, indent=1, sort_keys=True))
         texts = {corner.name: liberty.render(corner, entries, reduced[corner.name], areas) for corner in corners}
         updated = {

@@ -145,6 +145,5 @@ def _switch_off(entry: Cell, state: dict[str, bool]) -> bool:
 
 def vectors(entry: Cell) -> list[Vector]:
     if entry.clock:
-        from ignis.char import sequential
-        return sequential.vectors(entry)
+        raise CharError(f"{entry.name}: a clocked cell takes its vectors from ignis.char.sequential")
     return arcs(entry) + capacitances(entry) + leakages(entry)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ignis import ROOT
 from ignis.cells import Cell
-from ignis.char import CharError, netlist, plan, sequential
+from ignis.char import CharError, netlist, plan, sequential, tables
 from ignis.char.session import Session
 from ignis.spec import Corner
 
@@ -69,9 +69,20 @@ def progress(line: str):
         sys.stderr.flush()
 
 
-def simulations(vectors: list[plan.Vector]) -> int:
+def vectors(entry: Cell) -> list[plan.Vector]:
+    return sequential.vectors(entry) if entry.clock else plan.vectors(entry)
+
+
+def reduce(entries: list[Cell], figures: dict[str, dict[str, float]], corner: Corner) -> dict[str, dict]:
+    """Liberty's figures of every cell at one corner, in the order of the entries."""
+    plain = tables.reduce([entry for entry in entries if not entry.clock], figures, corner)
+    return {entry.name: sequential.reduce(entry, figures, corner) if entry.clock else plain[entry.name]
+            for entry in entries}
+
+
+def simulations(planned: list[plan.Vector]) -> int:
     """Transients and operating points of some vectors; a constraint search runs one a trial."""
-    return sum(sequential.STEPS + 2 if vector.kind == "constraint" else 1 for vector in vectors)
+    return sum(sequential.STEPS + 2 if vector.kind == "constraint" else 1 for vector in planned)
 
 
 @dataclass
@@ -90,8 +101,8 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
     texts = {entry.name: netlist.read(netlists[entry.name], entry.name, entry.ports) for entry in entries}
     for entry in entries:
         sequential.check_netlist(entry, texts[entry.name], netlists[entry.name])
-    vectors = {entry.name: plan.vectors(entry) for entry in entries}
-    groups = assign({name: simulations(found) for name, found in vectors.items()}, workers)
+    planned = {entry.name: vectors(entry) for entry in entries}
+    groups = assign({name: simulations(found) for name, found in planned.items()}, workers)
     by_name = {entry.name: entry for entry in entries}
 
     # every session is set up, and its models read, before the first one runs
@@ -99,9 +110,10 @@ def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str,
     for group in groups:
         sessions.append([])
         for corner in corners:
-            session = Session(corner, [by_name[name] for name in group], texts, models)
+            session = Session(corner, [by_name[name] for name in group], texts, models,
+                              fixture=sequential.fixture)
             for name in group:
-                for vector in vectors[name]:
+                for vector in planned[name]:
                     session.add(vector)
             sessions[-1].append(session)
 

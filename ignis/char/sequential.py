@@ -1,4 +1,5 @@
-"""Clocked cells: their vectors, the search for each setup and hold, and the figures that Liberty holds.
+"""Clocked cells: their vectors, their fixture in a session's deck with the search for each setup and hold, and
+the figures that Liberty holds. The module sits above plan, session and tables, and none of them imports it.
 
 A vector starts from the operating point with the latch set by `.nodeset` to IQ, so no clock pulse is spent on
 loading it. A constraint is searched in the session itself: the easy end of its bracket first, which must pass
@@ -272,6 +273,246 @@ def replay(vector: plan.Vector, figures: dict[str, float]) -> tuple[float, float
         else:
             low = middle
     return high, trials[0][2]
+
+
+# fixture
+
+class ClockedFixture(session.Fixture):
+    """A clocked cell: each input has its own two edges, and `.nodeset` loads the latch with IQ."""
+
+    clocked = True
+    FAR = 1e-6
+    QUIET = (0, 0, 0, 1e-9, 2e-9, 1e-10)
+
+    def storage(self) -> tuple[str, str]:
+        if not self.entry.storage:
+            raise CharError(f"{self.entry.name}: a clocked cell needs the latch nodes that hold IQ and !IQ")
+        return self.entry.storage
+
+    def input_card(self, pin: str) -> str:
+        a, b, c, t, u, r = (self.param(kind, pin) for kind in "abctur")
+        level = {name: f"{{vdd*{name}-shift}}" for name in (a, b, c)}
+        return (f"{self.source(pin)} {self.net(pin)} 0 pwl(0 {level[a]} {{{t}-{r}/2}} {level[a]} {{{t}+{r}/2}} "
+                f"{level[b]} {{{u}-{r}/2}} {level[b]} {{{u}+{r}/2}} {level[c]})")
+
+    def cards(self) -> list[str]:
+        held, inverse = self.storage()
+        e, q = self.param("e"), self.param("q")
+        return super().cards() + [f".nodeset v(x{self.index}.{held})={{vdd*{e}*{q}-shift}} "
+                                  f"v(x{self.index}.{inverse})={{vdd*{e}*(1-{q})-shift}}"]
+
+    def stimulus(self, vector: plan.Vector) -> dict[str, tuple]:
+        """(start, after the first edge, after the second, first and second half-swing times in s, ramp in s)."""
+        entry = self.entry
+        found = {}
+        for pin in plan.inputs(entry):
+            level = int(vector.state[pin])
+            found[pin] = (level, level, level, *self.QUIET[3:])
+        if vector.kind in ("clk_q", "pin"):
+            first, second, _ = edges(vector)
+            r = ramp(vector.slew) * 1e-9
+            if vector.kind == "clk_q":
+                found[vector.toggle] = (0, 1, 1, first * 1e-9, self.FAR, r)
+            else:
+                found[vector.toggle] = (0, 1, 0, first * 1e-9, second * 1e-9, r)
+        elif vector.kind == "constraint":
+            hard, easy = bracket(vector)
+            clock, pin = self.search_times(vector, easy)
+            found[entry.clock] = (0, 1, 1, clock * 1e-9, self.FAR, ramp(vector.slew) * 1e-9)
+            old = int(vector.state[vector.toggle])
+            found[vector.toggle] = (old, 1 - old, 1 - old, pin * 1e-9, self.FAR,
+                                    ramp(vector.pin_slew) * 1e-9)
+        return found
+
+    def search_base(self, vector: plan.Vector) -> float:
+        from_ramps = max(ramp(vector.slew), ramp(vector.pin_slew)) / 2
+        return session.START_NS + from_ramps
+
+    def search_times(self, vector: plan.Vector, offset: float) -> tuple[float, float]:
+        """Half-swing times (ns) of the clock and the constrained pin at one offset; the earlier is at the base."""
+        base = self.search_base(vector)
+        first, second = base + max(offset, 0.0), base + max(-offset, 0.0)
+        # setup: the pin leads the clock by the offset; hold: it trails
+        return (first, second) if vector.check == "setup" else (second, first)
+
+    def values(self, vector: plan.Vector | None) -> dict[str, float]:
+        entry = self.entry
+        active = vector is not None and vector.cell == entry.name
+        values = {self.param("e"): int(active), self.param("o"): 0, self.param("q"): 0}
+        found = self.stimulus(vector) if active else {}
+        for pin in plan.inputs(entry):
+            for kind, value in zip("abctur", found.get(pin, self.QUIET)):
+                values[self.param(kind, pin)] = value
+        if active:
+            values[self.param("q")] = int(vector.state[IQ])
+        for pin in plan.outputs(entry):
+            values[self.param("l", pin)] = (vector.loads[pin] if active else plan.loads(entry)[0]) * 1e-12
+        return values
+
+    # deck
+
+    def measures(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
+        entry = self.entry
+        out = self.net(vector.output)
+        powered = [pin for pin in plan.supplies(entry) if pin != "GND"]
+        if vector.kind == "leak":
+            lines, names = ["op"], []
+            for pin in plan.supplies(entry):
+                name = f"i_{pin.lower()}"
+                lines += [f"let {name} = i({self.source(pin)})", f"print {name}"]
+                names.append(name)
+            lines += [f"let x1 = v({out})", "print x1"]
+            return lines, names + ["x1"]
+
+        if vector.kind == "constraint":
+            return self.search(vector, vdd)
+
+        first, second, stop = edges(vector)
+        step = session.timing(vector).step
+        lines = [f"tran {step:g}n {stop + 0.01:g}n 0 {step:g}n"]
+        names = []
+        half = plan.DELAY_AT * vdd
+        if vector.kind == "clk_q":
+            clock = self.net(entry.clock)
+            edge = vector.edge
+            low, high = plan.SLEW_SPAN[0] * vdd, plan.SLEW_SPAN[1] * vdd
+            start, end = (low, high) if edge == "rise" else (high, low)
+            lines += [
+                f"meas tran d1 trig v({clock}) val={half:g} rise=1 targ v({out}) val={half:g} {edge}=1",
+                f"meas tran s1 trig v({out}) val={start:g} {edge}=1 targ v({out}) val={end:g} {edge}=1",
+            ]
+            names += ["d1", "s1"]
+            windows = ((1, 0.0, stop),)
+        else:
+            middle = second - ramp(vector.slew) / 2
+            pin = self.source(vector.toggle)
+            windows = ((1, 0.0, middle), (2, middle, stop))
+            for n, start, end in windows:
+                lines.append(f"meas tran q{n}_in integ i({pin}) from={start:g}n to={end:g}n")
+                names.append(f"q{n}_in")
+        for n, start, end in windows:
+            for supply in powered:
+                lines.append(f"meas tran q{n}_{supply.lower()} integ i({self.source(supply)}) "
+                             f"from={start:g}n to={end:g}n")
+                names.append(f"q{n}_{supply.lower()}")
+            lines.append(f"meas tran x{n} find v({out}) at={end:g}n")
+            names.append(f"x{n}")
+        return lines, names
+
+    def search(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
+        """The search of one constraint in ngspice's control language; its state lives in the const plot,
+        because each tran makes a new current plot."""
+        entry = self.entry
+        out, clock = self.net(vector.output), self.net(entry.clock)
+        hard, easy = bracket(vector)
+        base = self.search_base(vector)
+        rc, rp = ramp(vector.slew), ramp(vector.pin_slew)
+        after = check_after(vector)
+        step = SEARCH_STEP_NS
+        half = plan.DELAY_AT * vdd
+        lead, trail = ("tc", "tp") if vector.check == "setup" else ("tp", "tc")
+        change = vector.expect != vector.state[IQ]
+        high = vector.expect
+        level = f"m_end gt {(1 - LEVEL) * vdd:g}" if high else f"m_end lt {LEVEL * vdd:g}"
+        trials = STEPS + 2
+        lines = [
+            "setplot const",
+            f"let lo = {hard:g}e-9",
+            f"let hi = {easy:g}e-9",
+            "let at = hi",
+            "let settled = 0",
+            "let trial = 0",
+            f"while trial lt {trials}",
+            "  if trial = 1",
+            "    let at = lo",
+            "  end",
+            "  if trial gt 1",
+            "    let at = (lo + hi) / 2",
+            "  end",
+            f"  let {lead} = {base:g}e-9 + (at gt 0) * at",
+            f"  let {trail} = {base:g}e-9 + (at lt 0) * (-at)",
+            f"  let ta = tc + {rc / 2:g}e-9",
+            f"  let tb = tp + {rp / 2:g}e-9",
+            f"  let tcheck = ta + (tb gt ta) * (tb - ta) + {after:g}e-9",
+            "  let tstop = tcheck + 1e-11",
+            f"  alterparam {self.param('t', entry.clock)} = $&tc",
+            f"  alterparam {self.param('t', vector.toggle)} = $&tp",
+            "  reset",
+            f"  tran {step:g}n $&tstop 0 {step:g}n",
+            f"  meas tran m_end find v({out}) at=$&tcheck",
+            f"  meas tran m_top max v({out}) from=0 to=$&tcheck",
+            f"  meas tran m_bottom min v({out}) from=0 to=$&tcheck",
+            f"  let m_ok = {level}",
+            "  let m_d = 0",
+        ]
+        if change:
+            lines += [
+                "  if m_ok",
+                f"    meas tran m_delay trig v({clock}) val={half:g} rise=1 targ v({out}) val={half:g} cross=last",
+                "    let m_d = m_delay",
+                "  end",
+            ]
+        elif high:
+            lines.append(f"  let m_ok = m_ok * (m_bottom gt {(1 - LEVEL) * vdd:g})")
+        else:
+            lines.append(f"  let m_ok = m_ok * (m_top lt {LEVEL * vdd:g})")
+        lines += [
+            '  set search_ok = "$&m_ok"',
+            '  set search_d = "$&m_d"',
+            "  set search_plot = $curplot",
+            "  setplot const",
+            "  destroy $search_plot",
+            "  let ok = $search_ok",
+            "  let d = $search_d",
+            "  if trial = 0",
+            "    let settled = d",
+            "  end",
+        ]
+        if change:
+            lines += [
+                f"  if d gt {PUSHOUT:g} * settled",
+                "    let ok = 0",
+                "  end",
+            ]
+        lines += [
+            '  echo "t$&trial = $&at"',
+            '  echo "p$&trial = $&ok"',
+            '  echo "d$&trial = $&d"',
+            "  if trial gt 1",
+            "    if ok",
+            "      let hi = at",
+            "    else",
+            "      let lo = at",
+            "    end",
+            "  end",
+            "  let trial = trial + 1",
+            "end",
+        ]
+        names = [f"{kind}{k}" for k in range(trials) for kind in "tpd"]
+        return lines, names
+
+    def validate(self, vector: plan.Vector, figures: dict[str, float], vdd: float):
+        rail = vdd if vector.expect else 0.0
+        if vector.kind == "leak":
+            rail = vdd if vector.state[IQ] else 0.0
+            # leakage runs with every level lowered by vdd
+            if abs(figures["x1"] + vdd - rail) > session.SETTLED * vdd:
+                raise CharError(f"{vector.output} at {figures['x1'] + vdd:.3g} V: the latch did not keep the state "
+                                "that .nodeset gave it")
+        elif vector.kind == "clk_q":
+            if abs(figures["x1"] - rail) > session.SETTLED * vdd:
+                raise CharError(f"output {vector.output} at {figures['x1']:.3g} V, not settled by the end of the run")
+        elif vector.kind == "pin":
+            rail = vdd if vector.state[IQ] else 0.0
+            for n in (1, 2):
+                if abs(figures[f"x{n}"] - rail) > session.SETTLED * vdd:
+                    raise CharError(f"{vector.toggle} moved {vector.output} to {figures[f'x{n}']:.3g} V in window {n}")
+        elif vector.kind == "constraint":
+            replay(vector, figures)
+
+
+def fixture(index: int, entry: Cell) -> session.Fixture:
+    return (ClockedFixture if entry.clock else session.Fixture)(index, entry)
 
 
 # reduction

@@ -4,12 +4,13 @@ import math
 import os
 import re
 import subprocess
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 from ignis import spec
 from ignis.cells import Cell
-from ignis.char import CharError, plan, sequential
+from ignis.char import CharError, plan
 from ignis.ngspice import COMPATIBILITY, GROUND, SPICEINIT, model_section
 from ignis.spec import Corner
 
@@ -57,6 +58,8 @@ def timing(vector: plan.Vector) -> Timing:
 
 class Fixture:
     """The nets and parameters of one cell in a session's deck."""
+
+    clocked = False
 
     def __init__(self, index: int, entry: Cell):
         self.index = index
@@ -108,245 +111,70 @@ class Fixture:
         return values
 
 
-class ClockedFixture(Fixture):
-    """A clocked cell: each input has its own two edges, and `.nodeset` loads the latch with IQ."""
-
-    FAR = 1e-6
-    QUIET = (0, 0, 0, 1e-9, 2e-9, 1e-10)
-
-    def storage(self) -> tuple[str, str]:
-        if not self.entry.storage:
-            raise CharError(f"{self.entry.name}: a clocked cell needs the latch nodes that hold IQ and !IQ")
-        return self.entry.storage
-
-    def input_card(self, pin: str) -> str:
-        a, b, c, t, u, r = (self.param(kind, pin) for kind in "abctur")
-        level = {name: f"{{vdd*{name}-shift}}" for name in (a, b, c)}
-        return (f"{self.source(pin)} {self.net(pin)} 0 pwl(0 {level[a]} {{{t}-{r}/2}} {level[a]} {{{t}+{r}/2}} "
-                f"{level[b]} {{{u}-{r}/2}} {level[b]} {{{u}+{r}/2}} {level[c]})")
-
-    def cards(self) -> list[str]:
-        held, inverse = self.storage()
-        e, q = self.param("e"), self.param("q")
-        return super().cards() + [f".nodeset v(x{self.index}.{held})={{vdd*{e}*{q}-shift}} "
-                                  f"v(x{self.index}.{inverse})={{vdd*{e}*(1-{q})-shift}}"]
-
-    def stimulus(self, vector: plan.Vector) -> dict[str, tuple]:
-        """(start, after the first edge, after the second, first and second half-swing times in s, ramp in s)."""
-        entry = self.entry
-        found = {}
-        for pin in plan.inputs(entry):
-            level = int(vector.state[pin])
-            found[pin] = (level, level, level, *self.QUIET[3:])
-        if vector.kind in ("clk_q", "pin"):
-            first, second, _ = sequential.edges(vector)
-            r = sequential.ramp(vector.slew) * 1e-9
-            if vector.kind == "clk_q":
-                found[vector.toggle] = (0, 1, 1, first * 1e-9, self.FAR, r)
-            else:
-                found[vector.toggle] = (0, 1, 0, first * 1e-9, second * 1e-9, r)
-        elif vector.kind == "constraint":
-            hard, easy = sequential.bracket(vector)
-            clock, pin = self.search_times(vector, easy)
-            found[entry.clock] = (0, 1, 1, clock * 1e-9, self.FAR, sequential.ramp(vector.slew) * 1e-9)
-            old = int(vector.state[vector.toggle])
-            found[vector.toggle] = (old, 1 - old, 1 - old, pin * 1e-9, self.FAR,
-                                    sequential.ramp(vector.pin_slew) * 1e-9)
-        return found
-
-    def search_base(self, vector: plan.Vector) -> float:
-        from_ramps = max(sequential.ramp(vector.slew), sequential.ramp(vector.pin_slew)) / 2
-        return START_NS + from_ramps
-
-    def search_times(self, vector: plan.Vector, offset: float) -> tuple[float, float]:
-        """Half-swing times (ns) of the clock and the constrained pin at one offset; the earlier is at the base."""
-        base = self.search_base(vector)
-        first, second = base + max(offset, 0.0), base + max(-offset, 0.0)
-        # setup: the pin leads the clock by the offset; hold: it trails
-        return (first, second) if vector.check == "setup" else (second, first)
-
-    def values(self, vector: plan.Vector | None) -> dict[str, float]:
-        entry = self.entry
-        active = vector is not None and vector.cell == entry.name
-        values = {self.param("e"): int(active), self.param("o"): 0, self.param("q"): 0}
-        found = self.stimulus(vector) if active else {}
-        for pin in plan.inputs(entry):
-            for kind, value in zip("abctur", found.get(pin, self.QUIET)):
-                values[self.param(kind, pin)] = value
-        if active:
-            values[self.param("q")] = int(vector.state[sequential.IQ])
-        for pin in plan.outputs(entry):
-            values[self.param("l", pin)] = (vector.loads[pin] if active else plan.loads(entry)[0]) * 1e-12
-        return values
-
-    # deck
+    def powered(self) -> list[str]:
+        return [pin for pin in plan.supplies(self.entry) if pin != "GND"]
 
     def measures(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
-        entry = self.entry
-        out = self.net(vector.output)
-        powered = [pin for pin in plan.supplies(entry) if pin != "GND"]
         if vector.kind == "leak":
             lines, names = ["op"], []
-            for pin in plan.supplies(entry):
+            for pin in plan.supplies(self.entry):
                 name = f"i_{pin.lower()}"
                 lines += [f"let {name} = i({self.source(pin)})", f"print {name}"]
                 names.append(name)
-            lines += [f"let x1 = v({out})", "print x1"]
-            return lines, names + ["x1"]
+            return lines, names
 
-        if vector.kind == "constraint":
-            return self.search(vector, vdd)
-
-        first, second, stop = sequential.edges(vector)
-        step = timing(vector).step
-        lines = [f"tran {step:g}n {stop + 0.01:g}n 0 {step:g}n"]
+        t = timing(vector)
+        lines = [f"tran {t.step:g}n {t.stop:g}n 0 {t.step:g}n"]
         names = []
-        half = plan.DELAY_AT * vdd
-        if vector.kind == "clk_q":
-            clock = self.net(entry.clock)
-            edge = vector.edge
-            low, high = plan.SLEW_SPAN[0] * vdd, plan.SLEW_SPAN[1] * vdd
-            start, end = (low, high) if edge == "rise" else (high, low)
-            lines += [
-                f"meas tran d1 trig v({clock}) val={half:g} rise=1 targ v({out}) val={half:g} {edge}=1",
-                f"meas tran s1 trig v({out}) val={start:g} {edge}=1 targ v({out}) val={end:g} {edge}=1",
-            ]
-            names += ["d1", "s1"]
-            windows = ((1, 0.0, stop),)
-        else:
-            middle = second - sequential.ramp(vector.slew) / 2
-            pin = self.source(vector.toggle)
-            windows = ((1, 0.0, middle), (2, middle, stop))
-            for n, start, end in windows:
-                lines.append(f"meas tran q{n}_in integ i({pin}) from={start:g}n to={end:g}n")
+        window = ((1, t.t0, t.t1), (2, t.t1, t.t2))
+        if vector.kind == "cap":
+            for n, start, stop in window:
+                lines.append(f"meas tran q{n}_in integ i({self.source(vector.toggle)}) from={start:g}n to={stop:g}n")
                 names.append(f"q{n}_in")
-        for n, start, end in windows:
-            for supply in powered:
-                lines.append(f"meas tran q{n}_{supply.lower()} integ i({self.source(supply)}) "
-                             f"from={start:g}n to={end:g}n")
+            return lines, names
+
+        pin, out = self.net(vector.toggle), self.net(vector.output)
+        rising = vector.sense == "positive_unate"
+        edges = (("rise", "fall"), ("fall", "rise"))[0 if rising else 1]
+        for n, edge in zip((1, 2), edges):
+            trigger = "rise" if n == 1 else "fall"
+            low, high = plan.SLEW_SPAN[0] * vdd, plan.SLEW_SPAN[1] * vdd
+            first, last = (low, high) if edge == "rise" else (high, low)
+            lines += [
+                f"meas tran d{n} trig v({pin}) val={plan.DELAY_AT * vdd:g} {trigger}=1 "
+                f"targ v({out}) val={plan.DELAY_AT * vdd:g} {edge}=1",
+                f"meas tran s{n} trig v({out}) val={first:g} {edge}=1 targ v({out}) val={last:g} {edge}=1",
+            ]
+            names += [f"d{n}", f"s{n}"]
+        for n, start, stop in window:
+            for supply in self.powered():
+                lines.append(
+                    f"meas tran q{n}_{supply.lower()} integ i({self.source(supply)}) from={start:g}n to={stop:g}n"
+                )
                 names.append(f"q{n}_{supply.lower()}")
-            lines.append(f"meas tran x{n} find v({out}) at={end:g}n")
+            lines.append(f"meas tran x{n} find v({out}) at={stop:g}n")
             names.append(f"x{n}")
         return lines, names
 
-    def search(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
-        """The search of one constraint in ngspice's control language; its state lives in the const plot,
-        because each tran makes a new current plot."""
-        entry = self.entry
-        out, clock = self.net(vector.output), self.net(entry.clock)
-        hard, easy = sequential.bracket(vector)
-        base = self.search_base(vector)
-        rc, rp = sequential.ramp(vector.slew), sequential.ramp(vector.pin_slew)
-        after = sequential.check_after(vector)
-        step = sequential.SEARCH_STEP_NS
-        half = plan.DELAY_AT * vdd
-        lead, trail = ("tc", "tp") if vector.check == "setup" else ("tp", "tc")
-        change = vector.expect != vector.state[sequential.IQ]
-        high = vector.expect
-        level = f"m_end gt {(1 - sequential.LEVEL) * vdd:g}" if high else f"m_end lt {sequential.LEVEL * vdd:g}"
-        trials = sequential.STEPS + 2
-        lines = [
-            "setplot const",
-            f"let lo = {hard:g}e-9",
-            f"let hi = {easy:g}e-9",
-            "let at = hi",
-            "let settled = 0",
-            "let trial = 0",
-            f"while trial lt {trials}",
-            "  if trial = 1",
-            "    let at = lo",
-            "  end",
-            "  if trial gt 1",
-            "    let at = (lo + hi) / 2",
-            "  end",
-            f"  let {lead} = {base:g}e-9 + (at gt 0) * at",
-            f"  let {trail} = {base:g}e-9 + (at lt 0) * (-at)",
-            f"  let ta = tc + {rc / 2:g}e-9",
-            f"  let tb = tp + {rp / 2:g}e-9",
-            f"  let tcheck = ta + (tb gt ta) * (tb - ta) + {after:g}e-9",
-            "  let tstop = tcheck + 1e-11",
-            f"  alterparam {self.param('t', entry.clock)} = $&tc",
-            f"  alterparam {self.param('t', vector.toggle)} = $&tp",
-            "  reset",
-            f"  tran {step:g}n $&tstop 0 {step:g}n",
-            f"  meas tran m_end find v({out}) at=$&tcheck",
-            f"  meas tran m_top max v({out}) from=0 to=$&tcheck",
-            f"  meas tran m_bottom min v({out}) from=0 to=$&tcheck",
-            f"  let m_ok = {level}",
-            "  let m_d = 0",
-        ]
-        if change:
-            lines += [
-                "  if m_ok",
-                f"    meas tran m_delay trig v({clock}) val={half:g} rise=1 targ v({out}) val={half:g} cross=last",
-                "    let m_d = m_delay",
-                "  end",
-            ]
-        elif high:
-            lines.append(f"  let m_ok = m_ok * (m_bottom gt {(1 - sequential.LEVEL) * vdd:g})")
-        else:
-            lines.append(f"  let m_ok = m_ok * (m_top lt {sequential.LEVEL * vdd:g})")
-        lines += [
-            '  set search_ok = "$&m_ok"',
-            '  set search_d = "$&m_d"',
-            "  set search_plot = $curplot",
-            "  setplot const",
-            "  destroy $search_plot",
-            "  let ok = $search_ok",
-            "  let d = $search_d",
-            "  if trial = 0",
-            "    let settled = d",
-            "  end",
-        ]
-        if change:
-            lines += [
-                f"  if d gt {sequential.PUSHOUT:g} * settled",
-                "    let ok = 0",
-                "  end",
-            ]
-        lines += [
-            '  echo "t$&trial = $&at"',
-            '  echo "p$&trial = $&ok"',
-            '  echo "d$&trial = $&d"',
-            "  if trial gt 1",
-            "    if ok",
-            "      let hi = at",
-            "    else",
-            "      let lo = at",
-            "    end",
-            "  end",
-            "  let trial = trial + 1",
-            "end",
-        ]
-        names = [f"{kind}{k}" for k in range(trials) for kind in "tpd"]
-        return lines, names
-
     def validate(self, vector: plan.Vector, figures: dict[str, float], vdd: float):
-        rail = vdd if vector.expect else 0.0
-        if vector.kind == "leak":
-            rail = vdd if vector.state[sequential.IQ] else 0.0
-            # leakage runs with every level lowered by vdd
-            if abs(figures["x1"] + vdd - rail) > SETTLED * vdd:
-                raise CharError(f"{vector.output} at {figures['x1'] + vdd:.3g} V: the latch did not keep the state "
-                                "that .nodeset gave it")
-        elif vector.kind == "clk_q":
-            if abs(figures["x1"] - rail) > SETTLED * vdd:
-                raise CharError(f"output {vector.output} at {figures['x1']:.3g} V, not settled by the end of the run")
-        elif vector.kind == "pin":
-            rail = vdd if vector.state[sequential.IQ] else 0.0
-            for n in (1, 2):
-                if abs(figures[f"x{n}"] - rail) > SETTLED * vdd:
-                    raise CharError(f"{vector.toggle} moved {vector.output} to {figures[f'x{n}']:.3g} V in window {n}")
-        elif vector.kind == "constraint":
-            sequential.replay(vector, figures)
+        if vector.kind != "arc":
+            return
+        rising = vector.sense == "positive_unate"
+        for n, high in ((1, rising), (2, not rising)):
+            target = vdd if high else 0.0
+            if abs(figures[f"x{n}"] - target) > SETTLED * vdd:
+                raise CharError(f"output {vector.output} at {figures[f'x{n}']:.3g} V, not settled by the end of edge {n}")
 
 
 class Session:
     def __init__(self, corner: Corner, cells: list[Cell], netlists: dict[str, str], models: Path,
-                 gmin: str | None = None):
+                 gmin: str | None = None, fixture: Callable[[int, Cell], Fixture] = Fixture):
         self.corner = corner
         self.gmin = gmin or spec.load().gmin
-        self.fixtures = [(ClockedFixture if entry.clock else Fixture)(i, entry) for i, entry in enumerate(cells)]
+        self.fixtures = [fixture(i, entry) for i, entry in enumerate(cells)]
+        for each in self.fixtures:
+            if each.entry.clock and not each.clocked:
+                raise CharError(f"{each.entry.name}: a clocked cell needs the fixture of ignis.char.sequential")
         self.netlists = netlists
         self.models = Path(models).resolve()
         self.section = model_section(self.models, corner.process)
@@ -366,53 +194,7 @@ class Session:
 
     def measures(self, vector: plan.Vector) -> tuple[list[str], list[str]]:
         """ngspice lines of a vector and the figures they must print."""
-        fixture = self.fixture(vector.cell)
-        vdd = self.corner.vdd
-        if isinstance(fixture, ClockedFixture):
-            return fixture.measures(vector, vdd)
-        if vector.kind == "leak":
-            lines, names = ["op"], []
-            for pin in plan.supplies(fixture.entry):
-                name = f"i_{pin.lower()}"
-                lines += [f"let {name} = i({fixture.source(pin)})", f"print {name}"]
-                names.append(name)
-            return lines, names
-
-        t = timing(vector)
-        lines = [f"tran {t.step:g}n {t.stop:g}n 0 {t.step:g}n"]
-        names = []
-        window = ((1, t.t0, t.t1), (2, t.t1, t.t2))
-        if vector.kind == "cap":
-            for n, start, stop in window:
-                lines.append(f"meas tran q{n}_in integ i({fixture.source(vector.toggle)}) from={start:g}n to={stop:g}n")
-                names.append(f"q{n}_in")
-            return lines, names
-
-        pin, out = fixture.net(vector.toggle), fixture.net(vector.output)
-        rising = vector.sense == "positive_unate"
-        edges = (("rise", "fall"), ("fall", "rise"))[0 if rising else 1]
-        for n, edge in zip((1, 2), edges):
-            trigger = "rise" if n == 1 else "fall"
-            low, high = plan.SLEW_SPAN[0] * vdd, plan.SLEW_SPAN[1] * vdd
-            first, last = (low, high) if edge == "rise" else (high, low)
-            lines += [
-                f"meas tran d{n} trig v({pin}) val={plan.DELAY_AT * vdd:g} {trigger}=1 "
-                f"targ v({out}) val={plan.DELAY_AT * vdd:g} {edge}=1",
-                f"meas tran s{n} trig v({out}) val={first:g} {edge}=1 targ v({out}) val={last:g} {edge}=1",
-            ]
-            names += [f"d{n}", f"s{n}"]
-        for n, start, stop in window:
-            for supply in self.powered(fixture):
-                lines.append(
-                    f"meas tran q{n}_{supply.lower()} integ i({fixture.source(supply)}) from={start:g}n to={stop:g}n"
-                )
-                names.append(f"q{n}_{supply.lower()}")
-            lines.append(f"meas tran x{n} find v({out}) at={stop:g}n")
-            names.append(f"x{n}")
-        return lines, names
-
-    def powered(self, fixture: Fixture) -> list[str]:
-        return [pin for pin in plan.supplies(fixture.entry) if pin != "GND"]
+        return self.fixture(vector.cell).measures(vector, self.corner.vdd)
 
     def shift(self, vector: plan.Vector) -> float:
         # leakage runs with every level lowered by vdd: a sub-ohm wire at 1.8 V resolves its current only
@@ -538,15 +320,4 @@ class Session:
         return figures
 
     def settled(self, vector: plan.Vector, figures: dict[str, float]):
-        fixture = self.fixture(vector.cell)
-        if isinstance(fixture, ClockedFixture):
-            fixture.validate(vector, figures, self.corner.vdd)
-            return
-        if vector.kind != "arc":
-            return
-        vdd = self.corner.vdd
-        rising = vector.sense == "positive_unate"
-        for n, high in ((1, rising), (2, not rising)):
-            target = vdd if high else 0.0
-            if abs(figures[f"x{n}"] - target) > SETTLED * vdd:
-                raise CharError(f"output {vector.output} at {figures[f'x{n}']:.3g} V, not settled by the end of edge {n}")
+        self.fixture(vector.cell).validate(vector, figures, self.corner.vdd)

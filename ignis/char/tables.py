@@ -1,7 +1,7 @@
 """Figures of the vectors reduced to what Liberty holds: tables, capacitances and leakage by state."""
 
 from ignis.cells import Cell
-from ignis.char import CharError, logic, plan, sequential, session
+from ignis.char import CharError, logic, plan, session
 from ignis.spec import Corner
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -162,8 +162,7 @@ def reduce(entries: list[Cell], figures: dict[str, dict[str, float]], corner: Co
     cells = {}
     for entry in entries:
         if entry.clock:
-            cells[entry.name] = sequential.reduce(entry, figures, corner)
-            continue
+            raise CharError(f"{entry.name}: a clocked cell's figures are reduced by ignis.char.sequential")
         leak = leakage(entry, figures, corner)
         cells[entry.name] = {
             "leakage": leak,

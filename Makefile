@@ -16,9 +16,9 @@ timed = ( start=$$(date +%s); \
 	trap 'kill $$ticker 2>/dev/null' EXIT; \
 	$(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block block-locked block-flow test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap derate platform block block-locked block-flow test pytest signoff pending clean
 
-all: cells lib ccs-study block
+all: cells lib ccs-study derate block
 
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
@@ -51,6 +51,10 @@ bench-char: gds
 
 ccs-study: venv
 	@$(call timed,$(PY) -m ignis.ccs_study,ccs study)
+
+# delays and constraints of the gated cells with VGND held at the bounce budget
+derate: gds
+	@$(call timed,$(PY) -m ignis.char.derate --report reports/derate.md,derate)
 
 # the decoupling study of ccs_4, which the sign-off does not run
 CCS_DECAP := build/ccs_decap/decap.toml

@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The table lists the findings of the design review of the plan ("Design review of the ignis-slice architecture",
-DR-1 to DR-22, DR-23 to DR-29 of its later findings and DR-30 to DR-33 of its review of the step 5 changes)
-and the cases of a second review of the plan (R2-1 to R2-5), each with the fix taken in
+DR-1 to DR-22, DR-23 to DR-29 of its later findings, DR-30 to DR-33 of its review of the step 5 changes, and
+DR-34 to DR-41 of its fourth review and the review of the plan changes that followed) and the cases of a
+second review of the plan (R2-1 to R2-5), each with the fix taken in
 the design and the test or run that covers it. Where a part is not built yet, the step given is the one that
 builds it in the architecture, section Order of work. The second review gave no severities, so those of R2-1 to
 R2-5 are the project's own. R2-1 has been simulated on cpff_1 alone, and its macro part waits for acc8.
@@ -259,6 +260,73 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - The bin-edge note named only 0.18 um, while 0.25 and 0.5 um are edges too.
      - The study gives both bins at every edge length.
      - CCS gate length study (``reports/ccs_study.md``, section Simulator mode), ``tests/test_ccs_study.py``
+   * - DR-34
+     - serious
+     - cpff_1's delay chain at L = 0.4 um gives a 0.29 ns pulse at tt (0.43 ns at ss), three times what the
+       circuit needs. D's hold (0.180 ns at tt) then exceeds the least CK to Q (0.126 ns), so the Liberty
+       says that two cpff_1 in a direct shift violate hold, and CK takes 5.98 fF, twice dfxtp_1's.
+     - The pulse must be the narrowest that writes at ss under mismatch, D's hold must stay below CK to Q of
+       the same Q edge at every corner, and a shift testbench gets its own row.
+     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+   * - DR-35
+     - serious
+     - Gated cells are characterised with VGND at 0 V and nothing said so. With VGND on one extracted
+       ccs_4, CK to Q came out 5 to 19 ps slower than the Liberty at both corners.
+     - The manual states the condition and gives each gated cell's delay and constraint ratios with VGND
+       held at the bounce budget. The block's timing step derates late paths by the largest delay ratio.
+     - The manual's section VGND of the tables and ``reports/derate.md`` (``make derate``);
+       ``tests/test_derate.py`` holds the shift of CK to Q within a fifth of a deck of its own at both
+       corners, and a row of two cpff_1 on one ccs_4 below the held figure. The block's timing step comes
+       with issue 17, listed in ``signoff/pending``.
+   * - DR-36
+     - serious
+     - signoff's extraction with wire resistance fails on cpff_1 and bufv_2 alone, because Magic splits the
+       untied well and leaves pieces off VPWR. A tapped row passes with ``row = false``.
+     - Row cells stay on C-only extraction, and acc8 is signed off with ``parasitics = "rc"``, its
+       ``ports`` and its own ``joined``, never VGND.
+     - pex check of every row cell with C only (CB-5). acc8 at step 8, listed in ``signoff/pending``.
+   * - DR-37
+     - lesser
+     - An rc extraction of a tapped row puts 1.87 and 2.67 kohm of poly between cpff_1's CK pin and its pass
+       gates, which the cell's C-only sign-off never sees, and adds 8 to 12 ps to CK to Q.
+     - CK reaches the pass gates on li1, and the manual gives the pin-to-gate resistance from an rc
+       extraction of a tapped row.
+     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+   * - DR-38
+     - serious
+     - The sampling pulse follows the CK slew. The shortest chain that writes under mismatch at ss needs a
+       longer delay at a 1.0 ns clock edge than at 0.01 ns, and at ff and -40 C a short chain fails to
+       write.
+     - The cell states its largest CK transition (Liberty ``max_transition`` on CK, which the platform's
+       clock tree respects) or buffers CK inside, and the pulse is sized at the largest allowed slew.
+     - CK's ``max_transition`` is 1.0 ns today, past which the ss corner stops writing (CB-6). The pulse
+       sizing over slew, corner and mismatch comes with the cpff_1 revision (issue 25), listed in
+       ``signoff/pending``.
+   * - DR-39
+     - serious
+     - With a pulse that writes at a 1.0 ns clock edge, D-rise hold at tt and 0.01 ns (181 ps) exceeds CK to
+       Q rise (83 ps). With CK slew capped at 0.15 ns tt and ss pass, and ff at -40 C fails by 3 ps.
+     - Hold-safe at tt and ss within the stated CK slew range; the ff corner gets its own answer when it is
+       added.
+     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+   * - DR-40
+     - serious
+     - With VGND held at the budget, a pulse that just writes at 0 V fails the 0-write, so a delay ratio at
+       the budget would be a failed vector and not a number.
+     - The pulse is sized to write with VGND held at the budget, and the derate is measured there.
+     - Every derate vector of the present cpff_1 writes with VGND at the budget at both corners
+       (``reports/derate.md``). The narrower pulse of the cpff_1 revision (issue 25) must keep that, listed
+       in ``signoff/pending``.
+   * - DR-41
+     - lesser
+     - A delay derate leaves setup and hold untouched. At ss, VGND at 80 mV raises D-rise hold from 100.8 to
+       117.4 ps in a schematic probe, so a launch from a quiet row into a bouncing one keeps less margin than
+       the Liberty shows.
+     - Setup and hold are also given at the budget, and the block's timing step derates constraint checks
+       by the largest constraint ratio.
+     - The constraint ratios and shifts in ``reports/derate.md`` and the manual (D hold rise at ss 0.260 to
+       0.285 ns on the extracted cell). The block's timing step comes with issue 17, listed in
+       ``signoff/pending``.
    * - R2-1
      - serious
      - Waking with CK parked high after a long sleep can let ck_b pulse while the delayed clock recovers, so a

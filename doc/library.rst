@@ -776,6 +776,55 @@ oxide and its off leakage to the CCS gate length study.
      - 204 pW (209 pW, D&!SCB&!Q)
      - 1459 pW (1484 pW, !D&!SCB&Q)
 
+VGND of the tables
+~~~~~~~~~~~~~~~~~~
+
+Every table of a gated or retention cell is taken with VGND held at 0 V, as in a coarse-grain library.
+In a row VGND sits on the row's ccs_4 and rises while the row switches, by up to the bounce budget of the
+specification (5 % of vdd, 90 mV at tt_025C_1v80 and 80 mV at ss_100C_1v60). Every edge that discharges
+into VGND is then slower than the tables say. ``make derate`` runs the reference-point vectors of every
+gated and retention cell again with VGND held at the budget by a DC source, keeps each side state's worst
+as the tables do, and writes ``reports/derate.md`` with the ratio of each figure to its value at 0 V. A
+constraint below 0.01 ns, or below zero, is given by its shift alone, because a ratio above 1 would move a
+negative constraint the easy way. The figures below come from that report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cpff_1 figure at 0.15 ns and 10 fF
+     - tt_025C_1v80, 0 V / 90 mV
+     - ss_100C_1v60, 0 V / 80 mV
+   * - CK to Q rise
+     - 0.243 / 0.274 ns (1.128)
+     - 0.378 / 0.433 ns (1.146)
+   * - CK to Q fall
+     - 0.259 / 0.290 ns (1.120)
+     - 0.437 / 0.500 ns (1.143)
+   * - D hold rise / fall
+     - 0.180 / 0.201 ns (1.120), 0.180 / 0.205 ns (1.141)
+     - 0.260 / 0.285 ns (1.098), 0.285 / 0.326 ns (1.144)
+   * - SCB hold rise
+     - 0.090 / 0.115 ns (1.283)
+     - 0.139 / 0.178 ns (1.282)
+   * - largest delay ratio, largest constraint ratio
+     - 1.128, 1.283
+     - 1.146, 1.282
+
+Late paths through a gated cell must be derated by the largest delay ratio of the corner, and setup and
+hold checks by the largest constraint ratio, with a negative constraint moved by its shift (up to 25 ps at
+tt and 41 ps at ss). No flow step applies these yet: the block's timing step, which will, comes with the
+gated buffer (issue 17), and until then the block is timed on the tables as they are.
+
+VGND held for a whole edge is harsher than a row's own bounce. In ``tests/test_derate.py`` two cpff_1
+clocked together on one ccs_4, the densest row of cpff_1 that keeps the budget at both corners (three on
+one switch go past it), peak at 76 mV (tt) and 57 mV (ss), and slow CK to Q by 11 to 13 ps at tt and 20 to
+22 ps at ss, against 31 and 55 to 62 ps with VGND held. The same test takes CK to Q at the reference point
+in a deck of its own, with VGND held at 0 V and at the budget, and holds the characteriser's shift within a
+fifth of it at both corners. With the present sampling pulse (0.29 ns at tt, 0.43 ns at ss) every vector
+of cpff_1 writes with VGND at the budget, which the narrower pulse of the cpff_1 revision must keep
+(DR-40). D's hold at the budget (0.201 and 0.205 ns at tt) lies further above the fastest CK to Q, so a
+launch from a quiet row into a bouncing one keeps less hold margin than the tables show (DR-41).
+
 ORFS platform
 -------------
 

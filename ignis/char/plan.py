@@ -27,6 +27,8 @@ class Vector:
     slew: float = SLEWS[REFERENCE[0]]
     loads: dict[str, float] = field(default_factory=dict)
     switch_off: bool = False
+    # VGND above GND as a fraction of vdd, for the derate of gated cells; the tables take it at 0
+    vgnd: float = 0.0
     point: tuple[int, int] | None = None
     # clocked cells: the edge of the toggled pin, Q at the end, setup or hold, and the constrained pin's slew
     edge: str | None = None

@@ -94,14 +94,15 @@ class Outcome:
 
 
 def characterise(entries: list[Cell], corners: list[Corner], netlists: dict[str, Path], models: Path,
-                 run: Path, workers: int) -> Outcome:
+                 run: Path, workers: int, planned: dict[str, list[plan.Vector]] | None = None) -> Outcome:
     missing = [entry.name for entry in entries if entry.name not in netlists]
     if missing:
         raise CharError(f"no extracted netlist for {', '.join(missing)}")
     texts = {entry.name: netlist.read(netlists[entry.name], entry.name, entry.ports) for entry in entries}
     for entry in entries:
         sequential.check_netlist(entry, texts[entry.name], netlists[entry.name])
-    planned = {entry.name: vectors(entry) for entry in entries}
+    if planned is None:
+        planned = {entry.name: vectors(entry) for entry in entries}
     groups = assign({name: simulations(found) for name, found in planned.items()}, workers)
     by_name = {entry.name: entry for entry in entries}
 

@@ -338,7 +338,8 @@ class ClockedFixture(session.Fixture):
     def values(self, vector: plan.Vector | None) -> dict[str, float]:
         entry = self.entry
         active = vector is not None and vector.cell == entry.name
-        values = {self.param("e"): int(active), self.param("o"): 0, self.param("q"): 0}
+        values = {self.param("e"): int(active), self.param("o"): 0, self.param("b"): vector.vgnd if active else 0.0,
+                  self.param("q"): 0}
         found = self.stimulus(vector) if active else {}
         for pin in plan.inputs(entry):
             for kind, value in zip("abctur", found.get(pin, self.QUIET)):

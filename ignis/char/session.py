@@ -75,8 +75,8 @@ class Fixture:
         return f"{kind}{self.index}{'_' + pin.lower() if pin else ''}"
 
     def supply_level(self, pin: str) -> str:
-        e, o = self.param("e"), self.param("o")
-        levels = {"VPWR": f"vdd*{e}-shift", "VGND": f"vdd*{e}*{o}-shift", "GND": "-shift"}
+        e, o, b = self.param("e"), self.param("o"), self.param("b")
+        levels = {"VPWR": f"vdd*{e}-shift", "VGND": f"vdd*({e}*{o}+{b})-shift", "GND": "-shift"}
         try:
             return levels[pin]
         except KeyError:
@@ -102,7 +102,8 @@ class Fixture:
     def values(self, vector: plan.Vector | None) -> dict[str, float]:
         entry = self.entry
         active = vector is not None and vector.cell == entry.name
-        values = {self.param("e"): int(active), self.param("o"): int(active and vector.switch_off)}
+        values = {self.param("e"): int(active), self.param("o"): int(active and vector.switch_off),
+                  self.param("b"): vector.vgnd if active else 0.0}
         for pin in plan.inputs(entry):
             values[self.param("a", pin)] = int(active and vector.state[pin])
             values[self.param("g", pin)] = int(active and vector.toggle == pin)

@@ -37,6 +37,7 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 | `make lib` | extracts and characterises every cell, and updates `lib/*.lib` and the `specify` blocks in `cells/` |
 | `make bench-char` | characterises into `build/` only and rewrites `reports/char.md` with the run's time |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
+| `make derate` | runs the gated cells' reference delays and constraints again with VGND held at the bounce budget and rewrites `reports/derate.md` |
 | `make platform` | writes the build-time files of the ORFS platform `flow/ignis/` into `build/platform/` |
 | `make block` | places and routes `flow/block/` through ORFS on that platform into `build/block/`, with the ORFS log in `build/block/orfs.log`; a second `make block` in the same clone stops at once on `build/block.lock` |
 | `make test` | characterisation into `build/lib/`, the block, pytest, `signoff run signoff/ignis.toml`, and the open items |

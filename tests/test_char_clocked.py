@@ -7,7 +7,7 @@ from ignis.cells import cell
 from ignis.char import CharError, logic, plan, sequential, tables
 from ignis.char.session import Session
 from ignis.views import liberty, verilog
-from liberty_text import group
+from liberty_text import group, groups, table
 
 SPEC = spec.load()
 TT = SPEC.corner("tt_025C_1v80")
@@ -144,8 +144,18 @@ def test_search_deck_reads_q_against_the_expected_rail():
 
 # reduction
 
+def fake_constraint(vector, scale=None):
+    """A constraint in ns, unequal by pin, check, edge, stored value, clock slew and pin slew; `scale` maps a
+    side state to a factor on it."""
+    i, k = vector.point
+    side = vector.name.split(" when ")[1].split(" clock")[0]
+    value = (0.1 if vector.check == "setup" else 0.05) + (0.01 if vector.toggle == "SCB" else 0.0)
+    value += (0.2 if vector.edge == "fall" else 0.0) + (0.015 if vector.state["IQ"] else 0.0) + 0.1 * i + 0.03 * k
+    return value * (scale or {}).get(side, 1.0)
+
+
 def fake_figures(scale=None, corner=TT):
-    """Figures of every vector; `scale` maps a side state to a factor on its constraint."""
+    """Figures of every vector; `scale` as in fake_constraint."""
     figures = {}
     for vector in sequential.vectors(FF):
         if vector.kind == "leak":
@@ -156,21 +166,31 @@ def fake_figures(scale=None, corner=TT):
                                      "q1_vgnd": 0.0, "q2_vgnd": 0.0, "x1": 0.0, "x2": 0.0}
         elif vector.kind == "clk_q":
             i, j = vector.point
-            figures[vector.label] = {"d1": (0.2 + 0.01 * i + 0.02 * j) * 1e-9, "s1": 0.05e-9,
-                                     "q1_vpwr": -3e-14, "q1_vgnd": 0.0, "x1": corner.vdd if vector.expect else 0}
+            fall = vector.edge == "fall"
+            figures[vector.label] = {"d1": (0.2 + 0.01 * i + 0.02 * j + 0.03 * fall) * 1e-9,
+                                     "s1": (0.05 + 0.004 * i + 0.008 * j + 0.006 * fall) * 1e-9,
+                                     "q1_vpwr": -(3 + 0.1 * i + 0.2 * j + 0.5 * fall) * 1e-14, "q1_vgnd": 0.0,
+                                     "x1": corner.vdd if vector.expect else 0}
         else:
-            side = vector.name.split(" when ")[1].split(" clock")[0]
-            base = 0.1 if vector.check == "setup" else 0.05
-            factor = (scale or {}).get(side, 1.0)
-            figures[vector.label] = trace(vector, base * factor)
+            figures[vector.label] = trace(vector, fake_constraint(vector, scale))
     return figures
+
+
+# a search ends within one step above the constraint, and the step is coarsest at the slowest slews
+STEP = max(easy - hard for hard, easy in map(sequential.bracket, sequential.constraints(FF))) / 2 ** sequential.STEPS
+
+
+def searched_to(value, constraint):
+    return constraint - 1e-5 <= value <= constraint + STEP
 
 
 @pytest.mark.parametrize("worse", ["!SCB&!Q", "!SCB&Q"])
 def test_constraint_keeps_the_worse_side_either_order(worse):
     reduced = sequential.reduce(FF, fake_figures({worse: 2.0}), TT)
     setup = next(g for g in reduced["constraints"] if g["pin"] == "D" and g["type"] == "setup_rising")
-    assert setup["rise_constraint"][1][1] == pytest.approx(0.2, abs=0.005)
+    vector = next(v for v in sequential.constraints(FF)
+                  if v.name.startswith(f"setup D rise when {worse} ") and v.point == (1, 1))
+    assert searched_to(setup["rise_constraint"][1][1], 2 * fake_constraint(vector))
 
 
 def test_window_narrower_than_zero_fails():
@@ -182,17 +202,18 @@ def test_window_narrower_than_zero_fails():
     sequential.window(FF, found, TT)
 
 
-def test_clock_energy_leaves_out_the_load_and_the_clock_rise():
+@pytest.mark.parametrize("edge, charge", [("rise", True), ("fall", False)])
+def test_clock_energy_leaves_out_the_load_and_the_clock_rise(edge, charge):
     figures = fake_figures()
     reduced = sequential.reduce(FF, figures, TT)
     arc = reduced["arcs"][0]
-    vector = next(v for v in sequential.clock_arcs(FF) if v.point == (2, 2) and v.expect)
+    vector = next(v for v in sequential.clock_arcs(FF) if v.point == (1, 3) and v.edge == edge)
     stop = sequential.edges(vector)[2]
     leak = tables.mean(reduced["leakage"]) * 1e-12
-    load = vector.loads["Q"] * 1e-12
-    clock = reduced["pins"]["CK"]["rise_power"][2]
-    wanted = (3e-14 * 1.8 - load * 1.8 ** 2 - leak * stop * 1e-9) * 1e12 - clock
-    assert arc["rise_power"][2][2] == pytest.approx(wanted)
+    load = vector.loads["Q"] * 1e-12 if charge else 0.0
+    clock = reduced["pins"]["CK"]["rise_power"][1]
+    wanted = (-figures[vector.label]["q1_vpwr"] * 1.8 - load * 1.8 ** 2 - leak * stop * 1e-9) * 1e12 - clock
+    assert arc[f"{edge}_power"][1][3] == pytest.approx(wanted)
 
 
 def test_leakage_states_name_q():
@@ -237,13 +258,62 @@ def test_every_template_carries_the_index_of_its_tables():
         assert re.findall(r'index_\d \("([^"]*)"\);', indices) == templates[name], name
 
 
-def test_specify_has_the_clock_path_and_both_setuphold_edges():
+def constraint_timing(body, pin, check):
+    timings = groups(group(body, f"pin ({pin})"), "timing ()")
+    return next(timing for timing in timings if f"timing_type : {check}_rising;" in timing)
+
+
+def test_constraint_tables_by_clock_slew_and_pin_slew():
+    body = group(rendered(), "cell (cpff_1)")
+    template = group(rendered(), "lu_table_template (ignis_constraint)")
+    assert "variable_1 : related_pin_transition;" in template
+    assert "variable_2 : constrained_pin_transition;" in template
+    sides = {}
+    for vector in sequential.constraints(FF):
+        key = (vector.toggle, vector.check, vector.edge, vector.slew, vector.pin_slew)
+        sides.setdefault(key, []).append(fake_constraint(vector))
+    for (pin, check, edge, clock_slew, pin_slew), constraints in sides.items():
+        timing = constraint_timing(body, pin, check)
+        assert f'related_pin : "{FF.clock}";' in timing
+        clock_slews, pin_slews, values = table(group(timing, f"{edge}_constraint ("))
+        assert clock_slews == list(sequential.CONSTRAINT_SLEWS) and pin_slews == list(sequential.CONSTRAINT_PIN_SLEWS)
+        value = values[clock_slews.index(clock_slew)][pin_slews.index(pin_slew)]
+        assert searched_to(value, max(constraints)), (pin, check, edge, clock_slew, pin_slew)
+
+
+def test_clock_to_q_tables_by_clock_slew_and_load():
+    figures = fake_figures()
+    arc = sequential.reduce(FF, figures, TT)["arcs"][0]
+    q = group(group(rendered(), "cell (cpff_1)"), "pin (Q)")
+    timing, power = group(q, "timing ()"), group(q, "internal_power ()")
+    for vector in sequential.clock_arcs(FF):
+        i, j = vector.point
+        delay, transition = figures[vector.label]["d1"] * 1e9, figures[vector.label]["s1"] * 1e9
+        for holder, key, wanted in ((timing, f"cell_{vector.edge}", delay),
+                                    (timing, f"{vector.edge}_transition", transition),
+                                    (power, f"{vector.edge}_power", arc[f"{vector.edge}_power"][i][j])):
+            slews, loads, values = table(group(holder, f"{key} ("))
+            assert slews == list(sequential.CLOCK_SLEWS) and loads == list(sequential.loads(FF))
+            value = values[slews.index(vector.slew)][loads.index(vector.loads["Q"])]
+            assert value == pytest.approx(wanted, rel=1e-5), (key, vector.point)
+
+
+def test_specify_has_the_clock_path_and_each_setuphold_at_its_own_edge():
     reduced = sequential.reduce(FF, fake_figures(), TT)
     block = verilog.block("cpff_1", {TT.name: {"cpff_1": reduced}, SS.name: {"cpff_1": reduced}}, TT.name)
-    assert "(posedge CK => (Q : D)) = (0.260, 0.260);" in block
+    assert "(posedge CK => (Q : D)) = (0.260, 0.290);" in block
+    body = group(rendered(), "cell (cpff_1)")
+    slew = plan.SLEWS[plan.REFERENCE[0]]
     for pin in ("D", "SCB"):
-        assert re.search(rf"\$setuphold\(posedge CK, posedge {pin}, 0\.1\d\d, 0\.05\d\);", block), block
-        assert re.search(rf"\$setuphold\(posedge CK, negedge {pin}, 0\.1\d\d, 0\.05\d\);", block), block
+        for edge, keyword in (("rise", "posedge"), ("fall", "negedge")):
+            wanted = []
+            for check in ("setup", "hold"):
+                timing = constraint_timing(body, pin, check)
+                clock_slews, pin_slews, values = table(group(timing, f"{edge}_constraint ("))
+                wanted.append(values[clock_slews.index(slew)][pin_slews.index(slew)])
+            found = re.findall(rf"\$setuphold\(posedge CK, {keyword} {pin}, (\S+), (\S+)\);", block)
+            assert len(found) == 1, block
+            assert [float(value) for value in found[0]] == pytest.approx(wanted, abs=0.0005), (pin, edge)
 
 
 def test_clock_to_q_below_the_slow_table_is_kept():
@@ -252,7 +322,7 @@ def test_clock_to_q_below_the_slow_table_is_kept():
     for key in ("cell_rise", "cell_fall"):
         slow["arcs"][0][key] = [[value + 1.0 for value in row] for row in slow["arcs"][0][key]]
     block = verilog.block("cpff_1", {TT.name: {"cpff_1": fast}, SS.name: {"cpff_1": slow}}, TT.name)
-    assert "(posedge CK => (Q : D)) = (0.260, 0.260);" in block
+    assert "(posedge CK => (Q : D)) = (0.260, 0.290);" in block
 
 
 def test_setuphold_missing_at_a_corner_fails():

@@ -786,8 +786,7 @@ tracks and the switch and tap reach of the specification for the platform's Tcl.
 from ``build/gds/`` and the Liberty from ``lib/``. The KLayout technology takes the LEF/DEF layer map of the
 sky130hd platform. The sky130hs one, as the design review records in DR-21, streams routing to GDS layers
 1 to 9, which neither Magic nor the kit's deck reads. ``ignis.platform`` refuses a technology whose
-routing and special routing do not go to the drawing datatype (20). A design uses the platform with ``PLATFORM = ignis`` and ``PLATFORM_DIR`` set to
-``flow/ignis``, after ``make gds platform``.
+routing and special routing do not go to the drawing datatype (20).
 
 .. list-table::
    :header-rows: 1
@@ -831,6 +830,52 @@ no buffer for the resizer yet: ``repair_design``, ``repair_timing`` and ``clock_
 with RSZ-0022, and ``remove_buffers`` would delete the buffers that a design asks for. ``no_buffer.tcl``
 replaces them by a note, the ports are not buffered, and timing-driven placement is off. A design on this
 platform is therefore placed and routed as written, and its timing is not repaired.
+
+A design on the platform
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The platform reads its views from the project, so ``make gds platform`` must have run there before ORFS
+starts. A clone holds no GDS until ``make gds`` or ``make cells`` has drawn the cells into ``build/gds/``,
+and ``make platform`` draws none. The platform takes the project's root as two levels above
+``PLATFORM_DIR``, so a design's ``config.mk`` can lie anywhere. It sets the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Value
+   * - ``PLATFORM``
+     - ``ignis``
+   * - ``PLATFORM_DIR``
+     - the absolute path of ``flow/ignis`` in the project
+   * - ``DESIGN_NAME``
+     - the top module
+   * - ``SYNTH_NETLIST_FILES``
+     - a structural netlist of the library's cells
+   * - ``SDC_FILE``
+     - the constraints
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - in um
+   * - ``IGNIS_SWITCH_NETS``
+     - the nets that drive the SC pins of the row switches. ``insert.tcl`` joins each ccs_4 to the one whose
+       driver lies nearest, and stops on a name that is not a driven net of the design.
+
+``PLACE_DENSITY`` is 0.50 unless the design sets it (the block sets 0.30), and ``IGNIS_PLATFORM_BUILD``
+is the project's ``build/platform/``. The library holds no gated logic cell yet, so a design is given as a
+netlist of cells, as ``flow/block/`` is, and synthesis from RTL has not been run on the platform. The
+platform reads only the tt_025C_1v80 Liberty (``LIB_FILES``, to which ``ADDITIONAL_LIBS`` is added), so
+every timing figure of the flow, the finish report included, is at tt. The ss corner is timed apart, as in
+Reading the views below. The flow runs from any folder:
+
+::
+
+    make -C $FLOW_HOME DESIGN_CONFIG=/path/to/config.mk WORK_HOME=/path/to/work finish
+
+The results are in ``results/ignis/<DESIGN_NICKNAME>/base/`` under ``WORK_HOME``, with ``DESIGN_NICKNAME``
+taken from ``DESIGN_NAME`` unless it is set, and the final views are ``6_final.odb``, ``.def``, ``.v``,
+``.gds`` and ``.spef``. A ``config.mk`` outside the project that sets only the variables of the table, with
+the block's netlist, constraints and areas, ran to ``finish`` at commit ced80e5 and placed 10 row switches in
+5 non-empty rows at the density of 0.50.
 
 Routed block
 ------------
@@ -928,8 +973,66 @@ The figures below come from ``signoff run signoff/ignis.toml`` on the block of `
      - 12.96
      - at most 14
    * - ccs_4 per non-empty row
-     - 2 (10.8 um of switch width)
+     - 2 (10.8 um of switch width), 14 in all
      -
 
 The ccs_deleted fault (``tests/faults/ccs_deleted.patch``) leaves the first non-empty row without a switch,
 and the sign-off's faults check rebuilds the block with it and sees rows_without_ccs read 1.
+
+Reading the views
+-----------------
+
+A design outside ORFS reads the library from the project as below. The cell LEF carries no technology. It
+goes with the sky130hs technology LEF of ORFS, which the platform also takes, and the site LEF
+``cells/ignis_unit.lef``. ``make platform`` writes the same technology with the site added,
+``build/platform/ignis.tlef``, and all the cell LEF in one file, ``build/platform/ignis_cells.lef``, and
+either pair can be read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Files
+   * - technology LEF
+     - ``$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef``
+   * - site and cell LEF
+     - ``cells/ignis_unit.lef``, ``cells/<cell>/<cell>.lef``
+   * - Liberty
+     - ``lib/ignis__tt_025C_1v80.lib``, ``lib/ignis__ss_100C_1v60.lib``
+   * - Verilog models
+     - ``cells/<cell>/<cell>.v``
+   * - GDS
+     - ``build/gds/<cell>.gds``, once ``make gds`` or ``make cells`` has run
+
+The two Liberty files hold the same cells. Read one after the other with no corners defined, they leave
+OpenSTA timing against the last one read: with tt read first and ss second, the block's path from reg_0 to
+Q[0] takes 0.370 ns, the ss figure, where tt alone gives 0.214 ns. Both corners are read as follows, here
+on the block, from the project's root with ``sta -no_init -exit FILE``.
+
+::
+
+    define_corners tt ss
+    read_liberty -corner tt lib/ignis__tt_025C_1v80.lib
+    read_liberty -corner ss lib/ignis__ss_100C_1v60.lib
+    read_verilog build/block/6_final.v
+    link_design ignis_block
+    read_sdc flow/block/constraint.sdc
+    report_checks -corner ss -path_delay min_max
+
+In OpenROAD (``openroad -no_init -exit FILE``) the same lines apply with ``read_db
+build/block/6_final.odb`` in place of ``read_verilog`` and ``link_design``, because the database holds the
+technology and the cells. A DEF takes the LEF first, with ``FLOW_HOME`` set in the environment:
+
+::
+
+    read_lef $::env(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+    read_lef cells/ignis_unit.lef
+    foreach lef [glob cells/*/*.lef] { read_lef $lef }
+    read_liberty lib/ignis__tt_025C_1v80.lib
+    read_def build/block/6_final.def
+    read_sdc flow/block/constraint.sdc
+    report_checks
+
+These commands were run on the block of ``make block`` at commit ced80e5, and none printed a warning. They
+read no wire parasitics and keep the clock ideal. At ss the worst setup slack is 3.63 ns, at Q[0], and the
+hold slack of reg_1 is the one given under Sequence rules.

@@ -49,10 +49,35 @@ block prints the stage it stopped in and the last lines of its log.
 ## Viewing a cell
 
 The drawn layouts land in `build/gds/<cell>.gds`, with the built LEF in `build/lef/` and the site LEF in
-`build/site/`. To view one with the kit's layer properties:
+`build/site/`. The repository holds no GDS, so none exists until `make gds` or `make cells` (which `make`
+runs) has drawn the cells. To view one with the kit's layer properties:
 
     klayout -nn $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyt \
             -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/bufv_2.gds
+
+## Using the library
+
+A design placed and routed by ORFS uses the platform `flow/ignis/`. Its `config.mk` sets `PLATFORM = ignis`,
+`PLATFORM_DIR` to the absolute path of `flow/ignis`, `DESIGN_NAME`, `SYNTH_NETLIST_FILES` (a netlist of the
+library's cells), `SDC_FILE`, `DIE_AREA`, `CORE_AREA` and `IGNIS_SWITCH_NETS`, the nets that drive the SC
+pins of the row switches. After `make gds platform` in the project it runs with
+
+    make -C $FLOW_HOME DESIGN_CONFIG=/path/to/config.mk WORK_HOME=/path/to/work finish
+
+The platform loads only the tt_025C_1v80 Liberty, so the flow's timing is at tt alone.
+
+Other tools read the cell LEF (`cells/<cell>/<cell>.lef`) with the site LEF `cells/ignis_unit.lef` and the
+sky130hs technology LEF of ORFS (`$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef`), or the pair
+that `make platform` writes, `build/platform/ignis.tlef` and `build/platform/ignis_cells.lef`. The two
+Liberty files in `lib/` hold the same cells, and OpenSTA given both with no corners defined times against
+the last one read. For both corners:
+
+    define_corners tt ss
+    read_liberty -corner tt lib/ignis__tt_025C_1v80.lib
+    read_liberty -corner ss lib/ignis__ss_100C_1v60.lib
+
+The manual gives the whole sequence for OpenSTA and OpenROAD under Reading the views, and the platform's
+variables under A design on the platform.
 
 ## Layout of the repository
 

@@ -651,6 +651,14 @@ spent on setting the state. A run stops before any simulation when the netlist l
      - operating point of each state of the data pins and the stored value with the clock low, ``when``
        naming the stored value by the output (``D&!SCB&Q&!CK``)
 
+The internal energy of cpff_1's CK to Q arc therefore leaves out the clock's own rise, which the Liberty
+gives once, in the ``internal_power`` group of CK, as a tool expects. A simulation of the supplies over a
+clock rise that moves Q includes that rise, so the sign-off's arcs item (``signoff run signoff/ignis.toml
+--only arcs``) reads 89.63 fJ from ngspice against 60.73 fJ for the arc's rise_power plus fall_power at
+tt_025C_1v80, 0.01 ns and 0.5 fF. The 28.9 fJ between them is close to two clock rises (CK's rise_power is
+14.9 fJ at that slew). By hand, charging nodes m, x and Q takes 17.4 fJ of the arc's energy, and the rest
+goes to the pass stacks as they write against the latch.
+
 A search runs inside the session. It tries the easy end of its bracket, which must pass and gives the
 settled CK to Q delay, then the hard end, which must fail, then halves the bracket 10 times. The bracket
 runs from 0.5 ns plus the two half ramps on the failing side of the clock edge to 1.0 ns plus the two half
@@ -946,6 +954,10 @@ parts the wells of two runs, and taps are measured along runs as well.
    * - ``tap_reach_um``
      - over every run, the farthest point of the run from the nearest tap_1 outline in it
 
+A reach is taken to the nearest edge of a ccs_4 or tap_1 outline, never to the cell's centre, and the
+specification's rows ccs_reach and tap_reach ("from a ccs_4", "from a tap_1") are read in that sense. A run
+whose far end lies 29.76 um from the edge of its ccs_4, and 31.20 um from its centre, reads 29.76 um.
+
 A row counts once however many of its runs lack a switch, so the figure stays a number of rows. The check
 fails, and prints no figure, on a missing, garbled or cut file (no ``END DESIGN``, or text after it), a
 master that is not a library cell, a cell on no row, overlapping cells, a run of cells with no tap_1, or a
@@ -955,7 +967,8 @@ from VGND to GND gated by SC, and adds each row's switch width to its row line. 
 ``placement`` bench runs it on the block with that netlist. The rows hold at both corners, because
 placement has no corner.
 
-The figures below come from ``signoff run signoff/ignis.toml`` on the block of ``make block``.
+The figures below come from ``make block`` at commit ced80e5 and then ``signoff sim signoff/ignis.toml
+placement``, which runs the sign-off's ``placement`` bench alone on ``build/block/6_final.def``.
 
 .. list-table::
    :header-rows: 1
@@ -964,7 +977,7 @@ The figures below come from ``signoff run signoff/ignis.toml`` on the block of `
      - Block
      - Limit
    * - rows_without_ccs
-     - 0 (4 non-empty rows of 10)
+     - 0 (7 non-empty rows of 10)
      - at most 0
    * - ccs_reach_um
      - 19.20

@@ -656,8 +656,9 @@ gives once, in the ``internal_power`` group of CK, as a tool expects. A simulati
 clock rise that moves Q includes that rise, so the sign-off's arcs item (``signoff run signoff/ignis.toml
 --only arcs``) reads 89.63 fJ from ngspice against 60.73 fJ for the arc's rise_power plus fall_power at
 tt_025C_1v80, 0.01 ns and 0.5 fF. The 28.9 fJ between them is close to two clock rises (CK's rise_power is
-14.9 fJ at that slew). By hand, charging nodes m, x and Q takes 17.4 fJ of the arc's energy, and the rest
-goes to the pass stacks as they write against the latch.
+14.9 fJ at that slew). A hand estimate in the review of the library at commit ced80e5 (issue 24) put
+17.4 fJ of the arc's energy in charging nodes m, x and Q and the rest in the pass stacks writing against the
+latch. That estimate was not repeated here.
 
 A search runs inside the session. It tries the easy end of its bracket, which must pass and gives the
 settled CK to Q delay, then the hard end, which must fail, then halves the bracket 10 times. The bracket

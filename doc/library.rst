@@ -565,13 +565,24 @@ with a failed vector. Each transient is bounded by its stop time and a step of a
 ramp and 1/20 of a rough guess of the output edge, because a slow input can still give a fast output. Each
 session prints one ``[char]`` line as it ends.
 
-Every input (cells, model sections, netlists, LEF and Verilog models) is read and checked before the first
-simulation and the first write. A fault in an input stops the run with one line and exit code 2, and a
-failed extraction, simulation or table with exit code 1. A table fails the run when a transition is not
-positive, when a delay lies at or below minus half the input ramp (the output would cross before its input
-starts to move, as a measurement on the wrong edge gives), or when ``cell_rise`` or ``cell_fall`` falls as
-the load grows at one slew. A delay between zero and that bound is kept, because a slow input into a light
-load can give one, as the kit's own Liberty shows.
+Every input is read and checked before the first simulation and the first write: the arguments (``--jobs``
+of at least 1), each cell's entry in ``LIBRARY`` (functions, clock and ``next_state``, which must give its
+vectors), the corners of the specification, the model sections, the netlists given by ``--netlists`` with
+the latch nodes of a clocked cell, the LEF and the Verilog models. A corner's name must give a section of
+the model library, the corner's own process, its temperature and its supply in the kit's form
+(``tt_025C_1v80``, with ``n40C`` for -40 C). A latch node must stand in a node position of some card, so a
+parameter such as ``m=1`` does not count as the node ``m``. A fault in an input stops the run with one line
+and exit code 2, and a failed extraction, simulation or table with exit code 1. A table fails the run when
+a transition is not positive, when a delay lies at or below minus half the input ramp (the output would
+cross before its input starts to move, as a measurement on the wrong edge gives), or when ``cell_rise`` or
+``cell_fall`` falls as the load grows at one slew. A delay between zero and that bound is kept, because a
+slow input into a light load can give one, as the kit's own Liberty shows.
+
+SIGTERM, SIGINT or SIGHUP ends every ngspice, ``signoff extract`` and Magic process of the run and exits at
+once with 128 plus the signal's number, so a stopped run writes nothing after the signal. The first line of
+each Liberty file names the netlists, the model library and its section
+(``sky130A/libs.tech/combined/sky130.lib.spice`` relative to ``$PDK_ROOT`` for the kit's own library), the
+ngspice mode and gmin.
 
 .. list-table::
    :header-rows: 1

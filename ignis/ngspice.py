@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from ignis import files
+from ignis import ROOT, files
 
 COMPATIBILITY = "set ngbehavior=hsa\n"
 SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
@@ -19,11 +19,36 @@ class KitError(Exception):
     pass
 
 
+# the kit's combined model library, under PDK_ROOT
+KIT_MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
 def kit_models() -> Path:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise KitError("PDK_ROOT is not set")
-    return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return Path(pdk) / KIT_MODELS
+
+
+def named(path) -> str:
+    """A file as a generated view names it: within the kit relative to PDK_ROOT, within the project relative
+    to it, and otherwise in full."""
+    path = Path(os.path.abspath(path))
+    for base in (os.environ.get("PDK_ROOT"), ROOT):
+        if base and path.is_relative_to(os.path.abspath(base)):
+            return str(path.relative_to(os.path.abspath(base)))
+    return str(path)
+
+
+def sections(library) -> list[str]:
+    """Names of the `.lib` sections of a model library, in their order."""
+    text = files.read_text(library, "model library", KitError)
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            found.append(words[1])
+    return found
 
 
 def model_section(library, section: str) -> list[str]:

@@ -46,6 +46,7 @@ class Spec:
     gmin: str
     corners: tuple[Corner, ...]
     rows: dict[str, Row]
+    path: Path = SPEC_PATH
 
     def row(self, name: str) -> Row:
         try:
@@ -145,4 +146,4 @@ def load(path: Path = SPEC_PATH) -> Spec:
         raise SpecError(f"{path}: no corners")
     if gmin is None:
         raise SpecError(f"{path}: [spice] options set no gmin")
-    return Spec(kit=kit, gmin=gmin, corners=tuple(corners), rows=rows)
+    return Spec(kit=kit, gmin=gmin, corners=tuple(corners), rows=rows, path=Path(path))

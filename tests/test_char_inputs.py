@@ -1,12 +1,20 @@
+import dataclasses
+import functools
+import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import time
 
 import pytest
 
+import ignis.cells
 from ignis import ROOT, spec
 from ignis.cells import LIBRARY, cell
 from ignis.char import __main__ as char
-from ignis.char import plan, run
+from ignis.char import netlist, plan, run
 
 MODELS = ROOT / "tests" / "cases" / "char" / "models.lib"
 CORNERS = list(spec.load().corners)
@@ -102,6 +110,112 @@ def test_clocked_cell_without_its_latch_nodes_fails_before_any_write(tmp_path, r
     assert not (tmp_path / "out").exists()
 
 
+def test_latch_node_is_read_from_node_positions_only(tmp_path, root, netlists, capsys):
+    # m=1 on a device once stood in for the renamed latch node m, and ngspice then failed every vector
+    path = netlists / "cpff_1.spice"
+    text = re.sub(r"\bm\b", "m_latch", path.read_text())
+    card = "XMN13 Q mb GND GND sky130_fd_pr__nfet_01v8 w=0.64 l=0.15"
+    assert card in text
+    path.write_text(text.replace(card, card + " m=1"))
+
+    assert char.main(arguments(tmp_path, netlists, "cpff_1")) == 2
+    assert only_error(capsys) == f"error: {path}: latch node m of cpff_1 is not in the netlist"
+    assert not (tmp_path / "out").exists()
+
+
+def test_nodes_of_a_netlist():
+    text = "\n".join([
+        ".subckt cell A Y VPWR GND",
+        "* comment n_comment",
+        "X1 Y A GND GND nfet m=1 w=0.42",
+        "X2 Y A",
+        "+ VPWR VPWR pfet l=0.15",
+        "M3 d g s b nmos l=1",
+        "C4 c_one c_two 1f",
+        "R5 r_one r_two 1k",
+        "D6 d_one d_two diode",
+        ".ends",
+    ])
+    assert netlist.nodes(text) == {"A", "Y", "VPWR", "GND", "d", "g", "s", "b", "c_one", "c_two", "r_one",
+                                   "r_two", "d_one", "d_two"}
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_is_refused(tmp_path, root, netlists, capsys, jobs):
+    argv = arguments(tmp_path, netlists, "bufv_2")
+    argv[argv.index("--jobs") + 1] = jobs
+    assert char.main(argv) == 2
+    assert only_error(capsys) == f"error: --jobs {jobs}: at least one core is needed"
+    assert not (tmp_path / "out").exists()
+
+
+# cell descriptors
+
+@pytest.mark.parametrize("change, fault", [
+    ({"state": "(D&!SCB) | (IQ&SCB) | E"}, "next_state reads E"),
+    ({"state": "(D&!SCB"}, "unbalanced parenthesis"),
+    ({"state": None}, "a clocked cell needs its next_state"),
+    ({"clock": "CLK"}, "clock CLK is not an input"),
+    ({"clock": "SCB"}, "next_state reads SCB"),
+    ({"functions": {"Q": "IQ & E"}}, None),
+])
+def test_bad_descriptor_is_an_input_fault(tmp_path, root, netlists, capsys, monkeypatch, change, fault):
+    bad = dataclasses.replace(cell("cpff_1"), **change)
+    monkeypatch.setattr(char, "LIBRARY", tuple(bad if entry.name == "cpff_1" else entry for entry in LIBRARY))
+    assert char.main(arguments(tmp_path, netlists)) == 2
+    line = only_error(capsys)
+    assert line.startswith(f"error: {ignis.cells.__file__}: cpff_1: ")
+    assert fault is None or fault in line
+    assert not (tmp_path / "out").exists()
+
+
+# corners of the specification
+
+def spec_copy(tmp_path, monkeypatch, old, new):
+    text = spec.SPEC_PATH.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(spec, "load", functools.partial(spec.load, path))
+    return path
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ('name = "tt_025C_1v80"', 'name = "nokit_025C_1v80"',
+     "corner nokit_025C_1v80: no section nokit in {models}, so the kit has no such corner"),
+    ('name = "tt_025C_1v80"', 'name = "ss_025C_1v80"', "corner ss_025C_1v80: the name gives process ss, the corner tt"),
+    ('name = "tt_025C_1v80"', 'name = "tt_024C_1v80"', "corner tt_024C_1v80: the name gives 24 C, the corner 25 C"),
+    ('name = "tt_025C_1v80"', 'name = "tt_025C_1v81"', "corner tt_025C_1v81: the name gives 1.81 V, the corner 1.8 V"),
+    ('name = "tt_025C_1v80"', 'name = "typical"', "corner typical: the name is not of the form tt_025C_1v80"),
+    ('name = "tt_025C_1v80"', 'name = "TT_025C_1v80"', "corner TT_025C_1v80: the name is not of the form tt_025C_1v80"),
+])
+def test_corner_name_must_be_a_corner_of_the_kit(tmp_path, root, netlists, capsys, monkeypatch, old, new, fault):
+    path = spec_copy(tmp_path, monkeypatch, old, new)
+    assert char.main(arguments(tmp_path, netlists, "bufv_2")) == 2
+    assert only_error(capsys) == f"error: {path}: " + fault.format(models=MODELS)
+    assert not (tmp_path / "out").exists()
+
+
+def test_bad_process_is_named(tmp_path, root, netlists, capsys, monkeypatch):
+    # the check for a tt corner came first and named no process
+    spec_copy(tmp_path, monkeypatch, 'process = "tt"', 'process = "xx"')
+    assert char.main(arguments(tmp_path, netlists, "bufv_2")) == 2
+    assert only_error(capsys) == f"error: {MODELS}, section xx: no such section"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name, process, temp, vdd", [
+    ("tt_025C_1v80", "tt", 25, 1.8),
+    ("ss_n40C_1v60", "ss", -40, 1.6),
+    ("tt_mm_025C_1v80", "tt_mm", 25, 1.8),
+])
+def test_corner_names_that_hold(tmp_path, name, process, temp, vdd):
+    models = tmp_path / "models.lib"
+    models.write_text("".join(f".lib {section}\n.param speed=1\n.endl {section}\n" for section in ("tt", "ss", "tt_mm")))
+    limits = dataclasses.replace(spec.load(), corners=(spec.Corner(name, process, vdd, temp),))
+    char.check_corners(limits, models)
+
+
 # other inputs
 
 @pytest.mark.parametrize("fault", ["missing netlist", "garbled netlist", "missing section", "missing LEF",
@@ -160,6 +274,56 @@ def test_unknown_device_leads_with_the_ngspice_error(tmp_path, root, netlists, c
     assert not (tmp_path / "out" / "lib").exists()
 
 
+# stopped run
+
+# stands in for ngspice: notes its process and waits, as a long session does
+NGSPICE = """\
+#!/bin/bash
+echo $$ >> "$NGSPICE_PIDS"
+exec sleep 60
+"""
+
+
+def gone(pid: int) -> bool:
+    try:
+        return open(f"/proc/{pid}/stat").read().rsplit(")", 1)[1].split()[0] == "Z"
+    except FileNotFoundError:
+        return True
+
+
+def test_sigterm_ends_the_sessions_and_writes_nothing(tmp_path, netlists):
+    shim = tmp_path / "bin"
+    shim.mkdir()
+    (shim / "ngspice").write_text(NGSPICE)
+    (shim / "ngspice").chmod(0o755)
+    pids = tmp_path / "ngspice.pids"
+    env = {**os.environ, "PATH": f"{shim}:{os.environ['PATH']}", "NGSPICE_PIDS": str(pids)}
+    out = tmp_path / "out"
+    process = subprocess.Popen([sys.executable, "-m", "ignis.char", "bufv_2", "--netlists", str(netlists), "--out",
+                                str(out), "--models", str(MODELS), "--jobs", "2"],
+                               cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        start = time.monotonic()
+        while len(pids.read_text().split()) < 2 if pids.exists() else True:
+            assert time.monotonic() - start < 30 and process.poll() is None, process.stderr.read()
+            time.sleep(0.1)
+        process.send_signal(signal.SIGTERM)
+        stdout, stderr = process.communicate(timeout=10)
+    finally:
+        if process.poll() is None:
+            process.kill()
+
+    assert process.returncode == 128 + signal.SIGTERM
+    assert stderr == "error: stopped by SIGTERM; no Liberty or Verilog model was written\n"
+    assert stdout == ""
+    sessions = [int(pid) for pid in pids.read_text().split()]
+    start = time.monotonic()
+    while not all(gone(pid) for pid in sessions) and time.monotonic() - start < 5:
+        time.sleep(0.1)
+    assert all(gone(pid) for pid in sessions)
+    assert sorted(path.name for path in out.iterdir()) == ["run"]
+
+
 # progress
 
 @pytest.mark.parametrize("jobs", [1, 2])
@@ -187,3 +351,11 @@ def test_summary_lines_on_stdout(tmp_path, root, netlists, capsys):
     assert re.fullmatch(r"characterised bufv_2 at tt_025C_1v80, ss_100C_1v60: \d+ simulations in 2 sessions "
                         r"of 1 workers", lines[0])
     assert re.fullmatch(r"\[bench\] \d+\.\d\d simulations per CPU-second, \d+\.\d CPU-s, \d+\.\d s wall", lines[1])
+
+
+def test_liberty_header_names_the_models_given(tmp_path, root, netlists, capsys):
+    assert char.main(arguments(tmp_path, netlists, "bufv_2")) == 0
+    for corner in CORNERS:
+        first = (tmp_path / "out" / "lib" / f"ignis__{corner.name}.lib").read_text().split("\n", 1)[0]
+        assert (f"from the netlists in {netlists} and section {corner.process} of tests/cases/char/models.lib; "
+                "ngspice mode hsa (set ngbehavior=hsa), gmin 1e-15 */") in first

@@ -10,6 +10,9 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?", r
 
 ELEMENTS = {"X": 3, "C": 4, "R": 4, "D": 4, "M": 5}
 
+# node positions after the element name; a subcircuit call has every word up to its subcircuit name
+NODES = {"C": 2, "R": 2, "D": 2, "M": 4}
+
 
 def read(path, name: str, ports: tuple[str, ...]) -> str:
     """The subcircuit of one cell from a netlist of `signoff extract`."""
@@ -45,3 +48,26 @@ def read(path, name: str, ports: tuple[str, ...]) -> str:
         if kind in "CR" and not NUMBER.fullmatch(words[3]):
             raise CharError(f"{path}: value '{words[3]}' in '{line}' is not a number")
     return "\n".join(lines) + "\n"
+
+
+def nodes(text: str) -> set[str]:
+    """The nets of a netlist read by read(): the ports of its .subckt card and the node words of each element,
+    so a parameter such as m=1 names no net."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line)
+
+    found = set()
+    for card in cards:
+        words = [word for word in card.split() if "=" not in word]
+        kind = words[0][0].upper()
+        if words[0].lower() == ".subckt":
+            found.update(words[2:])
+        elif kind == "X":
+            found.update(words[1:-1])
+        elif kind in NODES:
+            found.update(words[1:1 + NODES[kind]])
+    return found

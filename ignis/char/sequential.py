@@ -8,10 +8,8 @@ fixed time after the later edge, and either Q changes with a clock to Q delay at
 one, or Q does not change and never leaves its rail by more than a tenth of vdd.
 """
 
-import re
-
 from ignis.cells import Cell
-from ignis.char import CharError, logic, plan, session, tables
+from ignis.char import CharError, logic, netlist, plan, session, tables
 
 IQ = "IQ"
 
@@ -64,7 +62,7 @@ def check_netlist(entry: Cell, text: str, path) -> None:
         return
     if not entry.storage:
         raise CharError(f"{entry.name}: a clocked cell needs the latch nodes that hold IQ and !IQ")
-    nets = set(re.findall(r"[^\s=]+", "\n".join(line for line in text.splitlines() if not line.startswith("*"))))
+    nets = netlist.nodes(text)
     missing = [node for node in entry.storage if node not in nets]
     if missing:
         raise CharError(f"{path}: latch node {', '.join(missing)} of {entry.name} is not in the netlist")

@@ -168,6 +168,8 @@ Every signal pin must hold a whole mcon on at least one point of the pin grid, w
 labelled, so that a router reaches it without relying on its own via pad. bufv_2 places its output
 column on li1 column 3 (x = 1.68 um) for that reason. Outputs are written to a temporary file in the
 same folder and renamed, so two builds in one clone never see each other's half-written files.
+A generator stops with exit code 2 on a device too narrow to take a diffusion contact (0.29 um, a 0.17 um
+licon and its end enclosure at both ends), and names its own file, the device and that width.
 A threshold implant (lvtn or hvtp) that comes near the top or bottom edge of a cell runs the full width
 of the cell along that edge, or stays 0.38 um clear of it, so that it merges with the implant of the
 flipped row or keeps its spacing. A cell may move its nsdm/psdm edge inside the cell, as cpff_1 does over

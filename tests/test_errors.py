@@ -1,8 +1,11 @@
+import importlib.util
 import subprocess
 import sys
 import tomllib
 
 import pytest
+
+import ignis.cells.cpff_1
 
 from ignis import ROOT, template
 from ignis.cells.__main__ import main
@@ -125,3 +128,35 @@ def test_bad_rules_are_named(capsys, tmp_path, content, says):
     path = write(tmp_path, "rules.toml", content)
     err = refused(capsys, tmp_path, "--rules", str(path))
     assert err.startswith(f"error: {path}: ") and says in err, err
+
+
+# generator values
+
+def narrowed(tmp_path, monkeypatch, width: str, column: str = "mn11"):
+    """A copy of the cpff_1 generator with the pfet of a latch column drawn width um wide, in place of the
+    generator."""
+    text = open(ignis.cells.cpff_1.__file__).read()
+    assert f'"{column}": (0.42, 0.42)' in text
+    copy = tmp_path / "cpff_1.py"
+    copy.write_text(text.replace(f'"{column}": (0.42, 0.42)', f'"{column}": (0.42, {width})'))
+    spec = importlib.util.spec_from_file_location("ignis.cells.cpff_1", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    monkeypatch.setitem(sys.modules, "ignis.cells.cpff_1", module)
+    return copy
+
+
+# the contact between mn11 and mn12 takes the narrower of the two, on either side
+@pytest.mark.parametrize("width, column", [("0.21", "mn11"), ("0.285", "mn11"), ("0.21", "mn12")])
+def test_device_too_narrow_for_a_contact_is_named(capsys, tmp_path, monkeypatch, width, column):
+    # 0.21 um once stopped on an IndexError
+    copy = narrowed(tmp_path, monkeypatch, width, column)
+    err = refused(capsys, tmp_path, "cpff_1")
+    assert err == (f"error: {copy}: cpff_1: the pfet of {column} is {width} um wide, and a contact beside it "
+                   "needs at least 0.29 um\n")
+
+
+def test_device_just_wide_enough_for_a_contact_is_drawn(capsys, tmp_path, monkeypatch):
+    narrowed(tmp_path, monkeypatch, "0.29")
+    assert main(["cpff_1", "--out", str(tmp_path / "out")]) == 0
+    assert (tmp_path / "out" / "gds" / "cpff_1.gds").exists()

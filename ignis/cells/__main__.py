@@ -6,6 +6,7 @@ from pathlib import Path
 from ignis import ROOT, files, template
 from ignis.cells import CELLS, UnknownCell, cell
 from ignis.layout import fit
+from ignis.layout.draw import DrawError
 from ignis.layout.rules import RULES, RulesError
 from ignis.template import TemplateError
 from ignis.views import lef
@@ -28,12 +29,18 @@ def main(argv=None):
         print(f"error: {err}", file=sys.stderr)
         return 2
 
-    # a generator refuses a template value that leaves its cell no room
-    try:
-        canvases = [(entry, entry.generator.draw(tpl)) for entry in entries]
-    except (RulesError, ValueError) as err:
-        print(f"error: {args.template}: {err}", file=sys.stderr)
-        return 2
+    # a generator refuses a template value that leaves its cell no room, and a value of its own that
+    # cannot be drawn
+    canvases = []
+    for entry in entries:
+        try:
+            canvases.append((entry, entry.generator.draw(tpl)))
+        except DrawError as err:
+            print(f"error: {entry.generator.__file__}: {err}", file=sys.stderr)
+            return 2
+        except (RulesError, ValueError) as err:
+            print(f"error: {args.template}: {err}", file=sys.stderr)
+            return 2
 
     out = Path(args.out)
     files.write_text(out / "site" / f"{tpl['site.name']}.lef", lef.render_site(tpl))

@@ -1,5 +1,5 @@
 from ignis.cells import cell
-from ignis.layout.draw import Canvas
+from ignis.layout.draw import Canvas, DrawError
 from ignis.layout.rules import RULES
 
 SITES = cell("cpff_1").sites
@@ -52,8 +52,8 @@ def _columns(tpl):
 
 
 def _island(c, items, rows):
-    """Diffusion of one island, a rectangle a gate; items are ("c", x) contact columns and ("g", x, w, l) gates,
-    and rows(w) gives the rows of a gate w wide.
+    """Diffusion of one island, a rectangle a gate; items are ("c", x) contact columns and ("g", x, w, l, name)
+    gates, and rows(w) gives the rows of a gate w wide.
 
     Returns each contact column's li1 span over its licons, which the narrower gate beside it sets.
     """
@@ -76,8 +76,13 @@ def _island(c, items, rows):
         if item[0] == "g":
             c.rect("diff", stop(i, -1), rows(item[2])[0], stop(i, 1), rows(item[2])[1])
             continue
-        y0, y1 = rows(min(items[j][2] for j in (i - 1, i + 1) if 0 <= j < len(items)))
+        narrow = min((items[j] for j in (i - 1, i + 1) if 0 <= j < len(items)), key=lambda gate: gate[2])
+        y0, y1 = rows(narrow[2])
         stack = c.licon_column(item[1], y0 + end, y1 - end)
+        if not stack:
+            least = RULES.licon_width + 2 * end
+            raise DrawError(f"{c.name}: {narrow[4]} is {narrow[2]:g} um wide, and a contact beside it needs "
+                            f"at least {least:g} um")
         spans[item[1]] = (stack[0][1] - li_end, stack[-1][3] + li_end)
     return spans
 
@@ -107,7 +112,7 @@ def draw(tpl):
         for part in parts:
             if part in W:
                 width = W[part][0 if kind == "n" else 1]
-                items.append(("g", x[part], width, L_DELAY if part in DELAY else L))
+                items.append(("g", x[part], width, L_DELAY if part in DELAY else L, f"the {kind}fet of {part}"))
             else:
                 items.append(("c", x[part]))
         rows = (lambda w: (n_bottom, n_bottom + w)) if kind == "n" else (lambda w: (top - w, top))

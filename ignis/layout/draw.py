@@ -50,6 +50,10 @@ def snap(value: float) -> float:
     return round(round(value / grid) * grid, 4)
 
 
+class DrawError(ValueError):
+    """A generator's own value that cannot be drawn, as against a template value that leaves no room."""
+
+
 class Canvas:
     """One cell of a whole number of sites, drawn in um."""
 

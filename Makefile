@@ -7,14 +7,32 @@ PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/ignis.toml
 
 # wall time of each step, for the budget rows, with a line every TICK seconds while it runs and what the
-# optional third argument prints. The subshell keeps the step's status for a caller's ||, and the ticker
-# sleeps 1 s at a time so that no sleep outlives the step holding its output open.
+# optional third argument prints. The step runs in a process group of its own, so that it can be stopped
+# whole: on INT, TERM or HUP, and when make, or a process between the top make and the step, has gone,
+# because make killed by SIGTERM only passes it to the recipe's shell. Once make has gone, a group that
+# still runs 10 s after its TERM gets KILL. The ticker has a group of its own too, so that its sleep ends
+# with it and holds no output or lock open. The step reads /dev/null, because a background group that
+# reads the terminal is stopped.
 TICK ?= 20
-timed = ( start=$$(date +%s); \
-	( while sleep 1; do [ $$(( ($$(date +%s) - start) % $(TICK) )) -eq 0 ] && \
-		echo "[wait] $(2): $$(( $$(date +%s) - start )) s$(if $(3), $(3))"; done ) & ticker=$$!; \
-	trap 'kill $$ticker 2>/dev/null' EXIT; \
-	$(1); status=$$?; echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
+timed = ( start=$$(date +%s); watch=$$BASHPID; pid=$$PPID; chain=; \
+	while [ $$pid -gt 1 ]; do chain="$$chain $$pid"; \
+		[ "$$(ps -o comm= -p $$pid)" = make ] && watch="$$BASHPID$$chain"; \
+		pid=$$(( $$(ps -o ppid= -p $$pid) + 0 )); done; \
+	set -m; { $(1); } < /dev/null & step=$$!; \
+	( next=$(TICK); stopping=0; while sleep 1; do \
+		kill -0 $$step 2>/dev/null || exit 0; \
+		if [ $$stopping -gt 0 ]; then stopping=$$(( stopping + 1 )); \
+			[ $$stopping -le 10 ] || { kill -KILL -- -$$step 2>/dev/null; exit 0; }; continue; fi; \
+		for pid in $$watch; do kill -0 $$pid 2>/dev/null || stopping=1; done; \
+		if [ $$stopping -gt 0 ]; then kill -TERM -- -$$step 2>/dev/null; continue; fi; \
+		elapsed=$$(( $$(date +%s) - start )); \
+		if [ $$elapsed -ge $$next ]; then next=$$(( elapsed - elapsed % $(TICK) + $(TICK) )); \
+			echo "[wait] $(2): $$elapsed s$(if $(3), $(3))"; fi; \
+	done ) & ticker=$$!; set +m; \
+	trap 'kill -TERM -- -$$step 2>/dev/null' INT TERM HUP; \
+	trap 'kill -- -$$ticker 2>/dev/null' EXIT; \
+	while wait $$step; status=$$?; kill -0 $$step 2>/dev/null; do :; done; \
+	echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
 .PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap platform block block-locked block-flow test pytest signoff pending clean
 
@@ -27,9 +45,10 @@ BLOCK_RESULTS := $(BLOCK)/orfs/results/ignis/block/base
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	@echo "make venv: $(VENV) with $(PYTHON), then pip install -e '.[test]' into it"
+	@test -x $(PY) || $(call timed,$(PYTHON) -m venv $(VENV),venv)
 	@$(call timed,$(PY) -m pip install -q --disable-pip-version-check -e '.[test]',pip install)
-	touch $@
+	@touch $@
 
 # every cell of ignis.cells.LIBRARY
 gds: venv
@@ -75,7 +94,7 @@ ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow
 
 block:
 	@mkdir -p $(dir $(BLOCK_LOCK))
-	@flock -n -E 75 $(BLOCK_LOCK) $(MAKE) --no-print-directory block-locked || \
+	@flock -n -o -E 75 $(BLOCK_LOCK) $(MAKE) --no-print-directory block-locked || \
 		{ status=$$?; [ $$status -eq 75 ] && echo "make block: another make block holds $(BLOCK_LOCK) in this clone"; \
 		  exit $$status; }
 

@@ -854,7 +854,8 @@ block`` runs it through ORFS on the platform into ``build/block/orfs/`` and copi
 reads them. ORFS writes its output to ``build/block/orfs.log``. While it runs, a line every 20 s gives
 the stage it has reached, and a failing run is named by that stage, with the end of the log. ORFS runs as
 one ``finish`` target, because a stage target run on its own redoes the stages before it. A lock on
-``build/block.lock`` stops a second ``make block`` in the same clone before it deletes the first one's work.
+``build/block.lock`` stops a second ``make block`` in the same clone before it deletes the first one's work,
+and it is released as soon as the first one ends, whether it passed or failed.
 The block grows with each new row cell.
 
 .. list-table::

@@ -44,7 +44,10 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 
 `.ci/run` runs `make test` on a clean clone and prints the wall time of every step. A step that runs
 longer than 20 s prints a `[wait]` line every 20 s (the block adds its current ORFS stage), and a failing
-block prints the stage it stopped in and the last lines of its log.
+block prints the stage it stopped in and the last lines of its log. Each step runs in a process group of
+its own. When make is stopped, by SIGTERM to make alone or by Ctrl-C, the whole group of the running step
+gets SIGTERM within about a second, so no tool of an interrupted build keeps running or writes its outputs
+afterwards.
 
 ## Viewing a cell
 

@@ -168,6 +168,8 @@ Every signal pin must hold a whole mcon on at least one point of the pin grid, w
 labelled, so that a router reaches it without relying on its own via pad. bufv_2 places its output
 column on li1 column 3 (x = 1.68 um) for that reason. Outputs are written to a temporary file in the
 same folder and renamed, so two builds in one clone never see each other's half-written files.
+A generator stops with exit code 2 on a device too narrow to take a diffusion contact (0.29 um, a 0.17 um
+licon and its end enclosure at both ends), and names its own file, the device and that width.
 A threshold implant (lvtn or hvtp) that comes near the top or bottom edge of a cell runs the full width
 of the cell along that edge, or stays 0.38 um clear of it, so that it merges with the implant of the
 flipped row or keeps its spacing. A cell may move its nsdm/psdm edge inside the cell, as cpff_1 does over
@@ -565,13 +567,24 @@ with a failed vector. Each transient is bounded by its stop time and a step of a
 ramp and 1/20 of a rough guess of the output edge, because a slow input can still give a fast output. Each
 session prints one ``[char]`` line as it ends.
 
-Every input (cells, model sections, netlists, LEF and Verilog models) is read and checked before the first
-simulation and the first write. A fault in an input stops the run with one line and exit code 2, and a
-failed extraction, simulation or table with exit code 1. A table fails the run when a transition is not
-positive, when a delay lies at or below minus half the input ramp (the output would cross before its input
-starts to move, as a measurement on the wrong edge gives), or when ``cell_rise`` or ``cell_fall`` falls as
-the load grows at one slew. A delay between zero and that bound is kept, because a slow input into a light
-load can give one, as the kit's own Liberty shows.
+Every input is read and checked before the first simulation and the first write: the arguments (``--jobs``
+of at least 1), each cell's entry in ``LIBRARY`` (functions, clock and ``next_state``, which must give its
+vectors), the corners of the specification, the model sections, the netlists given by ``--netlists`` with
+the latch nodes of a clocked cell, the LEF and the Verilog models. A corner's name must give a section of
+the model library, the corner's own process, its temperature and its supply in the kit's form
+(``tt_025C_1v80``, with ``n40C`` for -40 C). A latch node must stand in a node position of some card, so a
+parameter such as ``m=1`` does not count as the node ``m``. A fault in an input stops the run with one line
+and exit code 2, and a failed extraction, simulation or table with exit code 1. A table fails the run when
+a transition is not positive, when a delay lies at or below minus half the input ramp (the output would
+cross before its input starts to move, as a measurement on the wrong edge gives), or when ``cell_rise`` or
+``cell_fall`` falls as the load grows at one slew. A delay between zero and that bound is kept, because a
+slow input into a light load can give one, as the kit's own Liberty shows.
+
+SIGTERM, SIGINT or SIGHUP ends every ngspice, ``signoff extract`` and Magic process of the run and exits at
+once with 128 plus the signal's number, so a stopped run writes nothing after the signal. The first line of
+each Liberty file names the netlists, the model library and its section
+(``sky130A/libs.tech/combined/sky130.lib.spice`` relative to ``$PDK_ROOT`` for the kit's own library), the
+ngspice mode and gmin.
 
 .. list-table::
    :header-rows: 1
@@ -944,7 +957,8 @@ block`` runs it through ORFS on the platform into ``build/block/orfs/`` and copi
 reads them. ORFS writes its output to ``build/block/orfs.log``. While it runs, a line every 20 s gives
 the stage it has reached, and a failing run is named by that stage, with the end of the log. ORFS runs as
 one ``finish`` target, because a stage target run on its own redoes the stages before it. A lock on
-``build/block.lock`` stops a second ``make block`` in the same clone before it deletes the first one's work.
+``build/block.lock`` stops a second ``make block`` in the same clone before it deletes the first one's work,
+and it is released as soon as the first one ends, whether it passed or failed.
 The block grows with each new row cell.
 
 .. list-table::

@@ -14,7 +14,7 @@ import ignis.cells
 from ignis import ROOT, spec
 from ignis.cells import LIBRARY, cell
 from ignis.char import __main__ as char
-from ignis.char import netlist, plan, run
+from ignis.char import inputs, netlist, run
 
 MODELS = ROOT / "tests" / "cases" / "char" / "models.lib"
 CORNERS = list(spec.load().corners)
@@ -213,7 +213,7 @@ def test_corner_names_that_hold(tmp_path, name, process, temp, vdd):
     models = tmp_path / "models.lib"
     models.write_text("".join(f".lib {section}\n.param speed=1\n.endl {section}\n" for section in ("tt", "ss", "tt_mm")))
     limits = dataclasses.replace(spec.load(), corners=(spec.Corner(name, process, vdd, temp),))
-    char.check_corners(limits, models)
+    inputs.check_corners(limits, models)
 
 
 # other inputs

@@ -1,94 +1,20 @@
 import argparse
 import json
-import os
-import re
 import resource
-import signal
 import sys
 import time
 from pathlib import Path
 
-import ignis.cells
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, cell
-from ignis.char import CharError, logic, netlist, plan, run, sequential, tables
-from ignis.ngspice import KitError, kit_models, model_section, sections
+from ignis.char import CharError, inputs, netlist, plan, run, sequential, tables
+from ignis.ngspice import KitError, kit_models, model_section
 from ignis.views import liberty, verilog
 
 
 def cpu_seconds() -> float:
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-# a corner is named as the kit's libraries name theirs: process, temperature (n for minus) and supply
-CORNER_NAME = re.compile(r"(?P<process>[a-z][a-z_]*)_(?P<minus>n?)(?P<temp>\d+)C_(?P<volts>\d+)v(?P<fraction>\d+)")
-
-
-def check_corners(limits: spec.Spec, models: Path) -> None:
-    """Each corner's name gives a section of the model library, its own process, its temperature and its
-    supply."""
-    found = {name.lower() for name in sections(models)}
-    for corner in limits.corners:
-        where = f"{limits.path}: corner {corner.name}"
-        match = CORNER_NAME.fullmatch(corner.name)
-        if not match:
-            raise CharError(f"{where}: the name is not of the form tt_025C_1v80")
-        named = match["process"]
-        if named.lower() not in found:
-            raise CharError(f"{where}: no section {named} in {models}, so the kit has no such corner")
-        if named.lower() != corner.process.lower():
-            raise CharError(f"{where}: the name gives process {named}, the corner {corner.process}")
-        temp = float(match["temp"]) * (-1 if match["minus"] else 1)
-        if temp != corner.temp:
-            raise CharError(f"{where}: the name gives {temp:g} C, the corner {corner.temp:g} C")
-        volts = float(f"{match['volts']}.{match['fraction']}")
-        if abs(volts - corner.vdd) > 1e-9:
-            raise CharError(f"{where}: the name gives {volts:g} V, the corner {corner.vdd:g} V")
-
-
-def check_cells(entries) -> None:
-    """Each cell's descriptor in ignis.cells gives vectors, which its functions, clock and next_state set."""
-    for entry in entries:
-        try:
-            plan.vectors(entry)
-        except (CharError, logic.FunctionError) as err:
-            raise CharError(f"{ignis.cells.__file__}: {err}") from None
-
-
-def descendants(pid: int) -> list[int]:
-    children = {}
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except (OSError, IndexError):
-            continue
-        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
-    found, queue = [], [pid]
-    while queue:
-        for child in children.get(queue.pop(), []):
-            found.append(child)
-            queue.append(child)
-    return found
-
-
-def stop(signum, frame):
-    """Ends ngspice, signoff and Magic under this run and exits at once, so a stopped run writes nothing
-    after the signal. The progress lock is held first, so that no session reports as failed the ngspice
-    that this ended, and two passes catch a child that was being started during the first."""
-    run.LOCK.acquire(timeout=1)
-    for _ in range(2):
-        for pid in descendants(os.getpid()):
-            try:
-                os.kill(pid, signal.SIGTERM)
-            except ProcessLookupError:
-                pass
-    name = signal.Signals(signum).name
-    os.write(2, f"error: stopped by {name}; no Liberty or Verilog model was written\n".encode())
-    os._exit(128 + signum)
-
-
-STOPS = (signal.SIGTERM, signal.SIGINT, signal.SIGHUP)
 
 
 def reference_corner(corners) -> str:
@@ -215,13 +141,13 @@ def main(argv=None) -> int:
     # inputs
     try:
         entries = [cell(name) for name in args.cells] if args.cells else list(LIBRARY)
-        check_cells(entries)
+        inputs.check_cells(entries)
         limits = spec.load()
         corners = list(limits.corners)
         models = Path(args.models) if args.models else kit_models()
         for process in dict.fromkeys(corner.process for corner in corners):
             model_section(models, process)
-        check_corners(limits, models)
+        inputs.check_corners(limits, models)
         reference = reference_corner(corners)
         verilog_paths = {entry.name: ROOT / "cells" / entry.name / f"{entry.name}.v" for entry in entries}
         verilog_texts = {name: verilog.read(path, name) for name, path in verilog_paths.items()}
@@ -278,7 +204,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    for number in STOPS:
-        if signal.getsignal(number) is not signal.SIG_IGN:
-            signal.signal(number, stop)
+    run.stop_on_signals("no Liberty or Verilog model was written")
     sys.exit(main())

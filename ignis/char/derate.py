@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, Cell, cell
-from ignis.char import CharError, netlist, plan, run, sequential, tables
+from ignis.char import CharError, inputs, netlist, plan, run, sequential, tables
 from ignis.ngspice import KitError, kit_models, model_section
 from ignis.spec import Corner
 
@@ -154,7 +154,8 @@ def report(rows: list[Figure], corners: list[Corner], level: float, command: str
 EPILOG = (
     "The exit status is 2 when an argument or an input file is at fault, found before any simulation and before "
     "anything is written, and 1 when `signoff extract`, a simulation or the reduction fails. A cell that fails "
-    "to write with VGND at the budget fails its vector and the run."
+    "to write with VGND at the budget fails its vector and the run. SIGTERM, SIGINT or SIGHUP ends the run's "
+    "subprocesses and exits at once with 128 plus the signal's number, and nothing is written after it."
 )
 
 
@@ -171,19 +172,21 @@ def main(argv=None) -> int:
     out = Path(args.out)
     try:
         if args.jobs < 1:
-            raise CharError(f"--jobs {args.jobs}: at least one core")
+            raise CharError(f"--jobs {args.jobs}: at least one core is needed")
         entries = [cell(name) for name in args.cells] if args.cells else [e for e in LIBRARY if derated(e)]
         stray = [entry.name for entry in entries if not derated(entry)]
         if stray:
             raise CharError(f"{', '.join(stray)}: not on VGND, so there is nothing to derate")
         if not entries:
             raise CharError("no gated or retention cell to derate")
+        inputs.check_cells(entries)
         limits = spec.load()
         level = fraction(limits)
         corners = list(limits.corners)
         models = kit_models()
         for process in dict.fromkeys(corner.process for corner in corners):
             model_section(models, process)
+        inputs.check_corners(limits, models)
         if args.netlists:
             netlists = {entry.name: Path(args.netlists) / f"{entry.name}.spice" for entry in entries}
             for entry in entries:
@@ -220,4 +223,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    run.stop_on_signals("no report was written")
     sys.exit(main())

@@ -1,6 +1,7 @@
 """Workers, their run folders and their sessions, and the extraction that feeds them."""
 
 import os
+import signal
 import subprocess
 import sys
 import threading
@@ -67,6 +68,47 @@ def progress(line: str):
     with LOCK:
         sys.stderr.write(line + "\n")
         sys.stderr.flush()
+
+
+def descendants(pid: int) -> list[int]:
+    children = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    found, queue = [], [pid]
+    while queue:
+        for child in children.get(queue.pop(), []):
+            found.append(child)
+            queue.append(child)
+    return found
+
+
+STOPS = (signal.SIGTERM, signal.SIGINT, signal.SIGHUP)
+
+
+def stop_on_signals(unwritten: str):
+    """SIGTERM, SIGINT or SIGHUP ends ngspice, signoff and Magic under this run and exits at once, so a stopped
+    run writes nothing after the signal. The progress lock is held first, so that no session reports as
+    failed the ngspice that this ended, and two passes catch a child that was being started during the first."""
+
+    def stop(signum, frame):
+        LOCK.acquire(timeout=1)
+        for _ in range(2):
+            for pid in descendants(os.getpid()):
+                try:
+                    os.kill(pid, signal.SIGTERM)
+                except ProcessLookupError:
+                    pass
+        name = signal.Signals(signum).name
+        os.write(2, f"error: stopped by {name}; {unwritten}\n".encode())
+        os._exit(128 + signum)
+
+    for number in STOPS:
+        if signal.getsignal(number) is not signal.SIG_IGN:
+            signal.signal(number, stop)
 
 
 def vectors(entry: Cell) -> list[plan.Vector]:

@@ -169,6 +169,11 @@ def test_bad_descriptor_is_an_input_fault(tmp_path, root, netlists, capsys, monk
     assert not (tmp_path / "out").exists()
 
 
+
+def test_every_descriptor_of_the_library_holds():
+    inputs.check_cells(list(LIBRARY))
+
+
 # corners of the specification
 
 def spec_copy(tmp_path, monkeypatch, old, new):

@@ -9,8 +9,8 @@ connects each row's VGND to the true ground, GND.
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # creates .venv, draws the cells, writes their LEF and Liberty, runs the CCS study,
-                  # places and routes the block of the row cells
+    make          # creates .venv, draws the cells, writes their LEF and Liberty, runs the CCS study and
+                  # the VGND derate, places and routes the block of the row cells
     make test     # characterises into build/, runs pytest and the sign-off, prints signoff/pending
 
 The project needs the tools of the `chip` machine: `signoff`, Magic, Netgen, KLayout, ngspice, OpenROAD,

@@ -353,15 +353,9 @@ class ClockedFixture(session.Fixture):
     def measures(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
         entry = self.entry
         out = self.net(vector.output)
-        powered = [pin for pin in plan.supplies(entry) if pin != "GND"]
         if vector.kind == "leak":
-            lines, names = ["op"], []
-            for pin in plan.supplies(entry):
-                name = f"i_{pin.lower()}"
-                lines += [f"let {name} = i({self.source(pin)})", f"print {name}"]
-                names.append(name)
-            lines += [f"let x1 = v({out})", "print x1"]
-            return lines, names + ["x1"]
+            lines, names = super().measures(vector, vdd)
+            return lines + [f"let x1 = v({out})", "print x1"], names + ["x1"]
 
         if vector.kind == "constraint":
             return self.search(vector, vdd)
@@ -390,7 +384,7 @@ class ClockedFixture(session.Fixture):
                 lines.append(f"meas tran q{n}_in integ i({pin}) from={start:g}n to={end:g}n")
                 names.append(f"q{n}_in")
         for n, start, end in windows:
-            for supply in powered:
+            for supply in self.powered():
                 lines.append(f"meas tran q{n}_{supply.lower()} integ i({self.source(supply)}) "
                              f"from={start:g}n to={end:g}n")
                 names.append(f"q{n}_{supply.lower()}")

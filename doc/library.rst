@@ -837,9 +837,10 @@ hold checks by the largest constraint ratio, with a negative constraint moved by
 tt and 41 ps at ss). No flow step applies these yet: the block's timing step, which will, comes with the
 gated buffer (issue 17), and until then the block is timed on the tables as they are.
 
-VGND held for a whole edge is harsher than a row's own bounce. In ``tests/test_derate.py`` two cpff_1
-clocked together on one ccs_4, the densest row of cpff_1 that keeps the budget at both corners (three on
-one switch go past it), peak at 76 mV (tt) and 57 mV (ss), and slow CK to Q by 11 to 13 ps at tt and 20 to
+VGND held for a whole edge is harsher than a row's own bounce. ``tests/test_derate.py`` clocks two cpff_1
+together on one ccs_4, the densest row of cpff_1 that keeps the budget at both corners (three on one switch
+go past it), and holds its slowing of CK to Q below the held figure. Its deck, run for this release on the
+extracted cells, gives a peak of 76 mV (tt) and 57 mV (ss) and a slowing of 11 to 13 ps at tt and 20 to
 22 ps at ss, against 31 and 55 to 62 ps with VGND held. The same test takes CK to Q at the reference point
 in a deck of its own, with VGND held at 0 V and at the budget, and holds the characteriser's shift within a
 fifth of it at both corners. With the present sampling pulse (0.29 ns at tt, 0.43 ns at ss) every vector

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, cell
-from ignis.char import CharError, inputs, netlist, plan, run, sequential, tables
-from ignis.ngspice import KitError, kit_models, model_section
+from ignis.char import CharError, inputs, plan, run, sequential, tables
+from ignis.ngspice import KitError, kit_models
 from ignis.views import liberty, verilog
 
 
@@ -145,18 +145,13 @@ def main(argv=None) -> int:
         limits = spec.load()
         corners = list(limits.corners)
         models = Path(args.models) if args.models else kit_models()
-        for process in dict.fromkeys(corner.process for corner in corners):
-            model_section(models, process)
-        inputs.check_corners(limits, models)
+        inputs.check_models(limits, models)
         reference = reference_corner(corners)
         verilog_paths = {entry.name: ROOT / "cells" / entry.name / f"{entry.name}.v" for entry in entries}
         verilog_texts = {name: verilog.read(path, name) for name, path in verilog_paths.items()}
         areas = {entry.name: lef_area(ROOT / "cells" / entry.name / f"{entry.name}.lef") for entry in entries}
         if args.netlists:
-            netlists = {entry.name: Path(args.netlists) / f"{entry.name}.spice" for entry in entries}
-            for entry in entries:
-                text = netlist.read(netlists[entry.name], entry.name, entry.ports)
-                sequential.check_netlist(entry, text, netlists[entry.name])
+            netlists = inputs.netlists(entries, args.netlists)
     except (CharError, KitError, UnknownCell, spec.SpecError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

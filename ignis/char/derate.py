@@ -12,8 +12,8 @@ from pathlib import Path
 
 from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, Cell, cell
-from ignis.char import CharError, inputs, netlist, plan, run, sequential, tables
-from ignis.ngspice import KitError, kit_models, model_section
+from ignis.char import CharError, inputs, plan, run, sequential, tables
+from ignis.ngspice import KitError, kit_models
 from ignis.spec import Corner
 
 ROLES = ("gated", "retention")
@@ -184,14 +184,9 @@ def main(argv=None) -> int:
         level = fraction(limits)
         corners = list(limits.corners)
         models = kit_models()
-        for process in dict.fromkeys(corner.process for corner in corners):
-            model_section(models, process)
-        inputs.check_corners(limits, models)
+        inputs.check_models(limits, models)
         if args.netlists:
-            netlists = {entry.name: Path(args.netlists) / f"{entry.name}.spice" for entry in entries}
-            for entry in entries:
-                text = netlist.read(netlists[entry.name], entry.name, entry.ports)
-                sequential.check_netlist(entry, text, netlists[entry.name])
+            netlists = inputs.netlists(entries, args.netlists)
     except (CharError, KitError, UnknownCell, spec.SpecError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

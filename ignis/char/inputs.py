@@ -5,8 +5,8 @@ from pathlib import Path
 
 import ignis.cells
 from ignis import spec
-from ignis.char import CharError, logic, run
-from ignis.ngspice import sections
+from ignis.char import CharError, logic, netlist, run, sequential
+from ignis.ngspice import model_section, sections
 
 # a corner is named as the kit's libraries name theirs: process, temperature (n for minus) and supply
 CORNER_NAME = re.compile(r"(?P<process>[a-z][a-z_]*)_(?P<minus>n?)(?P<temp>\d+)C_(?P<volts>\d+)v(?P<fraction>\d+)")
@@ -41,3 +41,19 @@ def check_cells(entries) -> None:
             run.vectors(entry)
         except (CharError, logic.FunctionError) as err:
             raise CharError(f"{ignis.cells.__file__}: {err}") from None
+
+
+def check_models(limits: spec.Spec, models: Path) -> None:
+    """Every corner's section can be read from the model library, and its name agrees with it."""
+    for process in dict.fromkeys(corner.process for corner in limits.corners):
+        model_section(models, process)
+    check_corners(limits, models)
+
+
+def netlists(entries, folder) -> dict[str, Path]:
+    """The netlist of each cell in a folder, read and checked."""
+    found = {entry.name: Path(folder) / f"{entry.name}.spice" for entry in entries}
+    for entry in entries:
+        text = netlist.read(found[entry.name], entry.name, entry.ports)
+        sequential.check_netlist(entry, text, found[entry.name])
+    return found

@@ -99,8 +99,8 @@ def test_switch_with_a_pfet_fails():
     ("XMN11 m mb GND GND sky130_fd_pr__nfet_01v8 ", "XMN11 m mb GND GND sky130_fd_pr__nfet_01v8_lvt ",
      "XMN11 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"),
     ("XMN11 m mb GND GND", "XMN11 m mb VGND GND", "XMN11 is sky130_fd_pr__nfet_01v8, but a gated device on VGND"),
-    ("XMN1 data_b D VGND GND", "XMN1 data_b D GND GND", "XMN1 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"),
-    ("XMN1 data_b D VGND GND", "XMN1 GND D VGND GND", "XMN1 joins GND and VGND"),
+    ("XMN1 nd D VGND GND", "XMN1 nd D GND GND", "XMN1 is sky130_fd_pr__nfet_01v8_lvt, but a vigilant device on GND"),
+    ("XMN1 nd D VGND GND", "XMN1 GND D VGND GND", "XMN1 joins GND and VGND"),
 ])
 def test_retention_device_off_its_rail_role_fails(old, new, fault):
     text = schematic("cpff_1").replace(old, new)

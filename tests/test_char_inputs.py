@@ -114,7 +114,7 @@ def test_latch_node_is_read_from_node_positions_only(tmp_path, root, netlists, c
     # m=1 on a device once stood in for the renamed latch node m, and ngspice then failed every vector
     path = netlists / "cpff_1.spice"
     text = re.sub(r"\bm\b", "m_latch", path.read_text())
-    card = "XMN13 Q mb GND GND sky130_fd_pr__nfet_01v8 w=0.64 l=0.15"
+    card = "XMN13 Q mb GND GND sky130_fd_pr__nfet_01v8 w=0.74 l=0.15"
     assert card in text
     path.write_text(text.replace(card, card + " m=1"))
 

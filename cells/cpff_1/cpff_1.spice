@@ -11,8 +11,8 @@ XMP10 data_b data VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * clock delay I1, I2
 XMN3 ck1 CK VGND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMP3 ck1 CK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMN4 ckd ck1 VGND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XMP4 ckd ck1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN4 ckd ck1 VGND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2
+XMP4 ckd ck1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.2
 * nor of the delayed clock and SCB, SCB on the top pfet
 XMN5 ck_b ckd GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN6 ck_b SCB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

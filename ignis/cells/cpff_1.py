@@ -8,6 +8,8 @@ from ignis.layout.rules import RULES
 SITES = cell("cpff_1").sites
 
 L = 0.15
+# I2 is drawn longer than the rest to widen the sampling pulse
+L_DELAY = 0.2
 P_TOP = 3.05
 # the lvt nfets sit low; the standard ones keep their channel the lvtn spacing above the full-width
 # lvtn strip along the bottom edge
@@ -39,6 +41,7 @@ def _columns(tpl):
     # where gates of two widths share a contact, the wider one's full width runs sd_width past its
     # gate and still clears the narrower gate
     step = RULES.sd_width + RULES.poly_difftap_space + L - pitch
+    delay = (L_DELAY - L) / 2
 
     x = {}
 
@@ -53,7 +56,7 @@ def _columns(tpl):
         ("nd", 0), ("mn1", pitch), ("v1", pitch), ("mn2", step + 0.02), ("data", pitch), ("mn7", step),
         ("mn8", stack), ("m", pitch), ("mn11", step), ("g1", pitch), ("mn12", pitch), ("mb", step), ("mn10", pitch),
         ("mn9", stack), ("db", step), ("mn14", pitch), ("v2", pitch),
-        ("ck1", gap), ("mn3", pitch), ("v3", pitch), ("mn4", pitch), ("ckd", pitch),
+        ("ck1", gap + 0.12), ("mn3", pitch), ("v3", pitch), ("mn4", pitch + delay), ("ckd", pitch + delay),
     ])
     # SCB's pad sits on pin column 15
     place(tpl.pin_x(15) - 3 * pitch, [
@@ -133,7 +136,7 @@ def draw(tpl):
         for part in parts:
             if part in W:
                 width = W[part][0 if kind == "n" else 1]
-                items.append(("g", x[part], width, L, part))
+                items.append(("g", x[part], width, L_DELAY if part == "mn4" else L, part))
             else:
                 items.append(("c", x[part]))
         if kind == "n":
@@ -194,7 +197,7 @@ def draw(tpl):
         wn, wp = W[name]
         low = bottom(name) - ext if y0 is None else y0
         high = (top(name) + ext if wp else bottom(name) + wn + ext) if y1 is None else y1
-        return c.gate(x[name], low, high, L)
+        return c.gate(x[name], low, high, L_DELAY if name == "mn4" else L)
 
     def poly_bar(x0, x1, y, upright=True):
         """Poly from a gate column at x0 to its pad at (x1, y), as tall as the pad."""
@@ -226,9 +229,9 @@ def draw(tpl):
     c.rect("met1", x["nd"] - RULES.m1_width / 2, nd_via, x["nd"] + RULES.m1_width / 2, nd_up)
 
     # data: drains joined on met1, which branches right into the data strap
-    data_low = n[x["data"]][1] - half_mcon
+    data_low = max(n[x["data"]][1] - half_mcon, nd_via)
     data_high = p[x["data"]][0] + half_mcon
-    strip("data", n[x["data"]][0], n[x["data"]][1])
+    strip("data", n[x["data"]][0], data_low + half_mcon)
     strip("data", p[x["data"]][0], p[x["data"]][1])
     c.mcon_pad(x["data"], data_low, along="y")
     c.mcon_pad(x["data"], data_high, along="y")
@@ -282,8 +285,10 @@ def draw(tpl):
     _, pad_i1 = pad(x["mn3"], ck_y)
     _, pad_i2 = pad(x["mn4"], ck1_y)
     ck1, ckd = x["ck1"], x["ckd"]
-    ck1_low = pad_i1[1] - space - li
-    ck1_side = pad_i1[0] - space - li
+    # ck1 keeps more than the li1 spacing from the CK pad, since it swings against CK
+    apart = space + 0.12
+    ck1_low = pad_i1[1] - apart - li
+    ck1_side = pad_i1[0] - apart - li
     strip("ck1", n[ck1][0], ck1_low + li)
     bar(ck1_side - li, ck1 + li, ck1_low)
     c.rect("li1", ck1_side - li, ck1_low - li, ck1_side + li, ck1_y + li)

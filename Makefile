@@ -50,7 +50,7 @@ $(VENV)/.installed: pyproject.toml
 	@$(call timed,$(PY) -m pip install -q --disable-pip-version-check -e '.[test]',pip install)
 	@touch $@
 
-# every cell of ignis.cells.LIBRARY
+# every cell of ignis.cells.LIBRARY and every row of ignis.cells.ROWS
 gds: venv
 	@$(call timed,$(PY) -m ignis.cells,cells)
 

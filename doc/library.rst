@@ -146,7 +146,9 @@ clocked cell and, for a switch, the condition under which it is off. A test hold
 schematic to the template's device for the role. In a retention cell a device takes the role of the rail on
 its source or drain (gated on VGND, vigilant on GND), a device on neither rail may be either, and a device
 joining VGND to GND is refused. The Makefile draws every entry, and a test fails when the cell list
-of the sign-off configuration differs from it. A new cell needs:
+of the sign-off configuration differs from it. ``ROWS`` in the same file lists the rows that the sign-off
+takes as blocks of their own, each with its cells from left to right and its ports. The Makefile draws
+them too, with no LEF. A new cell needs:
 
 .. list-table::
    :header-rows: 1

@@ -46,6 +46,33 @@ LIBRARY = (
 CELLS = tuple(cell.name for cell in LIBRARY)
 
 
+@dataclass(frozen=True)
+class Row:
+    """Library cells abutted left to right, signed off as a block with no LEF of its own."""
+
+    name: str
+    cells: tuple[str, ...]
+    ports: tuple[str, ...]
+    directions: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def sites(self):
+        return sum(cell(name).sites for name in self.cells)
+
+    @property
+    def generator(self):
+        return importlib.import_module(f"ignis.cells.{self.name}")
+
+
+# VGND is no port: the row's own ccs_4 switches it, and a port would take the library's 0 V bias past the switch
+ROWS = (
+    Row("cpff_1_row", ("tap_1", "cpff_1", "ccs_4", "tap_1"), ("D", "CK", "SCB", "Q", "SC", "VPWR", "GND"),
+        {"D": "INPUT", "CK": "INPUT", "SCB": "INPUT", "Q": "OUTPUT", "SC": "INPUT"}),
+)
+
+DRAWN = CELLS + tuple(entry.name for entry in ROWS)
+
+
 class UnknownCell(Exception):
     pass
 
@@ -55,6 +82,17 @@ def cell(name: str) -> Cell:
         if entry.name == name:
             return entry
     raise UnknownCell(f"unknown cell '{name}'; cells are {', '.join(CELLS)}")
+
+
+def drawn(name: str) -> Cell | Row:
+    """A library cell or a row."""
+    for entry in ROWS:
+        if entry.name == name:
+            return entry
+    try:
+        return cell(name)
+    except UnknownCell:
+        raise UnknownCell(f"unknown cell '{name}'; cells are {', '.join(DRAWN)}") from None
 
 
 def generator(name: str):

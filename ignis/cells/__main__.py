@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from ignis import ROOT, files, template
-from ignis.cells import CELLS, UnknownCell, cell
+from ignis.cells import DRAWN, Row, UnknownCell, drawn
 from ignis.layout import fit
 from ignis.layout.draw import DrawError
 from ignis.layout.rules import RULES, RulesError
@@ -14,7 +14,7 @@ from ignis.views import lef
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ignis.cells", description="draw cells to GDS and LEF")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("cells", nargs="*", help="cells and rows to draw (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--template", default=str(template.TEMPLATE_PATH))
     parser.add_argument("--rules", default=str(RULES.path), help="drawing rules (TOML)")
@@ -24,7 +24,7 @@ def main(argv=None):
     RULES.use(args.rules)
     try:
         tpl = fit.load(args.template)
-        entries = [cell(name) for name in (args.cells or CELLS)]
+        entries = [drawn(name) for name in (args.cells or DRAWN)]
     except (TemplateError, RulesError, UnknownCell, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
@@ -50,9 +50,12 @@ def main(argv=None):
     for entry, canvas in canvases:
         start = time.perf_counter()
         path = canvas.write(out / "gds" / f"{entry.name}.gds")
-        lef.write(canvas, entry, out / "lef" / f"{entry.name}.lef")
-        if args.commit:
-            lef.write(canvas, entry, ROOT / "cells" / entry.name / f"{entry.name}.lef")
+
+        # a row is signed off as a block of its own, and nothing places it
+        if not isinstance(entry, Row):
+            lef.write(canvas, entry, out / "lef" / f"{entry.name}.lef")
+            if args.commit:
+                lef.write(canvas, entry, ROOT / "cells" / entry.name / f"{entry.name}.lef")
         print(f"{entry.name}: {path} ({canvas.width:.2f} x {canvas.height:.2f} um, {time.perf_counter() - start:.2f} s)")
     return 0
 

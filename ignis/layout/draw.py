@@ -235,7 +235,41 @@ class Canvas:
                     points.append((x, y))
         return points
 
+    def place(self, part: "Canvas", x: float):
+        """A reference to another drawn cell, its origin at x on the bottom edge."""
+        self.cell.add(gdstk.Reference(part.cell, (snap(x), 0)))
+
     def write(self, path: Path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell)
+        library.add(self.cell, *self.cell.dependencies(True))
         return files.replace(path, lambda temporary: library.write_gds(temporary))
+
+
+def abut(name: str, parts: list[Canvas], ports: tuple[str, ...], template: Template) -> Canvas:
+    """A row of drawn cells placed side by side from x = 0, pinned on the parts' own pin shapes.
+
+    A part drawn twice must be the same Canvas, because a GDS library holds one cell of each name.
+    """
+    row = Canvas(name, sum(part.sites for part in parts), template)
+    shapes = {}
+    x = 0.0
+    for part in parts:
+        row.place(part, x)
+        for net, layer, (x0, y0, x1, y1) in part.pins:
+            if net in ports and net not in SUPPLIES:
+                shapes.setdefault(net, []).append((layer, (x0 + x, y0, x1 + x, y1)))
+        x += part.width
+
+    half = template["rails.met1_width"] / 2
+    rails = {"GND": 0.0, "VPWR": template.height}
+    for net in ports:
+        if net in rails:
+            row.pin(net, "met1", (0, rails[net] - half, row.width, rails[net] + half))
+            continue
+        if net not in shapes:
+            raise DrawError(f"{name}: no part of {', '.join(part.name for part in parts)} has a pin {net}")
+        layers = {layer for layer, _ in shapes[net]}
+        if len(layers) > 1:
+            raise DrawError(f"{name}: pin {net} lies on {' and '.join(sorted(layers))}")
+        row.pin(net, layers.pop(), *[box for _, box in shapes[net]])
+    return row

@@ -291,7 +291,9 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        gates, which the cell's C-only sign-off never sees, and adds 8 to 12 ps to CK to Q.
      - CK reaches the pass gates on li1, and the manual gives the pin-to-gate resistance from an rc
        extraction of a tapped row.
-     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+     - Bench cpff_1_ck on the rc extraction of cpff_1_row and row cpff_1_ck_resistance (at most 1 kohm),
+       the manual's section CK resistance; ``tests/test_resistance.py``. The row misses at 2.67 kohm until
+       CK moves to li1 in the cpff_1 revision (issue 25), listed in ``signoff/pending``.
    * - DR-38
      - serious
      - The sampling pulse follows the CK slew. The shortest chain that writes under mismatch at ss needs a

@@ -391,7 +391,8 @@ the vigilant pfets and a full-width strip along the top edge, so that the cell a
 pins hold router access points at D (4.56, 1.295), CK (7.92, 1.295), SCB (5.52, 1.665) and on the Q column
 at x = 5.04 um. The sign-off extracts cpff_1 with capacitance only (12.6 fF of wiring), because its
 extraction with wire resistance fails with the pfet bodies off VPWR (the nwell has no tap inside the cell). The CK poly
-line is about 7 um long, some 2 kohm, which with its three gates adds a few ps that the netlist leaves out.
+line is about 7 um long, 2.7 kohm to N1 (section CK resistance), which with its three gates adds a few ps
+that the netlist leaves out.
 
 Sequence rules
 ~~~~~~~~~~~~~~
@@ -545,6 +546,74 @@ schematic's W and L, and holds the sleep figure at tt within a factor of 1.5 of 
 pA against 5.51 and 4.13). At ss_100C_1v60 the sum of channel currents falls short, because the diffusion
 junctions of the drawn cell carry most of the sleep current there. The same deck on the extracted netlist
 with its diffusion areas and perimeters removed gives 7.4 and 9.4 pA.
+
+CK resistance
+~~~~~~~~~~~~~
+
+The sign-off extracts wire resistance from cpff_1 in a tapped row, cpff_1_row, because the cell alone has
+no tap and Magic then leaves pieces of its well off VPWR. ``ignis/cells/cpff_1_row.py`` places tap_1,
+cpff_1, ccs_4 and tap_1 side by side as references to the drawn cells (26 sites, 12.48 by 3.33 um), so
+the row follows every change of their layouts. Its schematic instantiates the same four cells. The
+sign-off takes the row as a block (``row = false``) with ``parasitics = "rc"`` and joins its VPWR and GND
+pieces as the level above does. The row has no LEF, because nothing places it. Its Verilog model is that of
+cpff_1 with SC added, and the logic check drives SC low only while SCB is high (``legal = "SC | SCB"``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Connects
+   * - D, CK, SCB, Q
+     - input, input, input, output
+     - cpff_1
+   * - SC
+     - input
+     - ccs_4
+   * - VPWR, GND
+     - inout
+     - every cell
+
+VGND is no port. It runs along the track of the four cells and only the row's own ccs_4 switches it, so a
+port would take the library's 0 V bias on VGND past the switch.
+
+``python -m ignis.checks.resistance NETLIST --port PORT [--instance NAME] [--cell NAME]`` solves the
+resistor network of an extracted netlist, capacitors left out, from the port to the gate of every
+transistor on the port's net. A gate is on the net when its node is the port, one of the pieces that the
+extraction names ``PORT__*``, or any node that the port's resistors reach. With ``--instance`` only the
+transistors with a drain or source on a net of that instance count (a flat netlist names such a net
+``NAME_net``, and case is ignored), and the others on the net are listed as left out. The check prints a
+line for each gate, then ``gate_<transistor>_ohm`` for each and ``largest_ohm``. It stops with exit code 2
+and no figure on a missing netlist, subcircuit or port, a port with no gate, a gate that no resistor
+reaches, and any card it cannot read, such as a resistor without a positive value or an element other than a
+resistor, a capacitor or a four-terminal transistor.
+
+The bench cpff_1_ck runs it on the row's netlist with ``--port CK --instance Xflop``, and the row
+cpff_1_ck_resistance holds ``largest_ohm`` to at most 1 kohm. Magic extracts the kit's nominal sheet and
+contact resistances at every corner, so no corner bears on the figure (``no_corners``). The figures below come from
+the row extracted with the schematic of cpff_1 before its revision (commit 198ea36), which still matches
+the first drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate on CK
+     - Resistance from the CK pin (ohm)
+   * - N1
+     - 2674
+   * - N2
+     - 1867
+   * - I1 nfet / pfet
+     - 211 / 291
+
+The CK pin sits on I1's gate, and the poly line along the bottom of the cell carries CK to N2 and N1, so
+cpff_1_row misses the limit until CK moves to li1 in the cpff_1 revision, and ``signoff/pending`` lists
+the row.
+A test compares ``largest_ohm`` with a hand estimate on the drawn row, the least-resistance path from the
+CK label to each gate in squares of li1, poly and met1 plus its contacts, at the values of the extract
+section of the kit's Magic technology file (poly 48.2, li1 12.8 and met1 0.125 ohm per square, 152 ohm a
+licon and 9.3 ohm an mcon). The first drawing gives 2762 ohm to N1 by hand, and the test allows a factor
+of 1.5.
 
 Timing and power views
 ----------------------

@@ -42,7 +42,10 @@ def test_cell_fits_the_template(name):
         if net in ("VPWR", "GND", "VGND"):
             assert layer == "met1" and box[0] == 0 and box[2] == pytest.approx(canvas.width)
         else:
-            assert layer == "li1"
+            assert layer in ("li1", "met1")
+    # a signal pin may carry a strap of its own on met1, but its access point is on li1
+    for port in entry.directions:
+        assert any(net == port and layer == "li1" for net, layer, _ in canvas.pins)
 
 
 @pytest.mark.parametrize("name", CELLS)

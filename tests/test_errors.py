@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 import tomllib
@@ -136,9 +137,10 @@ def narrowed(tmp_path, monkeypatch, width: str, column: str = "mn11"):
     """A copy of the cpff_1 generator with the pfet of a latch column drawn width um wide, in place of the
     generator."""
     text = open(ignis.cells.cpff_1.__file__).read()
-    assert f'"{column}": (0.42, 0.42)' in text
+    pattern = rf'"{column}": \(0\.42, [0-9.]+\)'
+    assert re.search(pattern, text)
     copy = tmp_path / "cpff_1.py"
-    copy.write_text(text.replace(f'"{column}": (0.42, 0.42)', f'"{column}": (0.42, {width})'))
+    copy.write_text(re.sub(pattern, f'"{column}": (0.42, {width})', text))
     spec = importlib.util.spec_from_file_location("ignis.cells.cpff_1", copy)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

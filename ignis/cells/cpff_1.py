@@ -68,7 +68,7 @@ def _columns(tpl):
     return x
 
 
-def _island(c, items, rows):
+def _island(c, items, rows, kind):
     """Diffusion of one island, a rectangle a gate; items are ("c", x) contact columns and ("g", x, w, l, name)
     gates, and rows(gate) gives the rows of a gate's diffusion.
 
@@ -105,8 +105,9 @@ def _island(c, items, rows):
         stack = c.licon_column(item[1], y0 + end, y1 - end)
         if not stack:
             least = RULES.licon_width + 2 * end
-            raise DrawError(f"{c.name}: the gates beside the contact at x = {item[1]:g} um share less than "
-                            f"{least:g} um of diffusion")
+            narrow = min(beside, key=lambda gate: gate[2])
+            raise DrawError(f"{c.name}: the {kind}fet of {narrow[4]} is {narrow[2]:g} um wide, and a contact "
+                            f"beside it needs at least {least:g} um")
         spans[item[1]] = (stack[0][1] - li_end, stack[-1][3] + li_end)
         c.diffusion_contacts.extend(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in stack)
     return spans
@@ -146,7 +147,7 @@ def draw(tpl):
         else:
             ceiling = top(next(part for part in parts if part in W))
             rows = lambda gate: (ceiling - gate[2], ceiling)
-        return _island(c, items, rows)
+        return _island(c, items, rows, kind)
 
     # active
     n, p = {}, {}
@@ -331,7 +332,7 @@ def draw(tpl):
     q_side = tpl.pin_x(17)
     strip("q", n[q][0], q_low + li)
     bar(q - li, q_side + li, q_low)
-    pin_q_side = c.rect("li1", q_side - li, q_low - li, q_side + li, q_high + li)
+    pin_q_side = c.rect("li1", q_side - li - RULES.grid, q_low - li, q_side + li + RULES.grid, q_high + li)
     bar(q - li, q_side + li, q_high)
     pin_q = strip("q", q_high - li, p[q][1])
 
@@ -339,9 +340,9 @@ def draw(tpl):
     def strap(y, x0, x1):
         return c.rect("met1", x0, y - RULES.m1_width / 2, x1, y + RULES.m1_width / 2)
 
-    for cx in (n1_x, n2_x, x["mn3"]):
-        c.mcon_pad(cx, STRAP_CK, along="y")
-    strap(STRAP_CK, n1_x, x["mn3"])
+    # the CK strap is part of the pin, so that a router meets it on met1 rather than an obstruction
+    ck_metal = [c.mcon_pad(cx, STRAP_CK, along="y") for cx in (n1_x, n2_x, x["mn3"])]
+    ck_metal.append(strap(STRAP_CK, n1_x, x["mn3"]))
     c.mcon_pad(x["v2"], STRAP_DATA)
     strap(STRAP_DATA, x["data"], x["v2"])
     for cx in (n3_x, n4_x, x["g3"]):
@@ -411,6 +412,9 @@ def draw(tpl):
 
     c.pin("D", "li1", pin_d)
     c.pin("CK", "li1", *pin_ck)
+    for box in ck_metal:
+        c.rect("met1.pin", *box)
+        c.pins.append(("CK", "met1", box))
     c.pin("SCB", "li1", pad_scb)
     c.pin("Q", "li1", pin_q, pin_q_side)
     return c

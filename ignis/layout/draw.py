@@ -268,8 +268,7 @@ def abut(name: str, parts: list[Canvas], ports: tuple[str, ...], template: Templ
             continue
         if net not in shapes:
             raise DrawError(f"{name}: no part of {', '.join(part.name for part in parts)} has a pin {net}")
-        layers = {layer for layer, _ in shapes[net]}
-        if len(layers) > 1:
-            raise DrawError(f"{name}: pin {net} lies on {' and '.join(sorted(layers))}")
-        row.pin(net, layers.pop(), *[box for _, box in shapes[net]])
+        # li1 first, which holds the pin's access point
+        for layer in sorted({layer for layer, _ in shapes[net]}, key=lambda layer: layer != "li1"):
+            row.pin(net, layer, *[box for shape_layer, box in shapes[net] if shape_layer == layer])
     return row

@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -6,7 +7,7 @@ from ignis import ROOT, spec
 from ignis.cells import cell
 from ignis.char import CharError, logic, plan, sequential, tables
 from ignis.char.session import Session
-from ignis.views import liberty, verilog
+from ignis.views import hold, liberty, verilog
 from liberty_text import group, groups, table
 
 SPEC = spec.load()
@@ -21,8 +22,9 @@ def test_vectors_of_the_flip_flop():
     kinds = {}
     for vector in sequential.vectors(FF):
         kinds[vector.kind] = kinds.get(vector.kind, 0) + 1
-    # two Q edges; CK, and D and SCB with CK low and high; D, SCB and IQ; 2 pins x 2 edges x 2 side states x 2 checks x 3 x 3
-    assert kinds == {"clk_q": 2 * 25, "pin": 5 + 2 * 2 * 5, "leak": 8, "constraint": 144}
+    # two Q edges; CK, and D and SCB with CK low and high; D, SCB and IQ; 2 pins x 2 edges x 2 side states x 2 checks x 3 x 3;
+    # a pulse for each value
+    assert kinds == {"clk_q": 2 * 4 * 5, "pin": 4 + 2 * 2 * 5, "leak": 8, "constraint": 144, "pulse": 2}
 
 
 def test_data_side_states_leave_out_a_sleeping_cell():
@@ -54,9 +56,21 @@ def test_clock_energy_is_taken_with_q_held():
     assert logic.evaluate(tree, state) == state["IQ"]
 
 
-def test_clock_slews_stop_below_the_failing_edge():
-    assert max(sequential.CLOCK_SLEWS) <= 1.0
-    assert plan.SLEWS[plan.REFERENCE[0]] in sequential.CONSTRAINT_SLEWS
+def test_clock_slews_end_at_the_clock_limit():
+    limit = sequential.CLOCK_MAX_TRANSITION
+    assert max(sequential.CLOCK_SLEWS) == sequential.CLOCK_SLEWS[-1] == limit
+    assert max(sequential.CONSTRAINT_SLEWS) == sequential.CONSTRAINT_SLEWS[-1] == limit
+    assert set(sequential.CONSTRAINT_SLEWS) <= set(sequential.CLOCK_SLEWS)
+    assert sequential.PULSE_SLEW == limit
+    slew = plan.SLEWS[plan.REFERENCE[0]]
+    assert slew in sequential.CLOCK_SLEWS and slew in sequential.CONSTRAINT_SLEWS and slew in sequential.CONSTRAINT_PIN_SLEWS
+
+
+def test_pulses_write_each_value_over_its_complement():
+    found = {(vector.edge, vector.expect, vector.state["IQ"], vector.state["D"], vector.state["SCB"])
+             for vector in sequential.pulses(FF)}
+    assert found == {("rise", True, False, True, False), ("fall", False, True, False, False)}
+    assert {vector.slew for vector in sequential.pulses(FF)} == {sequential.CLOCK_MAX_TRANSITION}
 
 
 @pytest.mark.parametrize("state, message", [
@@ -120,6 +134,19 @@ def test_replay_refuses_a_missing_trial():
         sequential.replay(VECTOR, figures)
 
 
+def test_pulse_search_moves_the_clock_fall_from_the_easy_end():
+    fixture = sequential.ClockedFixture(0, FF)
+    vector = sequential.pulses(FF)[0]
+    hard, easy = sequential.bracket(vector)
+    assert hard == sequential.PULSE_HARD_NS and easy > sequential.ramp(vector.slew)
+    stimulus = fixture.stimulus(vector)
+    assert stimulus["CK"][:3] == (0, 1, 0) and stimulus["D"][:3] == (1, 1, 1)
+    assert stimulus["CK"][4] - stimulus["CK"][3] == pytest.approx(easy * 1e-9)
+    lines = "\n".join(fixture.search(vector, 1.8)[0])
+    assert "alterparam u0_ck = $&tu" in lines and "alterparam t0_ck" not in lines
+    assert "let m_ok = m_end gt 1.62" in lines and "if d gt 1.1 * settled" in lines
+
+
 def test_search_times_put_the_pin_ahead_for_setup_and_behind_for_hold():
     fixture = sequential.ClockedFixture(0, FF)
     setup = next(v for v in sequential.constraints(FF) if v.check == "setup")
@@ -171,9 +198,16 @@ def fake_figures(scale=None, corner=TT):
                                      "s1": (0.05 + 0.004 * i + 0.008 * j + 0.006 * fall) * 1e-9,
                                      "q1_vpwr": -(3 + 0.1 * i + 0.2 * j + 0.5 * fall) * 1e-14, "q1_vgnd": 0.0,
                                      "x1": corner.vdd if vector.expect else 0}
+        elif vector.kind == "pulse":
+            figures[vector.label] = trace(vector, fake_pulse(vector, scale))
         else:
             figures[vector.label] = trace(vector, fake_constraint(vector, scale))
     return figures
+
+
+def fake_pulse(vector, scale=None):
+    """A shortest pulse in ns, longer for Q's fall; `scale` maps the edge to a factor on it."""
+    return (0.2 + (0.03 if vector.edge == "fall" else 0.0)) * (scale or {}).get(vector.edge, 1.0)
 
 
 # a search ends within one step above the constraint, and the step is coarsest at the slowest slews
@@ -182,6 +216,25 @@ STEP = max(easy - hard for hard, easy in map(sequential.bracket, sequential.cons
 
 def searched_to(value, constraint):
     return constraint - 1e-5 <= value <= constraint + STEP
+
+
+@pytest.mark.parametrize("longer", ["rise", "fall"])
+def test_pulse_width_keeps_the_longer_value_either_order(longer):
+    pulse = sequential.pulses(FF)[0]
+    shorter = "fall" if longer == "rise" else "rise"
+    scale = {longer: 1.5, shorter: 1.0}
+    reduced = sequential.reduce(FF, fake_figures(scale), TT)
+    wanted = max(fake_pulse(vector, scale) for vector in sequential.pulses(FF))
+    hard, easy = sequential.bracket(pulse)
+    assert wanted <= reduced["pins"]["CK"]["min_pulse_width_high"] <= wanted + (easy - hard) / 2 ** sequential.STEPS
+
+
+def test_pulse_search_astray_fails():
+    figures = fake_figures()
+    vector = sequential.pulses(FF)[1]
+    figures[vector.label]["p1"] = 1.0
+    with pytest.raises(CharError, match="cpff_1 at tt_025C_1v80, vector 'pulse CK high Q fall .*passes at the hard end"):
+        sequential.reduce(FF, figures, TT)
 
 
 @pytest.mark.parametrize("worse", ["!SCB&!Q", "!SCB&Q"])
@@ -238,13 +291,60 @@ def test_liberty_of_the_retention_flip_flop():
     scb = group(body, "pin (SCB)")
     assert "retention_pin (save_restore, 0);" in scb and "related_ground_pin : GND;" in scb
     assert "related_ground_pin : VGND;" in group(body, "pin (D)")
-    assert "clock : true;" in group(body, "pin (CK)")
-    assert "max_transition : 1;" in group(body, "pin (CK)")
+    clock = group(body, "pin (CK)")
+    assert "clock : true;" in clock
+    assert f"max_transition : {sequential.CLOCK_MAX_TRANSITION:g};" in clock
+    width = sequential.reduce(FF, fake_figures(), TT)["pins"]["CK"]["min_pulse_width_high"]
+    assert f"min_pulse_width_high : {liberty.number(width)};" in clock
+    assert "max_transition : 1.5;" in group(body, "pin (D)") and "min_pulse_width" not in group(body, "pin (D)")
     q = group(body, "pin (Q)")
     assert "timing_type : rising_edge;" in q and 'power_down_function : "!VPWR + GND";' in q
     for pin in ("D", "SCB"):
         kinds = re.findall(r"timing_type : (\w+);", group(body, f"pin ({pin})"))
         assert kinds == ["setup_rising", "hold_rising"]
+
+
+def test_hold_check_reads_the_written_liberty():
+    """D's hold (fake: 0.05 to 0.385 ns) against the fake CK to Q at 0.5 fF (0.2 to 0.26 ns)."""
+    reduced = sequential.reduce(FF, fake_figures(), TT)
+    found = hold.margins(liberty.parse(rendered(), "cpff_1"), "cpff_1")
+    assert len(found.margins) == 2 * len(sequential.CONSTRAINT_SLEWS) * 2 and found.left_out == [("cpff_1", "SCB")]
+    group = next(g for g in reduced["constraints"] if g["pin"] == "D" and g["type"] == "hold_rising")
+    arc = reduced["arcs"][0]
+    for margin in found.margins:
+        i, k = group["slews"].index(margin.clock_slew), group["pin_slews"].index(margin.pin_slew)
+        c = arc["slews"].index(margin.clock_slew)
+        assert margin.hold == pytest.approx(group[f"{margin.edge}_constraint"][i][k], abs=1e-6)
+        assert margin.clock_to_q == pytest.approx(arc[f"cell_{margin.edge}"][c][0], abs=1e-6)
+
+
+def test_report_gives_the_pulse_and_the_least_hold_margin_of_each_corner():
+    from types import SimpleNamespace
+    from ignis.char.__main__ import report
+    reduced = {corner.name: {"cpff_1": sequential.reduce(FF, fake_figures(corner=corner), corner)}
+               for corner in (TT, SS)}
+    margins = {TT.name: hold.margins(liberty.parse(rendered(), "tt"), "tt"),
+               SS.name: hold.margins(liberty.parse(rendered(), "ss"), "ss")}
+    outcome = SimpleNamespace(workers=1, sessions=[1, 2], simulations=10)
+    text = report(outcome, [TT, SS], reduced, 1.0, 1.0, 2, "python -m ignis.char", margins)
+    least = margins[TT.name].least
+    assert f"| {TT.name} | {least.margin * 1e3:.1f} | cpff_1 | D | {least.edge} |" in text
+    assert re.search(rf"\| cpff_1 \| {SS.name} \| CK \| 0\.23\d\d \|", text), text
+    assert "at a clock slew of 0.15 ns" in text
+
+
+@pytest.mark.parametrize("reader", ["yosys", "sta", "openroad"])
+def test_flow_tools_read_the_clocked_liberty_without_warnings(tmp_path, reader):
+    path = tmp_path / "ignis.lib"
+    path.write_text(rendered())
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    command = (["yosys", "-p", f"read_liberty -lib {path}"] if reader == "yosys"
+               else [reader, "-no_init", "-no_splash", "-exit", str(script)])
+    out = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0 and not re.search(r"warning|error", text, re.IGNORECASE), text
+    assert reader == "yosys" or "cells 1" in text, text
 
 
 def test_every_template_carries_the_index_of_its_tables():
@@ -298,10 +398,19 @@ def test_clock_to_q_tables_by_clock_slew_and_load():
             assert value == pytest.approx(wanted, rel=1e-5), (key, vector.point)
 
 
+def reference_clock_to_q() -> str:
+    """The fake CK to Q delays at clock slew 0.15 ns and load index 2, as the specify block gives them."""
+    i, j = sequential.CLOCK_SLEWS.index(0.15), plan.REFERENCE[1]
+    return f"(posedge CK => (Q : D)) = ({0.2 + 0.01 * i + 0.02 * j:.3f}, {0.23 + 0.01 * i + 0.02 * j:.3f});"
+
+
 def test_specify_has_the_clock_path_and_each_setuphold_at_its_own_edge():
     reduced = sequential.reduce(FF, fake_figures(), TT)
     block = verilog.block("cpff_1", {TT.name: {"cpff_1": reduced}, SS.name: {"cpff_1": reduced}}, TT.name)
-    assert "(posedge CK => (Q : D)) = (0.260, 0.290);" in block
+    assert reference_clock_to_q() == "(posedge CK => (Q : D)) = (0.270, 0.300);"
+    assert reference_clock_to_q() in block
+    width = reduced["pins"]["CK"]["min_pulse_width_high"]
+    assert re.findall(r"\$width\(posedge CK, (\S+)\);", block) == [f"{width:.3f}"]
     body = group(rendered(), "cell (cpff_1)")
     slew = plan.SLEWS[plan.REFERENCE[0]]
     for pin in ("D", "SCB"):
@@ -322,7 +431,15 @@ def test_clock_to_q_below_the_slow_table_is_kept():
     for key in ("cell_rise", "cell_fall"):
         slow["arcs"][0][key] = [[value + 1.0 for value in row] for row in slow["arcs"][0][key]]
     block = verilog.block("cpff_1", {TT.name: {"cpff_1": fast}, SS.name: {"cpff_1": slow}}, TT.name)
-    assert "(posedge CK => (Q : D)) = (0.260, 0.290);" in block
+    assert reference_clock_to_q() in block
+
+
+def test_width_missing_at_a_corner_fails():
+    fast = sequential.reduce(FF, fake_figures(), TT)
+    slow = sequential.reduce(FF, fake_figures(), SS)
+    del slow["pins"]["CK"]["min_pulse_width_high"]
+    with pytest.raises(CharError, match="no min_pulse_width_high of CK at ss_100C_1v60"):
+        verilog.block("cpff_1", {TT.name: {"cpff_1": fast}, SS.name: {"cpff_1": slow}}, TT.name)
 
 
 def test_setuphold_missing_at_a_corner_fails():
@@ -377,6 +494,46 @@ def test_search_stops_where_clock_to_q_is_10_percent_late(tmp_path):
 def test_search_stops_where_q_leaves_its_rail_by_a_tenth(tmp_path):
     value, settled, step = searched(tmp_path, "hold SCB fall when D&!Q clock slew 0.15 pin slew 0.15", BUMPED)
     assert 0.1 - 0.001 <= value <= 0.1 + step + 0.001
+
+
+# Q rises once CK has been above half vdd for 0.2 ns in all, which a 0.15 ns clock edge (a 0.25 ns ramp) reaches only
+# in a triangle; acc integrates the time above half vdd, 1 V a ns
+TIMED = """.param half = {vdd / 2}
+bacc GND acc i = 1e-3 * min(1, max(0, (v(CK) - half) / 0.01 + 0.5))
+cacc acc GND 1p
+racc acc GND 1e12
+bq Q GND v = {vdd} * min(1, max(0, (v(acc) - 0.2) / 0.002))"""
+
+
+@pytest.mark.parametrize("width, peak", [(0.1, 0.5 + 0.05 / 0.25), (1.0, 1.0)])
+def test_clock_pulse_is_a_triangle_when_narrower_than_its_ramp(tmp_path, width, peak):
+    """A 0.1 ns pulse of 0.25 ns ramps crosses half vdd 0.1 ns apart and peaks at 70 % of vdd."""
+    fixture = sequential.ClockedFixture(0, FF)
+    values = {"vdd": 1.8, "shift": 0, "a0_ck": 0, "b0_ck": 1, "c0_ck": 0, "t0_ck": 1e-9, "u0_ck": (1 + width) * 1e-9,
+              "r0_ck": 0.25e-9}
+    deck = ["clock pulse", *(f".param {name}={value:g}" for name, value in values.items()), fixture.input_card("CK"),
+            "r0 n0_ck 0 1k", ".control", "tran 1p 3n",
+            "meas tran width trig v(n0_ck) val=0.9 rise=1 targ v(n0_ck) val=0.9 fall=1",
+            "meas tran peak max v(n0_ck)", ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    text = out.stdout + out.stderr
+    found = dict(re.findall(r"^(width|peak)\s*=\s*(\S+)", text, re.MULTILINE))
+    assert out.returncode == 0 and len(found) == 2, text
+    assert "non-increasing" not in text
+    assert float(found["width"]) == pytest.approx(width * 1e-9, abs=1e-13)
+    assert float(found["peak"]) == pytest.approx(peak * 1.8, abs=0.002)
+
+
+def test_pulse_search_stops_at_the_time_above_half_vdd(tmp_path):
+    vector = sequential.pulses(FF)[0]
+    assert sequential.ramp(vector.slew) > 0.2
+    session = Session(TT, [FF], {"cpff_1": STAND_IN.format(body=TIMED)}, MODELS, fixture=sequential.fixture)
+    session.add(vector)
+    value, settled = sequential.replay(vector, session.run(tmp_path)[vector.label])
+    hard, easy = sequential.bracket(vector)
+    assert 0.2 - 0.001 <= value <= 0.2 + 0.002 + (easy - hard) / 2 ** sequential.STEPS + 0.001
+    assert settled == pytest.approx(0.2, abs=0.01)
 
 
 # the clocked code sits above plan, session and tables

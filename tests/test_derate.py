@@ -40,8 +40,11 @@ def test_budget_of_another_kind_fails(change, message):
 
 def test_reference_vectors_of_the_flip_flop():
     found = derate.reference(FF)
-    assert {vector.point for vector in found if vector.kind == "clk_q"} == {(2, 2)}
-    assert {vector.point for vector in found if vector.kind == "constraint"} == {(1, 1)}
+    # clock slew 0.15 ns: the last of (0.01, 0.04, 0.08, 0.15) and of (0.01, 0.08, 0.15); pin slew 0.15 of (0.01, 0.15, 1.5)
+    assert {vector.point for vector in found if vector.kind == "clk_q"} == {(3, 2)}
+    assert {vector.point for vector in found if vector.kind == "constraint"} == {(2, 1)}
+    assert {vector.slew for vector in found} == {0.15}
+    assert {vector.pin_slew for vector in found if vector.kind == "constraint"} == {0.15}
     # two Q edges; D and SCB, two edges, two side states, setup and hold
     assert len(found) == 2 + 2 * 2 * 2 * 2
     doubled = derate.vectors(FF, LEVEL)
@@ -183,7 +186,7 @@ def test_garbled_netlist_fails_before_any_run(tmp_path, capsys):
 # second simulation: the same figure from a deck of its own, and a row on its switch
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-RAMP = sequential.ramp(sequential.CLOCK_SLEWS[2])
+RAMP = sequential.ramp(sequential.REFERENCE_SLEW)
 LOAD = sequential.reference_load(FF)
 
 

@@ -9,7 +9,7 @@ from ignis import ROOT, files, spec
 from ignis.cells import LIBRARY, UnknownCell, cell
 from ignis.char import CharError, inputs, plan, run, sequential, tables
 from ignis.ngspice import KitError, kit_models
-from ignis.views import liberty, verilog
+from ignis.views import hold, liberty, verilog
 
 
 def cpu_seconds() -> float:
@@ -29,7 +29,7 @@ LIB_LOAD = {"cells": "tap_1, ccs_4, bufv_2", "corners": "tt_025C_1v80, ss_100C_1
             "sessions": 6, "simulations": 64, "cpu": 72.4, "wall": 33.0}
 
 
-def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, command: str) -> str:
+def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, command: str, margins=None) -> str:
     i, j = plan.REFERENCE
     old = LIB_LOAD
     rows = [
@@ -69,7 +69,8 @@ def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, comman
     for corner in corners:
         for name, figures in reduced[corner.name].items():
             for arc in figures["arcs"]:
-                values = [arc[key][i][j] for key in tables.KEYS]
+                at = verilog.at_reference(name, arc["slews"], f"arc {arc['related_pin']}->{arc['output']}")
+                values = [arc[key][at][j] for key in tables.KEYS]
                 lines.append(f"| {name} | {corner.name} | {arc['related_pin']}->{arc['output']} | "
                              + " | ".join(f"{value:.4f}" for value in values) + " |")
     lines += [
@@ -84,7 +85,6 @@ def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, comman
             for pin, caps in pins.items():
                 cap = f"{caps['capacitance'] * 1000:.2f}" if caps else "-"
                 lines.append(f"| {name} | {corner.name} | {pin} | {cap} | {value:.4g} | {state or '-'} |")
-    k = sequential.CONSTRAINT_SLEWS.index(plan.SLEWS[i])
     found = [(corner, name, group) for corner in corners for name, figures in reduced[corner.name].items()
              for group in figures.get("constraints", [])]
     if found:
@@ -96,8 +96,37 @@ def report(outcome, corners, reduced, wall: float, cpu: float, jobs: int, comman
             "|---|---|---|---|---:|---:|",
         ]
         for corner, name, group in found:
+            clock = verilog.at_reference(name, group["slews"], f"{group['type']} of {group['pin']}")
+            data = verilog.at_reference(name, group["pin_slews"], f"{group['type']} of {group['pin']}")
             lines.append(f"| {name} | {corner.name} | {group['pin']} | {group['type']} | "
-                         f"{group['rise_constraint'][k][k]:.4f} | {group['fall_constraint'][k][k]:.4f} |")
+                         f"{group['rise_constraint'][clock][data]:.4f} | {group['fall_constraint'][clock][data]:.4f} |")
+    pulses = [(corner, name, pin, figures["min_pulse_width_high"]) for corner in corners
+              for name, cell in reduced[corner.name].items() for pin, figures in cell["pins"].items()
+              if "min_pulse_width_high" in figures]
+    if pulses:
+        lines += [
+            "",
+            f"Shortest clock pulse that writes both values, at a clock slew of {sequential.PULSE_SLEW:g} ns:",
+            "",
+            "| cell | corner | pin | min_pulse_width_high (ns) |",
+            "|---|---|---|---:|",
+            *(f"| {name} | {corner.name} | {pin} | {value:.4f} |" for corner, name, pin, value in pulses),
+        ]
+    if margins:
+        lines += [
+            "",
+            "Hold margins of each corner's Liberty: CK to Q at the lightest load less the hold of the data pin's "
+            "edge that Q follows, over the clock slews up to the clock's max_transition and the pin slews up to "
+            f"{hold.SHIFT_PIN_SLEW:g} ns. The least of each corner:",
+            "",
+            "| corner | least margin (ps) | cell | pin | edge | clock slew (ns) | pin slew (ns) | hold (ns) "
+            "| CK to Q (ns) |",
+            "|---|---:|---|---|---|---:|---:|---:|---:|",
+        ]
+        for corner in corners:
+            least = margins[corner.name].least
+            lines.append(f"| {corner.name} | {least.margin * 1e3:.1f} | {least.cell} | {least.pin} | {least.edge} | "
+                         f"{least.clock_slew:g} | {least.pin_slew:g} | {least.hold:.4f} | {least.clock_to_q:.4f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -171,6 +200,10 @@ def main(argv=None) -> int:
         files.write_text(out / "char" / "tables.json", json.dumps(reduced, indent=1, sort_keys=True))
         texts = {corner.name: liberty.render(corner, entries, reduced[corner.name], areas, models, source)
                  for corner in corners}
+        margins = {}
+        if any(entry.clock for entry in entries):
+            margins = {name: hold.margins(liberty.parse(text, f"{name} Liberty"), f"{name} Liberty")
+                       for name, text in texts.items()}
         updated = {
             name: verilog.update(text, verilog.block(name, reduced, reference), verilog_paths[name])
             for name, text in verilog_texts.items()
@@ -192,9 +225,13 @@ def main(argv=None) -> int:
     print(f"characterised {', '.join(entry.name for entry in entries)} at {', '.join(c.name for c in corners)}: "
           f"{outcome.simulations} simulations in {len(outcome.sessions)} sessions of {outcome.workers} workers")
     print(f"[bench] {outcome.simulations / cpu:.2f} simulations per CPU-second, {cpu:.1f} CPU-s, {wall:.1f} s wall")
+    for corner, result in margins.items():
+        least = result.least
+        print(f"[hold] {corner}: least margin {least.margin * 1e3:.1f} ps ({least.cell} {least.pin} {least.edge}, "
+              f"clock slew {least.clock_slew:g} ns, pin slew {least.pin_slew:g} ns)")
     if args.report:
         command = " ".join(["python -m ignis.char", *args.cells, "--jobs", str(args.jobs), "--report", args.report])
-        files.write_text(args.report, report(outcome, corners, reduced, wall, cpu, args.jobs, command))
+        files.write_text(args.report, report(outcome, corners, reduced, wall, cpu, args.jobs, command, margins))
     return 0
 
 

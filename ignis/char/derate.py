@@ -54,11 +54,12 @@ def derated(entry: Cell) -> bool:
 
 def reference(entry: Cell) -> list[plan.Vector]:
     i, j = plan.REFERENCE
-    slew = plan.SLEWS[i]
+    slew = sequential.REFERENCE_SLEW
     if entry.clock:
-        c, k = sequential.CLOCK_SLEWS.index(slew), sequential.CONSTRAINT_SLEWS.index(slew)
+        c = sequential.CLOCK_SLEWS.index(slew)
+        k = (sequential.CONSTRAINT_SLEWS.index(slew), sequential.CONSTRAINT_PIN_SLEWS.index(slew))
         return ([vector for vector in sequential.clock_arcs(entry) if vector.point == (c, j)]
-                + [vector for vector in sequential.constraints(entry) if vector.point == (k, k)])
+                + [vector for vector in sequential.constraints(entry) if vector.point == k])
     return [vector for vector in plan.arcs(entry) if vector.point == (i, j)]
 
 

@@ -123,8 +123,8 @@ def reduce(entries: list[Cell], figures: dict[str, dict[str, float]], corner: Co
 
 
 def simulations(planned: list[plan.Vector]) -> int:
-    """Transients and operating points of some vectors; a constraint search runs one a trial."""
-    return sum(sequential.STEPS + 2 if vector.kind == "constraint" else 1 for vector in planned)
+    """Transients and operating points of some vectors; a constraint or pulse search runs one a trial."""
+    return sum(sequential.STEPS + 2 if vector.kind in ("constraint", "pulse") else 1 for vector in planned)
 
 
 @dataclass

@@ -6,7 +6,8 @@ loading it. A constraint is searched in the session itself: the easy end of its 
 and gives the settled clock to Q delay, then the hard end, which must fail, then a bisection of a fixed number
 of steps. A trial passes when Q lies within a tenth of vdd of the rail that the ff group's next_state gives, a
 fixed time after the later edge, and either Q changes with a clock to Q delay at most 10 % above the settled
-one, or Q does not change and never leaves its rail by more than a tenth of vdd.
+one, or Q does not change and never leaves its rail by more than a tenth of vdd. The shortest clock pulse that
+still writes is searched the same way, over the time between the clock's rise and fall.
 """
 
 from ignis.cells import Cell
@@ -14,11 +15,14 @@ from ignis.char import CharError, logic, netlist, plan, session, tables
 
 IQ = "IQ"
 
-# clock slews (ns): cpff_1 at ss 100C writes nothing with a 1.5 ns clock edge, and still writes at 1.45 ns
-CLOCK_SLEWS = (0.01, 0.04, 0.15, 0.5, 1.0)
+# largest CK edge (ns): with 40 mV adverse gate offsets cpff_1 no longer writes a 1 at tt or ss with a 0.3 ns edge
+CLOCK_MAX_TRANSITION = 0.15
+CLOCK_SLEWS = (0.01, 0.04, 0.08, CLOCK_MAX_TRANSITION)
 # constraint tables: slew of the clock (index_1) by slew of the constrained pin (index_2)
-CONSTRAINT_SLEWS = (CLOCK_SLEWS[0], CLOCK_SLEWS[2], CLOCK_SLEWS[4])
+CONSTRAINT_SLEWS = (CLOCK_SLEWS[0], CLOCK_SLEWS[2], CLOCK_SLEWS[-1])
 CONSTRAINT_PIN_SLEWS = (plan.SLEWS[0], plan.SLEWS[2], plan.SLEWS[4])
+# the grid point of the Verilog delays and of the report
+REFERENCE_SLEW = plan.SLEWS[plan.REFERENCE[0]]
 STEPS = 10
 PUSHOUT = 1.10
 LEVEL = 0.1
@@ -29,6 +33,11 @@ HARD_NS = 0.5
 CHECK_NS = 1.0
 # bisection trials take a coarser step than the tables; ngspice still shortens it on every edge
 SEARCH_STEP_NS = 0.01
+
+# min_pulse_width_high is searched at the largest clock edge, because the pulse that writes grows with the edge;
+# a pulse at the hard end barely passes half vdd
+PULSE_SLEW = CLOCK_MAX_TRANSITION
+PULSE_HARD_NS = 0.02
 
 
 def data_pins(entry: Cell) -> list[str]:
@@ -200,8 +209,33 @@ def constraints(entry: Cell) -> list[plan.Vector]:
     return vectors
 
 
+def pulses(entry: Cell) -> list[plan.Vector]:
+    """The shortest clock pulse that writes each value over its complement, for each state of the data pins
+    that writes it."""
+    tree, out, clock = state_tree(entry), output(entry), entry.clock
+    vectors = []
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        for side in logic.states(data_pins(entry)):
+            if logic.evaluate(tree, {**side, IQ: not rising}) != rising:
+                continue
+            vectors.append(plan.Vector(
+                cell=entry.name,
+                kind="pulse",
+                name=f"pulse {clock} high {out} {edge} when {logic.when(side)} slew {PULSE_SLEW:g}",
+                state={**side, clock: False, IQ: not rising},
+                toggle=clock,
+                output=out,
+                edge=edge,
+                expect=rising,
+                slew=PULSE_SLEW,
+                loads={out: reference_load(entry)},
+            ))
+    return vectors
+
+
 def vectors(entry: Cell) -> list[plan.Vector]:
-    return clock_arcs(entry) + pins(entry) + leakages(entry) + constraints(entry)
+    return clock_arcs(entry) + pins(entry) + leakages(entry) + constraints(entry) + pulses(entry)
 
 
 # times
@@ -223,7 +257,10 @@ def edges(vector: plan.Vector) -> tuple[float, float, float]:
 
 def bracket(vector: plan.Vector) -> tuple[float, float]:
     """(hard, easy) offsets in ns of a constraint search: the pin's edge after (setup) or before (hold) the
-    clock's by the hard one fails, and ahead of (setup) or behind (hold) it by the easy one passes."""
+    clock's by the hard one fails, and ahead of (setup) or behind (hold) it by the easy one passes. For a
+    pulse, the two clock high times."""
+    if vector.kind == "pulse":
+        return PULSE_HARD_NS, EASY_NS + ramp(vector.slew)
     halves = (ramp(vector.slew) + ramp(vector.pin_slew)) / 2
     return -(HARD_NS + halves), EASY_NS + halves
 
@@ -281,6 +318,7 @@ class ClockedFixture(session.Fixture):
     clocked = True
     FAR = 1e-6
     QUIET = (0, 0, 0, 1e-9, 2e-9, 1e-10)
+    TOP = 2e-13
 
     def storage(self) -> tuple[str, str]:
         if not self.entry.storage:
@@ -290,8 +328,12 @@ class ClockedFixture(session.Fixture):
     def input_card(self, pin: str) -> str:
         a, b, c, t, u, r = (self.param(kind, pin) for kind in "abctur")
         level = {name: f"{{vdd*{name}-shift}}" for name in (a, b, c)}
-        return (f"{self.source(pin)} {self.net(pin)} 0 pwl(0 {level[a]} {{{t}-{r}/2}} {level[a]} {{{t}+{r}/2}} "
-                f"{level[b]} {{{u}-{r}/2}} {level[b]} {{{u}+{r}/2}} {level[c]})")
+        # a pulse narrower than its ramp is a triangle with the ramp's slopes; its top is kept 0.2 ps long
+        # because ngspice warns on a repeated PWL time
+        half = f"min({r},{u}-{t}-{self.TOP})/2"
+        top = f"{{vdd*({a}+({b}-{a})*(0.5+{half}/{r}))-shift}}"
+        return (f"{self.source(pin)} {self.net(pin)} 0 pwl(0 {level[a]} {{{t}-{r}/2}} {level[a]} {{{t}+{half}}} "
+                f"{top} {{{u}-{half}}} {top} {{{u}+{r}/2}} {level[c]})")
 
     def cards(self) -> list[str]:
         held, inverse = self.storage()
@@ -320,11 +362,15 @@ class ClockedFixture(session.Fixture):
             old = int(vector.state[vector.toggle])
             found[vector.toggle] = (old, 1 - old, 1 - old, pin * 1e-9, self.FAR,
                                     ramp(vector.pin_slew) * 1e-9)
+        elif vector.kind == "pulse":
+            easy = bracket(vector)[1]
+            base = self.search_base(vector)
+            found[entry.clock] = (0, 1, 0, base * 1e-9, (base + easy) * 1e-9, ramp(vector.slew) * 1e-9)
         return found
 
     def search_base(self, vector: plan.Vector) -> float:
-        from_ramps = max(ramp(vector.slew), ramp(vector.pin_slew)) / 2
-        return session.START_NS + from_ramps
+        slews = [vector.slew] + ([vector.pin_slew] if vector.pin_slew is not None else [])
+        return session.START_NS + max(ramp(slew) for slew in slews) / 2
 
     def search_times(self, vector: plan.Vector, offset: float) -> tuple[float, float]:
         """Half-swing times (ns) of the clock and the constrained pin at one offset; the earlier is at the base."""
@@ -357,7 +403,7 @@ class ClockedFixture(session.Fixture):
             lines, names = super().measures(vector, vdd)
             return lines + [f"let x1 = v({out})", "print x1"], names + ["x1"]
 
-        if vector.kind == "constraint":
+        if vector.kind in ("constraint", "pulse"):
             return self.search(vector, vdd)
 
         first, second, stop = edges(vector)
@@ -392,18 +438,41 @@ class ClockedFixture(session.Fixture):
             names.append(f"x{n}")
         return lines, names
 
-    def search(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
-        """The search of one constraint in ngspice's control language; its state lives in the const plot,
-        because each tran makes a new current plot."""
+    def placement(self, vector: plan.Vector) -> list[str]:
+        """Control lines that put one trial's edges where `at` says and set tcheck, the time at which Q is read.
+
+        A constraint moves the clock's and the pin's first edge, the earlier one at the base; a pulse keeps the
+        clock's rise at the base and moves its fall.
+        """
         entry = self.entry
-        out, clock = self.net(vector.output), self.net(entry.clock)
-        hard, easy = bracket(vector)
         base = self.search_base(vector)
-        rc, rp = ramp(vector.slew), ramp(vector.pin_slew)
+        rc = ramp(vector.slew)
         after = check_after(vector)
+        if vector.kind == "pulse":
+            return [
+                f"  let tu = {base:g}e-9 + at",
+                f"  let tcheck = tu + {rc / 2:g}e-9 + {after:g}e-9",
+                f"  alterparam {self.param('u', entry.clock)} = $&tu",
+            ]
+        rp = ramp(vector.pin_slew)
+        lead, trail = ("tc", "tp") if vector.check == "setup" else ("tp", "tc")
+        return [
+            f"  let {lead} = {base:g}e-9 + (at gt 0) * at",
+            f"  let {trail} = {base:g}e-9 + (at lt 0) * (-at)",
+            f"  let ta = tc + {rc / 2:g}e-9",
+            f"  let tb = tp + {rp / 2:g}e-9",
+            f"  let tcheck = ta + (tb gt ta) * (tb - ta) + {after:g}e-9",
+            f"  alterparam {self.param('t', entry.clock)} = $&tc",
+            f"  alterparam {self.param('t', vector.toggle)} = $&tp",
+        ]
+
+    def search(self, vector: plan.Vector, vdd: float) -> tuple[list[str], list[str]]:
+        """The search of one constraint or pulse in ngspice's control language; its state lives in the const
+        plot, because each tran makes a new current plot."""
+        out, clock = self.net(vector.output), self.net(self.entry.clock)
+        hard, easy = bracket(vector)
         step = SEARCH_STEP_NS
         half = plan.DELAY_AT * vdd
-        lead, trail = ("tc", "tp") if vector.check == "setup" else ("tp", "tc")
         change = vector.expect != vector.state[IQ]
         high = vector.expect
         level = f"m_end gt {(1 - LEVEL) * vdd:g}" if high else f"m_end lt {LEVEL * vdd:g}"
@@ -422,14 +491,8 @@ class ClockedFixture(session.Fixture):
             "  if trial gt 1",
             "    let at = (lo + hi) / 2",
             "  end",
-            f"  let {lead} = {base:g}e-9 + (at gt 0) * at",
-            f"  let {trail} = {base:g}e-9 + (at lt 0) * (-at)",
-            f"  let ta = tc + {rc / 2:g}e-9",
-            f"  let tb = tp + {rp / 2:g}e-9",
-            f"  let tcheck = ta + (tb gt ta) * (tb - ta) + {after:g}e-9",
+            *self.placement(vector),
             "  let tstop = tcheck + 1e-11",
-            f"  alterparam {self.param('t', entry.clock)} = $&tc",
-            f"  alterparam {self.param('t', vector.toggle)} = $&tp",
             "  reset",
             f"  tran {step:g}n $&tstop 0 {step:g}n",
             f"  meas tran m_end find v({out}) at=$&tcheck",
@@ -500,7 +563,7 @@ class ClockedFixture(session.Fixture):
             for n in (1, 2):
                 if abs(figures[f"x{n}"] - rail) > session.SETTLED * vdd:
                     raise CharError(f"{vector.toggle} moved {vector.output} to {figures[f'x{n}']:.3g} V in window {n}")
-        elif vector.kind == "constraint":
+        elif vector.kind in ("constraint", "pulse"):
             replay(vector, figures)
 
 
@@ -641,10 +704,25 @@ def window(entry: Cell, found: dict, corner):
                             f"{hold[i][k]:.4g} ns leave a window of {value + hold[i][k]:.4g} ns (point {i},{k})")
 
 
+def pulse_width(entry: Cell, figures, corner) -> float:
+    """min_pulse_width_high in ns: the longest of the shortest clock pulses that write each value."""
+    found = None
+    for vector in pulses(entry):
+        try:
+            value = replay(vector, figures[vector.label])[0]
+        except CharError as err:
+            raise CharError(f"{entry.name} at {corner.name}, vector '{vector.name}': {err}") from None
+        found = tables.pick_worst(found, value)
+    if found is None:
+        raise CharError(f"{entry.name}: no state of the data pins writes over the stored value")
+    return found
+
+
 def reduce(entry: Cell, figures, corner) -> dict:
     leak = leakage(entry, figures, corner)
     mean = tables.mean(leak) * 1e-12
     pins_found = pin_figures(entry, figures, corner, mean)
+    pins_found[entry.clock]["min_pulse_width_high"] = pulse_width(entry, figures, corner)
     clock_energy = pins_found[entry.clock]["rise_power"]
     return {
         "leakage": leak,

@@ -1,6 +1,7 @@
-"""Liberty view of the library at one corner, from the reduced figures of the characteriser."""
+"""Liberty view of the library at one corner, from the reduced figures of the characteriser, and its reader."""
 
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ignis.cells import Cell
@@ -291,7 +292,11 @@ def clocked_cell(out: Writer, entry: Cell, figures: dict, cell_area: float, indi
             out.attribute("clock", "true")
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             out.attribute(key, number(caps[key]))
-        out.attribute("max_transition", number(caps["slews"][-1]))
+        if pin == entry.clock:
+            out.attribute("max_transition", number(sequential.CLOCK_MAX_TRANSITION))
+            out.attribute("min_pulse_width_high", number(caps["min_pulse_width_high"]))
+        else:
+            out.attribute("max_transition", number(plan.SLEWS[-1]))
         if pin == entry.retention:
             # retention is off while the pin is 0
             out.line("retention_pin (save_restore, 0);")
@@ -333,3 +338,116 @@ def render(corner: Corner, entries: list[Cell], reduced: dict[str, dict], areas:
         write(out, entry, reduced[entry.name], areas[entry.name], indices)
     out.close()
     return "\n".join(out.lines) + "\n"
+
+
+# reader
+
+TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|\\\n|[(){}:;,]|[^\s(){}:;,"]+|\S', re.DOTALL)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    line: int = 0
+    attributes: dict[str, str] = field(default_factory=dict)
+    lists: dict[str, list[str]] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def all(self, kind: str) -> list["Group"]:
+        return [group for group in self.groups if group.kind == kind]
+
+    def find(self, kind: str, name: str) -> "Group | None":
+        found = [group for group in self.all(kind) if group.args == [name]]
+        if len(found) > 1:
+            raise CharError(f"{len(found)} groups {kind} ({name}) from line {found[0].line}")
+        return found[0] if found else None
+
+    def numbers(self, key: str, where: str) -> list[list[float]]:
+        """The rows of a list attribute such as index_1 or values, each a quoted list of numbers."""
+        if key not in self.lists:
+            raise CharError(f"{where}: no {key}")
+        try:
+            return [[float(value) for value in text.split(",")] for text in self.lists[key]]
+        except ValueError:
+            raise CharError(f"{where}: {key} is not a list of numbers (line {self.line})") from None
+
+
+def parse(text: str, source) -> Group:
+    """The library group of a Liberty file; a file that is not one library group of attributes, list
+    attributes and groups fails, naming the line."""
+    tokens = []
+    line = 1
+    for match in TOKEN.finditer(text):
+        token = match.group(0)
+        if not token.startswith("/*") and token != "\\\n":
+            quoted = token.startswith('"') and len(token) > 1
+            tokens.append((token[1:-1] if quoted else token, line, quoted))
+        line += token.count("\n")
+    end = len(tokens)
+    tokens.append(("", line, False))
+
+    def mark(at: int) -> str:
+        return "" if tokens[at][2] else tokens[at][0]
+
+    def fail(at: int, wanted: str):
+        value, number, _ = tokens[at]
+        raise CharError(f"{source}: line {number}: {wanted}, not '{value if at < end else 'the end of the file'}'")
+
+    def word(at: int) -> str:
+        value, _, quoted = tokens[at]
+        if at >= end or not quoted and (value in "(){}:;," or value == '"'):
+            fail(at, "a name or value expected")
+        return value
+
+    def body(at: int, group: Group, last: str) -> int:
+        while mark(at) != last:
+            if at >= end:
+                fail(at, f"'}}' closing {group.kind} ({', '.join(group.args)}) expected")
+            name = word(at)
+            if mark(at + 1) == ":":
+                value = word(at + 2)
+                if mark(at + 3) != ";":
+                    fail(at + 3, f"';' after attribute {name} expected")
+                group.attributes[name] = value
+                at += 4
+                continue
+            if mark(at + 1) != "(":
+                fail(at + 1, f"':' or '(' after {name} expected")
+            args, at = [], at + 2
+            while mark(at) != ")":
+                if mark(at) != ",":
+                    args.append(word(at))
+                at += 1
+            if mark(at + 1) == "{":
+                child = Group(name, args, tokens[at][1])
+                at = body(at + 2, child, "}") + 1
+                group.groups.append(child)
+            elif mark(at + 1) == ";":
+                group.lists[name] = args
+                at += 2
+            else:
+                fail(at + 1, f"'{{' or ';' after {name} (...) expected")
+        return at
+
+    root = Group("file", [])
+    while True:
+        at = body(0, root, "")
+        if at >= end:
+            break
+        fail(at, "a name expected")
+    libraries = root.all("library")
+    if len(libraries) != 1 or root.attributes or root.lists or len(root.groups) != 1:
+        raise CharError(f"{source}: not one library group")
+    return libraries[0]
+
+
+def read(path) -> Group:
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise CharError(f"{path}: Liberty file not found") from None
+    except UnicodeDecodeError as err:
+        raise CharError(f"{path}: not UTF-8 text (byte {err.start})") from None
+    return parse(text, path)

@@ -17,11 +17,20 @@ def bounding(arc: dict) -> bool:
     return arc.get("type", "combinational") == "combinational"
 
 
+def at_reference(name: str, slews, what: str) -> int:
+    """Index of the reference slew in a table's slew index."""
+    slew = sequential.REFERENCE_SLEW
+    if slew not in slews:
+        raise CharError(f"{name}: {what} has no slew {slew:g} ns in its index ({', '.join(f'{s:g}' for s in slews)})")
+    return list(slews).index(slew)
+
+
 def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, str, float, float]]:
     """(related pin, output, rise, fall) of each arc at the reference grid point of the reference corner."""
-    i, j = plan.REFERENCE
+    j = plan.REFERENCE[1]
     found = []
     for arc in reduced[reference][name]["arcs"]:
+        i = at_reference(name, arc["slews"], f"arc {arc['related_pin']}->{arc['output']}")
         rise, fall = arc["cell_rise"][i][j], arc["cell_fall"][i][j]
         for corner, cells in reduced.items():
             key = (arc["related_pin"], arc["output"], arc["sense"])
@@ -44,7 +53,6 @@ def delays(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> li
 def checks(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, str, float, float]]:
     """(pin, edge, setup, hold) of each constrained pin edge at the middle of the constraint tables of the
     reference corner, which every corner must have."""
-    k = sequential.CONSTRAINT_SLEWS.index(plan.SLEWS[plan.REFERENCE[0]])
     groups = reduced[reference][name].get("constraints", [])
     pins = list(dict.fromkeys(group["pin"] for group in groups))
     found = []
@@ -59,8 +67,23 @@ def checks(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> li
                     kinds = [(g["pin"], g["type"]) for g in cells[name].get("constraints", [])]
                     if (pin, group["type"]) not in kinds:
                         raise CharError(f"{name}: no {check} of {pin} at {corner}")
-                values.append(group[f"{edge}_constraint"][k][k])
+                clock = at_reference(name, group["slews"], f"{check} of {pin}")
+                data = at_reference(name, group["pin_slews"], f"{check} of {pin}")
+                values.append(group[f"{edge}_constraint"][clock][data])
             found.append((pin, edge, *values))
+    return found
+
+
+def widths(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> list[tuple[str, float]]:
+    """(clock, min_pulse_width_high) of a clocked cell at the reference corner, which every corner must have."""
+    found = []
+    for pin, figures in reduced[reference][name]["pins"].items():
+        if "min_pulse_width_high" not in figures:
+            continue
+        for corner, cells in reduced.items():
+            if "min_pulse_width_high" not in cells[name]["pins"].get(pin, {}):
+                raise CharError(f"{name}: no min_pulse_width_high of {pin} at {corner}")
+        found.append((pin, figures["min_pulse_width_high"]))
     return found
 
 
@@ -68,10 +91,12 @@ def block(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> str
     arcs = delays(name, reduced, reference)
     if not arcs:
         return ""
-    i, j = plan.REFERENCE
-    slew = plan.SLEWS[i]
+    j = plan.REFERENCE[1]
+    slew = sequential.REFERENCE_SLEW
     limits = checks(name, reduced, reference)
+    pulses = widths(name, reduced, reference)
     also = f", setup and hold at clock and pin slew {slew:g} ns" if limits else ""
+    also += ", $width from min_pulse_width_high" if pulses else ""
     lines = [f"    // delays from lib/ignis__{reference}.lib at slew {slew:g} ns and the cell's load index {j}{also} "
              "(make lib)",
              "    specify"]
@@ -86,6 +111,8 @@ def block(name: str, reduced: dict[str, dict[str, dict]], reference: str) -> str
         clock = next(related for related, kind in edges.items() if kind == "rising_edge")
         lines.append(f"        $setuphold(posedge {clock}, {'posedge' if edge == 'rise' else 'negedge'} {pin}, "
                      f"{setup:.3f}, {hold:.3f});")
+    for clock, width in pulses:
+        lines.append(f"        $width(posedge {clock}, {width:.3f});")
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 

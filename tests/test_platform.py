@@ -1,11 +1,16 @@
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from ignis import ROOT, platform, spec, template
-from ignis.cells import LIBRARY
+from ignis.cells import LIBRARY, cell
+from ignis.char import sequential
+from ignis.views import liberty
+from test_char_clocked import fake_figures
 
 KIT_LYT = platform.FLOW_HOME / "platforms/sky130hd/sky130hd.lyt"
 HS_LYT = platform.FLOW_HOME / "platforms/sky130hs/sky130hs.lyt"
@@ -68,14 +73,15 @@ def test_sky130hs_technology_is_refused():
 
 def test_values_in_tcl(tmp_path):
     path = tmp_path / "ignis.tcl"
-    path.write_text(platform.values(template.load(), spec.load()))
+    path.write_text(platform.values(template.load(), spec.load(), 0.15))
     script = tmp_path / "print.tcl"
-    script.write_text(f"source {path}\nputs \"$::ignis::site $::ignis::ccs_reach_um $::ignis::tap_reach_um $::ignis::fill\"\n")
+    script.write_text(f"source {path}\nputs \"$::ignis::site $::ignis::ccs_reach_um $::ignis::tap_reach_um $::ignis::fill "
+                      "$::ignis::clock_max_transition\"\n")
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, check=True)
     limits = spec.load()
-    assert result.stdout.split()[-4:] == ["ignis_unit", f"{limits.row('ccs_reach').max:g}",
-                                     f"{limits.row('tap_reach').max:g}", "fill_1"]
+    assert result.stdout.split()[-5:] == ["ignis_unit", f"{limits.row('ccs_reach').max:g}",
+                                     f"{limits.row('tap_reach').max:g}", "fill_1", "0.15"]
 
 
 def test_layer_map_garbled():
@@ -134,7 +140,7 @@ def test_reach_limit_refused(capsys, tmp_path, name, max_line, says):
 def test_reach_limit_in_values(tmp_path):
     limits = spec.load(spec_copy(tmp_path, "ccs_reach", "max = -50\n"))
     with pytest.raises(platform.PlatformError, match="ccs_reach' has max = -50"):
-        platform.values(template.load(), limits, "copy")
+        platform.values(template.load(), limits, 0.15, "copy")
 
 
 @pytest.mark.parametrize("option, source, says", [
@@ -180,3 +186,108 @@ def test_out_is_a_file(capsys, tmp_path):
     captured = capsys.readouterr()
     assert status == 2 and captured.out == ""
     assert captured.err.startswith(f"error: {out}") and captured.err.count("\n") == 1, captured.err
+
+
+# the clock network's slew limit, read from the Liberty
+
+FF = cell("cpff_1")
+CORNERS = list(spec.load().corners)
+
+
+def clocked_liberty(corner, limit=None) -> str:
+    """cpff_1's Liberty from the clocked tests' fake figures, with CK's max_transition replaced by limit."""
+    reduced = sequential.reduce(FF, fake_figures(corner=corner), corner)
+    text = liberty.render(corner, [FF], {"cpff_1": reduced}, {"cpff_1": 28.7712})
+    wanted = f"max_transition : {sequential.CLOCK_MAX_TRANSITION:g};\n            min_pulse_width_high"
+    assert text.count(wanted) == 1
+    return text if limit is None else text.replace(wanted, wanted.replace(f"{sequential.CLOCK_MAX_TRANSITION:g}", limit))
+
+
+def lib_folder(tmp_path, limits=None) -> Path:
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for corner in CORNERS:
+        (folder / f"{liberty.name(corner)}.lib").write_text(clocked_liberty(corner, (limits or {}).get(corner.name)))
+    return folder
+
+
+def test_clock_limit_is_the_characterisers_through_the_liberty(tmp_path):
+    folder = lib_folder(tmp_path)
+    paths = sorted(folder.iterdir())
+    assert platform.clock_transition(paths) == sequential.CLOCK_MAX_TRANSITION
+
+
+@pytest.mark.parametrize("first, second", [("0.12", "0.15"), ("0.15", "0.12")])
+def test_clock_limit_is_the_least_over_the_corners(tmp_path, first, second):
+    folder = lib_folder(tmp_path, {CORNERS[0].name: first, CORNERS[1].name: second})
+    assert platform.clock_transition(sorted(folder.iterdir())) == 0.12
+
+
+@pytest.mark.parametrize("limit, says", [
+    ("fast", "max_transition 'fast' is not a number"),
+    ("0", "max_transition 0 is not positive"),
+    (None, "a clock pin without max_transition"),
+])
+def test_clock_limit_garbled_or_missing_fails(tmp_path, limit, says):
+    text = clocked_liberty(CORNERS[0])
+    line = f"            max_transition : {sequential.CLOCK_MAX_TRANSITION:g};\n            min_pulse_width_high"
+    path = tmp_path / "x.lib"
+    path.write_text(text.replace(line, line.replace(f"max_transition : {sequential.CLOCK_MAX_TRANSITION:g};\n            ", "")
+                                 if limit is None else line.replace(f"{sequential.CLOCK_MAX_TRANSITION:g}", limit)))
+    with pytest.raises(platform.PlatformError, match=f"cell cpff_1 pin CK: {says}"):
+        platform.clock_transition([path])
+
+
+def test_clock_limit_without_a_clock_pin_or_a_file_fails(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(clocked_liberty(CORNERS[0]).replace("clock : true;", "clock : false;"))
+    with pytest.raises(platform.PlatformError, match="no clock pin"):
+        platform.clock_transition([path])
+    path.write_text(clocked_liberty(CORNERS[0])[:-4])
+    with pytest.raises(platform.PlatformError, match="closing cell \\(cpff_1\\) expected"):
+        platform.clock_transition([path])
+    with pytest.raises(platform.PlatformError, match="Liberty file not found"):
+        platform.clock_transition([tmp_path / "absent.lib"])
+
+
+def test_committed_liberty_states_the_characterisers_clock_limit():
+    paths = [ROOT / "lib" / f"{liberty.name(corner)}.lib" for corner in CORNERS]
+    assert platform.clock_transition(paths) == sequential.CLOCK_MAX_TRANSITION
+
+
+DESIGN = """module top (CK, D, SCB, Q);
+  input CK, D, SCB;
+  output Q;
+  cpff_1 flop (.D(D), .CK(CK), .SCB(SCB), .Q(Q));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("slew, violated", [(0.149, False), (0.151, True)])
+def test_clock_port_and_clock_pin_keep_the_limit_in_openroad(tmp_path, slew, violated):
+    """derate.tcl, as ORFS sources it after read_sdc, holds the clock port to the limit of ignis.tcl, and the
+    Liberty holds cpff_1's CK; the clock is propagated, as from global routing on."""
+    folder = lib_folder(tmp_path)
+    out = tmp_path / "platform"
+    platform.build(out, lib_dir=folder)
+    (tmp_path / "top.v").write_text(DESIGN)
+    script = tmp_path / "run.tcl"
+    script.write_text("\n".join([
+        f"read_lef {out / 'ignis.tlef'}", f"read_lef {out / 'ignis_cells.lef'}",
+        f"read_liberty {folder / (liberty.name(CORNERS[0]) + '.lib')}", f"read_verilog {tmp_path / 'top.v'}",
+        "link_design top", "create_clock -name CK -period 5 [get_ports CK]", "set_propagated_clock [all_clocks]",
+        f"set_input_transition {slew} [get_ports CK]", "set_input_transition 0.5 [get_ports {D SCB}]",
+        f"source {ROOT / 'flow' / 'ignis' / 'derate.tcl'}",
+        "report_checks -path_delay min_max > /dev/null",
+        "report_check_types -max_slew -violators",
+        'puts "violations [sta::max_slew_violation_count]"']) + "\n")
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, env={**os.environ, "IGNIS_PLATFORM_TCL": str(out / "ignis.tcl")})
+    text = result.stdout + result.stderr
+    assert result.returncode == 0 and "violations" in text, text
+    found = re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+\S+ \(VIOLATED\)", text, re.MULTILINE)
+    if violated:
+        # the port by its own limit, and CK of cpff_1 by the Liberty, which the port's wire barely slows
+        assert [(pin, limit) for pin, limit, _ in found] == [("CK", "0.15"), ("flop/CK", "0.15")], text
+    else:
+        assert found == [] and "violations 0" in text, text

@@ -31,6 +31,7 @@ export GPL_TIMING_DRIVEN ?= 0
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/no_buffer.tcl
 export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffer.tcl
 export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_buffer.tcl
+# derate.tcl, which ORFS sources after every read_sdc, holds the clock network to the clock pins' max_transition
 
 export PLACE_SITE = ignis_unit
 export IO_PLACER_H ?= met3

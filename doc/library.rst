@@ -663,6 +663,9 @@ spent on setting the state. A run stops before any simulation when the netlist l
    * - leakage_power
      - operating point of each state of the data pins and the stored value with the clock low, ``when``
        naming the stored value by the output (``D&!SCB&Q&!CK``)
+   * - ``min_pulse_width_high`` of the clock
+     - a search of the clock's high time at its largest slew, for each state of the data pins that writes
+       a value over its complement; the longest of them
 
 The internal energy of cpff_1's CK to Q arc therefore leaves out the clock's own rise, which the Liberty
 gives once, in the ``internal_power`` group of CK, as a tool expects. A simulation of the supplies over a
@@ -683,27 +686,64 @@ to Q delay no more than 10 % above the settled one, or Q does not change and nev
 than 10 % of vdd. Trials take a step of at most 10 ps, which ngspice shortens on every edge. Python reads
 back every trial: each must sit where the bisection puts it, the easy end must pass and the hard end fail,
 or the vector fails. A table whose setup and hold of the same edge add up to less than zero fails the run.
-cpff_1 takes 144 searches and 83 other vectors a corner, 1,844 simulations; its two sessions run side by
-side and take about 5 min on 2 cores, nearly the whole run (``reports/char.md``).
+cpff_1 takes 146 searches and 72 other vectors a corner, 3,648 simulations in all; its two sessions run
+side by side and take about 6 min on 2 cores, nearly the whole run (``reports/char.md``).
+
+The shortest clock pulse that writes is searched the same way, with the clock's fall in place of the pin's
+edge. The clock rises at the base time, D already holds the value to be written over its complement, and the
+bracket runs from a high time of 0.02 ns, which must fail, to 1.0 ns plus the clock's ramp, which must pass
+and gives the settled CK to Q delay, so a step is 1.2 ps. High times are taken between the half-vdd points of
+the clock's rise and fall. A pulse narrower than its ramp is a triangle with the ramp's slopes, which peaks
+below vdd as a real pulse that short does. The pulse that writes grows with the clock slew (in a probe of the
+layout before the cpff_1 revision, 0.12 ns at 0.01 ns and 0.21 ns at 0.15 ns for a written 0 at tt), so the
+search runs at CK's max_transition, and the one figure holds at every slew the cell allows. The Liberty gives
+it as ``min_pulse_width_high`` on CK, a value and no table, as the kit's Liberty gives it on CLK of
+sky130_fd_sc_hs__dfxtp_1. The low phase is not characterised, so the Liberty gives no ``min_pulse_width_low``.
+``tests/test_cpff_1_pulse.py`` checks the committed figure with a deck of its own (``benches/cpff_1_pulse.sp``
+through ``signoff sim``) at both corners and for both values: the cell writes with a pulse 5 ps longer and
+fails with one 30 % shorter.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Value
-   * - clock slew (index_1 of CK to Q, CK's max_transition)
-     - 0.01, 0.04, 0.15, 0.5 and 1.0 ns
+   * - clock slew (index_1 of CK to Q)
+     - 0.01, 0.04, 0.08 and 0.15 ns
+   * - CK's max_transition
+     - 0.15 ns at both corners, the last clock slew of every table
    * - constraint tables
-     - clock slew 0.01, 0.15 and 1.0 ns (index_1) by pin slew 0.01, 0.15 and 1.5 ns (index_2), template
+     - clock slew 0.01, 0.08 and 0.15 ns (index_1) by pin slew 0.01, 0.15 and 1.5 ns (index_2), template
        ``ignis_constraint``
+   * - clock slew of ``min_pulse_width_high``
+     - 0.15 ns
    * - pin energy tables
      - ``ignis_pin_energy`` over the input slews, ``ignis_clock_energy`` over the clock slews
    * - Q load of the searches and of the pin vectors
      - 10 fF (load index 2)
 
-The clock axis stops at 1.0 ns because cpff_1 writes nothing at ss_100C_1v60 with a 1.5 ns clock edge,
-while a 1.45 ns edge still writes (CB-6): the pass stacks open on a clock only some 0.4 V above their
-threshold before ck_b closes them.
+The clock axis stops at CK's max_transition of 0.15 ns. cpff_1's sampling pulse follows the CK slew, and in
+a probe with 40 mV adverse gate offsets a 0.3 ns CK edge no longer wrote a 1 at tt or ss. The characteriser
+states the limit once (``CLOCK_MAX_TRANSITION`` in ``ignis.char.sequential``), and both clock indices end
+at it. ``make platform`` reads the least max_transition of the clock pins back from the Liberty into
+``clock_max_transition`` of ``ignis.tcl``, and ``flow/ignis/derate.tcl``, which ORFS sources after every
+``read_sdc``, holds the clock network to it. Clock tree synthesis characterises its buffers up to that slew
+(``configure_cts_characterization -max_slew``), each clock's source port gets it as its
+``set_max_transition``, and from global routing on, where clocks are propagated, OpenSTA checks every CK
+pin against its own max_transition. ``set_max_transition -clock_path`` is not used, because the OpenSTA of
+this flow applies a clock's limit only as a data-path limit, to the clock's network and to every path it
+launches alike.
+
+cpff_1 is hold-safe when one cpff_1 can drive the D of the next with no buffer between them.
+``ignis.views.hold`` reads a Liberty file and, for each clocked cell and each data pin that ``next_state``
+follows (D, and not SCB), takes every entry of the pin's hold table at a clock slew up to the clock's
+max_transition and a pin slew up to 0.15 ns (a Q driving the next D directly sees a few fF, at which its edges
+stay below 0.1 ns). It compares each with CK to Q of the same Q edge (D's rising hold against Q's rise) at the
+lightest load and the same clock slew, interpolated on the CK to Q table's own clock index, and returns every
+margin and the least. A missing table, a template whose variables are not those of the table, an index out of
+order, a clock pin without max_transition or a file that does not parse fails the check. ``reports/char.md``
+gives the least margin of each corner, and ``tests/test_hold.py`` holds every margin of the committed Liberty
+above zero at both corners.
 
 The supplies are declared by role, as below. Vigilant cells follow the kit's always-on cells
 (``sky130_fd_sc_hd__lpflow_clkbufkapwr_1`` puts its kept rail on ``backup_power``), so their kept ground,
@@ -751,10 +791,11 @@ GND, is ``backup_ground``. OpenSTA, Yosys and OpenROAD read both files without a
        and Q to GND, and Q's ``power_down_function`` is ``!VPWR + GND``
 
 The ``specify`` delays of a Verilog model are the tt_025C_1v80 entries at slew 0.15 ns and load index 2.
-``make lib`` stops when a combinational delay lies outside the table of any corner, or when an arc or a
-constraint is missing at one. A clock to Q delay at tt lies below the whole ss table (cpff_1: 0.259 ns
-against 0.303 ns and up), so an edge arc is held to its presence only. A clocked cell's block also holds
-``$setuphold`` for each edge of each data pin, at clock and pin slew 0.15 ns. The simulators on this
+``make lib`` stops when a combinational delay lies outside the table of any corner, or when an arc, a
+constraint or a ``min_pulse_width_high`` is missing at one. A clock to Q delay at tt lies below the whole ss
+table (cpff_1: 0.259 ns against 0.303 ns and up), so an edge arc is held to its presence only. A clocked
+cell's block also holds ``$setuphold`` for each edge of each data pin, at clock and pin slew 0.15 ns, and
+``$width(posedge CK, ...)`` with the clock's ``min_pulse_width_high``. The simulators on this
 machine (Icarus Verilog 13 and Verilator 5.046) do not run timing checks; Verilator warns "Timing checks
 are not supported", so no gate-level run here shows a violation being flagged.
 

@@ -3,9 +3,9 @@ apart from the characteriser, on the netlist that `signoff sim` extracts, at bot
 the CK slew of the Liberty's own CK max_transition, the slew at which the characteriser searches the pulse.
 
 The bench stores the complement with a clock pulse of its own instead of `.nodeset`, drives CK from a behavioural
-source, and takes a 1 ps step. On the layout before the cpff_1 revision its own limit lay 0.2 ps above the
-searched figure at tt (0.2062 ns) and 0.8 ps below it at ss (0.2843 ns), so the cell is held to write 5 ps past
-the figure and to fail 30 % short of it."""
+source, and takes a 1 ps step. On the layout before the cpff_1 revision a sweep of its widths put its own limit
+within 1 ps of the searched figure at both corners (0.2062 ns at tt, 0.2843 ns at ss), so the cell is held to
+write 5 ps past the figure and to fail 30 % short of it."""
 
 import re
 import subprocess

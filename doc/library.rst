@@ -351,11 +351,17 @@ latch and the Q driver are on VPWR and GND, so Q stays valid in sleep.
    * - Part
      - Devices (W / L in um)
      - Rails
-   * - data_b = !D, data = !data_b
-     - nfet_01v8_lvt 0.42 / 0.15, pfet_01v8 0.64 / 0.15
+   * - A: nd = !D
+     - nfet_01v8_lvt 0.42 / 0.15, pfet_01v8 0.55 / 0.15
      - VPWR, VGND
-   * - clock delay I1, I2 (ck1, ckd)
-     - nfet_01v8_lvt 0.42 / 0.40, pfet_01v8 0.64 / 0.40
+   * - B: data = !nd
+     - nfet_01v8_lvt 0.84 / 0.15, pfet_01v8 0.75 / 0.15
+     - VPWR, VGND
+   * - C: data_b = !data
+     - nfet_01v8_lvt 0.84 / 0.15, pfet_01v8 0.64 / 0.15
+     - VPWR, VGND
+   * - clock delay I1 (ck1), I2 (ckd)
+     - nfet_01v8_lvt 0.42 / 0.15, pfet_01v8 0.42 / 0.15; I2 at L = 0.20
      - VPWR, VGND
    * - ck_b = NOR(ckd, SCB), SCB on the top pfet
      - nfet_01v8 0.42 / 0.15, pfet_01v8_hvt 0.84 / 0.15
@@ -364,35 +370,43 @@ latch and the Q driver are on VPWR and GND, so Q stays valid in sleep.
      - nfet_01v8_lvt 0.64 / 0.15
      - none
    * - N3, N4 (gate ck_b), x to m and xb to mb
-     - nfet_01v8 0.64 / 0.15
+     - nfet_01v8 0.80 / 0.15
      - none
-   * - latch C1-2 (m, mb)
-     - nfet_01v8 0.42 / 0.15, pfet_01v8_hvt 0.42 / 0.15
+   * - latch C1 (m), C2 (mb)
+     - nfet_01v8 0.42 / 0.15; pfet_01v8_hvt 0.42 / 0.15 on m, 0.50 / 0.15 on mb
      - VPWR, GND
    * - Q = !mb
-     - nfet_01v8 0.64 / 0.15, pfet_01v8_hvt 0.99 / 0.15
+     - nfet_01v8 0.74 / 0.15, pfet_01v8_hvt 0.99 / 0.15
      - VPWR, GND
 
 While CK is low, N1 and N2 are off and the latch holds. At the CK rise N1 and N2 turn on while ck_b is still
 high, and data and data_b write the latch through the two pass stacks. ck_b falls one delay of I1, I2 and
 the NOR later and closes the stacks. While SCB is high ck_b is held low, so the latch holds whatever CK,
-D and VGND do. The pass stacks write the latch from the 0 side against a minimum pfet_01v8_hvt. The delay
-inverters are drawn at L = 0.4 um to widen the sampling pulse, because in a schematic probe during sizing
-the pulse of a 0.15 um chain (0.10 ns at ss_100C_1v60) did not write the latch. The extracted cell gives
-the pulse below, from the CK rise to the ck_b fall at half vdd.
+D and VGND do.
+
+The sampling pulse is the narrowest that the chain of I1, I2 and the NOR gives with minimum devices, I2
+drawn 0.05 um longer for write margin, and it follows the CK slew, because N1 and N2 take their gate from
+CK itself. CK's max_transition is therefore 0.15 ns (section Clocked cells). The 0-write pulls m low
+through data, whose driver B sits on VGND, and then raises mb through the hvt pfet of the latch, so it is
+the slower write with VGND lifted; the 1-write pulls mb low through C and sets Q at once. data_b comes one
+inverter after data (D, A, B, C), which delays the disturbing edge of a rising D by two stages, so D's hold
+stays well below the cell's own CK to Q and two cpff_1 shift with no hold buffer. The data drivers B and C
+and the stacks N3 and N4 are wide because they carry the write current; N1 and N2 stay at 0.64 um because
+they load CK.
 
 The cell is 18 sites wide (8.64 by 3.33 um, 28.77 um2), one site more than sky130_fd_sc_hs__dfxtp_1
-(27.17 um2). Each pass stack keeps 0.415 um of diffusion between its lvt and its standard-vt gate (lvtn.3b),
-the delay gates are 0.4 um long, and where gates of two widths share a contact the wider gate's diffusion
-runs 0.25 um past it (poly.7, which the generator also keeps on lvt and hvt devices). CK reaches N1, N2 and
-I1 on a poly line along the bottom of the cell, and data_b and ck_b each take one met1 strap, which the LEF
-lists as obstructions. lvtn covers the gated nfets and a full-width strip along the bottom edge, and hvtp
-the vigilant pfets and a full-width strip along the top edge, so that the cell abuts a flipped row. The
-pins hold router access points at D (4.56, 1.295), CK (7.92, 1.295), SCB (5.52, 1.665) and on the Q column
-at x = 5.04 um. The sign-off extracts cpff_1 with capacitance only (12.6 fF of wiring), because its
-extraction with wire resistance fails with the pfet bodies off VPWR (the nwell has no tap inside the cell). The CK poly
-line is about 7 um long, 2.7 kohm to N1 (section CK resistance), which with its three gates adds a few ps
-that the netlist leaves out.
+(27.17 um2). The nfet row holds three islands: A, B, N1-N3, the latch nfets, N4-N2 and C in one; I1 and I2
+in the second; the NOR and the Q driver in the third. The lvt nfets start 0.38 um above the cell edge and
+the standard nfets 0.56 um, so that a full-width lvtn strip 0.38 um high runs along the bottom edge and
+keeps its spacing to every standard gate; hvtp does the same along the top edge. Each pass stack keeps the
+wider standard device's full width out of the lvtn over the lvt gate. Four met1 straps cross the latch: CK
+(y = 1.35 um) from N1 to N2 and I1, data from B to C's gate (1.77 um), ck_b from N3 and N4 to the NOR
+(2.2 um), and mb to the Q driver (2.64 um). N1 and N2 are contacted above their diffusion, where the
+pass stacks have no pfets, and I1 on its own gate, with ck1 stepping around the pad. The CK strap is part of
+the CK pin, so a router meets it on met1; the other straps are obstructions in the LEF. The pins hold
+router access points at D (0.72, 1.295), CK (1.68, 1.295), SCB (7.44, 1.665) and Q (8.40, 1.295). The
+sign-off extracts cpff_1 with capacitance only (@WIRING@ fF of wiring), because the cell alone has no tap; a
+tapped row gives the wire resistance of CK (section CK resistance).
 
 Sequence rules
 ~~~~~~~~~~~~~~

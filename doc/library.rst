@@ -604,30 +604,33 @@ resistor, a capacitor or a four-terminal transistor.
 
 The bench cpff_1_ck runs it on the row's netlist with ``--port CK --instance Xflop``, and the row
 cpff_1_ck_resistance holds ``largest_ohm`` to at most 1 kohm. Magic extracts the kit's nominal sheet and
-contact resistances at every corner, so no corner bears on the figure (``no_corners``). The figures below come from
-the row extracted with the schematic of cpff_1 before its revision (commit 198ea36), which still matches
-the first drawing.
+contact resistances at every corner, so no corner bears on the figure (``no_corners``). The figures come
+from ``signoff extract signoff/ignis.toml cpff_1_row`` and the check on the netlist it writes, for this
+release's drawing.
 
 .. list-table::
    :header-rows: 1
 
    * - Gate on CK
      - Resistance from the CK pin (ohm)
+     - First drawing, CK on poly (ohm)
    * - N1
+     - 451
      - 2674
    * - N2
+     - 472
      - 1867
    * - I1 nfet / pfet
+     - 397 / 542
      - 211 / 291
 
-The CK pin sits on I1's gate, and the poly line along the bottom of the cell carries CK to N2 and N1, so
-cpff_1_row misses the limit until CK moves to li1 in the cpff_1 revision, and ``signoff/pending`` lists
-the row.
-A test compares ``largest_ohm`` with a hand estimate on the drawn row, the least-resistance path from the
-CK label to each gate in squares of li1, poly and met1 plus its contacts, at the values of the extract
-section of the kit's Magic technology file (poly 48.2, li1 12.8 and met1 0.125 ohm per square, 152 ohm a
-licon and 9.3 ohm an mcon). The first drawing gives 2762 ohm to N1 by hand, and the test allows a factor
-of 1.5.
+In the first drawing a poly line along the bottom of the cell carried CK from the pin on I1's gate to N2
+and N1. CK now runs on a met1 strap from N1 over N2 to I1 and drops to each gate through li1 and a short
+poly stub, so the farthest gate is I1's pfet, at the end of I1's own gate. A test compares ``largest_ohm``
+with a hand estimate on the drawn row, the least-resistance path from the CK label to each gate in squares
+of li1, poly and met1 plus its contacts, at the values of the extract section of the kit's Magic technology
+file (poly 48.2, li1 12.8 and met1 0.125 ohm per square, 152 ohm a licon and 9.3 ohm an mcon). This drawing
+gives 567 ohm to I1's pfet by hand against 542 ohm from the check, and the test allows a factor of 1.5.
 
 Timing and power views
 ----------------------

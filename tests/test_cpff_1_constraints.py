@@ -1,6 +1,6 @@
 """The committed setup and hold of cpff_1 against a second simulation: the bench cpff_1_constraint, a deck
-written apart from the characteriser, run just past the Liberty's figure and 30 % short of it at tt, at the
-middle point of the tables (clock and pin slew 0.15 ns).
+written apart from the characteriser, run just past the Liberty's figure and 30 % short of it at tt, at clock and
+pin slew 0.15 ns.
 
 The bench is not the characteriser's deck: its VGND runs through a ccs_4 and its step is 2 ps, and the
 search stops within a step of 1.5 to 3.9 ps. At the committed D setup and SCB rise hold themselves the
@@ -19,7 +19,7 @@ from liberty_text import group
 
 CORNER = spec.load().corner("tt_025C_1v80")
 LIB = ROOT / "lib" / f"ignis__{CORNER.name}.lib"
-MIDDLE = 1
+REFERENCE_SLEW = 0.15
 SHORT = 0.3
 EARLY = -2.0
 LATE = 1.10
@@ -30,8 +30,11 @@ def constraint(kind: str, pin: str, edge: str) -> float:
     for timing in re.findall(r"timing \(\) \{.*?\n {12}\}", body, re.DOTALL):
         if f"timing_type : {kind};" in timing:
             table = group(timing, f"{edge}_constraint (")
+            clock, pin = (
+                [float(value) for value in re.search(rf'{axis} \("([^"]*)"\)', table).group(1).split(",")]
+                for axis in ("index_1", "index_2"))
             rows = re.findall(r'"([^"]*)"', table.split("values")[1])
-            return float(rows[MIDDLE].split(",")[MIDDLE])
+            return float(rows[clock.index(REFERENCE_SLEW)].split(",")[pin.index(REFERENCE_SLEW)])
     raise AssertionError(f"no {kind} on {pin}")
 
 

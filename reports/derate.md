@@ -7,30 +7,30 @@ The Liberty tables of the gated cells are taken with VGND at 0 V. Each figure be
 
 | cell | corner | kind | figure | 0 V (ns) | budget (ns) | ratio | shift (ps) |
 |---|---|---|---|---:|---:|---:|---:|
-| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_rise | 0.2426 | 0.2736 | 1.128 | +30.9 |
-| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_fall | 0.2587 | 0.2896 | 1.120 | +30.9 |
-| cpff_1 | tt_025C_1v80 | constraint | setup D rise | 0.0371 | 0.0391 | 1.053 | +2.0 |
-| cpff_1 | tt_025C_1v80 | constraint | hold D rise | 0.1797 | 0.2012 | 1.120 | +21.5 |
-| cpff_1 | tt_025C_1v80 | constraint | setup D fall | 0.1016 | 0.1055 | 1.038 | +3.9 |
-| cpff_1 | tt_025C_1v80 | constraint | hold D fall | 0.1797 | 0.2051 | 1.141 | +25.4 |
-| cpff_1 | tt_025C_1v80 | constraint | setup SCB rise | -0.0645 | -0.0938 | - | -29.3 |
-| cpff_1 | tt_025C_1v80 | constraint | hold SCB rise | 0.0898 | 0.1152 | 1.283 | +25.4 |
-| cpff_1 | tt_025C_1v80 | constraint | setup SCB fall | 0.1621 | 0.1680 | 1.036 | +5.9 |
-| cpff_1 | tt_025C_1v80 | constraint | hold SCB fall | -0.0371 | -0.0430 | - | -5.9 |
-| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_rise | 0.3778 | 0.4329 | 1.146 | +55.1 |
-| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_fall | 0.4372 | 0.4995 | 1.143 | +62.3 |
-| cpff_1 | ss_100C_1v60 | constraint | setup D rise | 0.0469 | 0.0449 | 0.958 | -2.0 |
-| cpff_1 | ss_100C_1v60 | constraint | hold D rise | 0.2598 | 0.2852 | 1.098 | +25.4 |
-| cpff_1 | ss_100C_1v60 | constraint | setup D fall | 0.1152 | 0.1172 | 1.017 | +2.0 |
-| cpff_1 | ss_100C_1v60 | constraint | hold D fall | 0.2852 | 0.3262 | 1.144 | +41.0 |
-| cpff_1 | ss_100C_1v60 | constraint | setup SCB rise | -0.0996 | -0.1426 | - | -43.0 |
-| cpff_1 | ss_100C_1v60 | constraint | hold SCB rise | 0.1387 | 0.1777 | 1.282 | +39.1 |
-| cpff_1 | ss_100C_1v60 | constraint | setup SCB fall | 0.2246 | 0.2383 | 1.061 | +13.7 |
-| cpff_1 | ss_100C_1v60 | constraint | hold SCB fall | -0.0449 | -0.0605 | - | -15.6 |
+| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_rise | 0.2262 | 0.2570 | 1.136 | +30.8 |
+| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_fall | 0.2392 | 0.2561 | 1.071 | +16.9 |
+| cpff_1 | tt_025C_1v80 | constraint | setup D rise | 0.0996 | 0.1230 | 1.235 | +23.4 |
+| cpff_1 | tt_025C_1v80 | constraint | hold D rise | 0.0664 | 0.0684 | 1.029 | +2.0 |
+| cpff_1 | tt_025C_1v80 | constraint | setup D fall | 0.1055 | 0.1074 | 1.019 | +2.0 |
+| cpff_1 | tt_025C_1v80 | constraint | hold D fall | 0.0254 | 0.0527 | 2.077 | +27.3 |
+| cpff_1 | tt_025C_1v80 | constraint | setup SCB rise | -0.0293 | -0.0488 | - | -19.5 |
+| cpff_1 | tt_025C_1v80 | constraint | hold SCB rise | 0.0801 | 0.1074 | 1.341 | +27.3 |
+| cpff_1 | tt_025C_1v80 | constraint | setup SCB fall | 0.1992 | 0.2227 | 1.118 | +23.4 |
+| cpff_1 | tt_025C_1v80 | constraint | hold SCB fall | -0.1309 | -0.1387 | - | -7.8 |
+| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_rise | 0.3409 | 0.3996 | 1.172 | +58.7 |
+| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_fall | 0.3726 | 0.4073 | 1.093 | +34.8 |
+| cpff_1 | ss_100C_1v60 | constraint | setup D rise | 0.1426 | 0.1758 | 1.233 | +33.2 |
+| cpff_1 | ss_100C_1v60 | constraint | hold D rise | 0.1035 | 0.1113 | 1.075 | +7.8 |
+| cpff_1 | ss_100C_1v60 | constraint | setup D fall | 0.1250 | 0.1250 | 1.000 | +0.0 |
+| cpff_1 | ss_100C_1v60 | constraint | hold D fall | 0.0664 | 0.0957 | 1.441 | +29.3 |
+| cpff_1 | ss_100C_1v60 | constraint | setup SCB rise | -0.0430 | -0.0664 | - | -23.4 |
+| cpff_1 | ss_100C_1v60 | constraint | hold SCB rise | 0.1191 | 0.1641 | 1.377 | +44.9 |
+| cpff_1 | ss_100C_1v60 | constraint | setup SCB fall | 0.2793 | 0.3320 | 1.189 | +52.7 |
+| cpff_1 | ss_100C_1v60 | constraint | hold SCB fall | -0.1641 | -0.1875 | - | -23.4 |
 
 ## Largest ratios
 
 | corner | delay ratio | figure | constraint ratio | figure | largest constraint shift (ps) |
 |---|---:|---|---:|---|---:|
-| tt_025C_1v80 | 1.128 | cpff_1 CK->Q cell_rise | 1.283 | cpff_1 hold SCB rise | +25.4 |
-| ss_100C_1v60 | 1.146 | cpff_1 CK->Q cell_rise | 1.282 | cpff_1 hold SCB rise | +41.0 |
+| tt_025C_1v80 | 1.136 | cpff_1 CK->Q cell_rise | 2.077 | cpff_1 hold D fall | +27.3 |
+| ss_100C_1v60 | 1.172 | cpff_1 CK->Q cell_rise | 1.441 | cpff_1 hold D fall | +52.7 |

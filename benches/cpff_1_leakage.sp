@@ -67,6 +67,13 @@ echo "switch_q0_pa = $&switch_q0_pa"
 echo "switch_q1_pa = $&switch_q1_pa"
 echo "vgnd_q0_pct = $&vgnd_q0_pct"
 echo "vgnd_q1_pct = $&vgnd_q1_pct"
+
+* the larger stored value's sleep current, for the rows
+let sleep_pa = sleep_q0_pa
+if sleep_q1_pa gt sleep_q0_pa
+  let sleep_pa = sleep_q1_pa
+end
+echo "sleep_pa = $&sleep_pa"
 .endc
 
 .end

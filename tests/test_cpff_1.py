@@ -182,6 +182,15 @@ def test_cell_without_the_nor_output_fails_the_run(tmp_path):
     assert "ck_b" in out.stdout
 
 
+@pytest.mark.parametrize("leaks", [("2p", 0), (0, "2p")])
+def test_sleep_figure_is_the_larger_stored_value(tmp_path, leaks):
+    out, figures, _ = retention(tmp_path, bench="cpff_1_leakage", leak0=leaks[0], leak1=leaks[1])
+    assert ran(out), out.stdout + out.stderr
+    found = figures[0]
+    assert found["sleep_q0_pa"] != pytest.approx(found["sleep_q1_pa"], rel=0.2)
+    assert found["sleep_pa"] == max(found["sleep_q0_pa"], found["sleep_q1_pa"])
+
+
 def test_leakage_run_with_a_latch_in_the_wrong_state_fails(tmp_path):
     text = re.sub(r"^bm .*$", "bm 0 m i = -v(m) / 10k", STANDIN.read_text(), flags=re.MULTILINE)
     out, _, _ = retention(tmp_path, text=text, bench="cpff_1_leakage")

@@ -34,7 +34,7 @@ timed = ( start=$$(date +%s); watch=$$BASHPID; pid=$$PPID; chain=; \
 	while wait $$step; status=$$?; kill -0 $$step 2>/dev/null; do :; done; \
 	echo "[time] $(2): $$(( $$(date +%s) - start )) s"; exit $$status )
 
-.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap derate platform block block-locked block-flow test pytest signoff pending clean
+.PHONY: all venv gds cells lib lib-build bench-char ccs-study ccs-decap derate write-margin platform block block-locked block-flow test pytest signoff pending clean
 
 all: cells lib ccs-study derate block
 
@@ -74,6 +74,22 @@ ccs-study: venv
 # delays and constraints of the gated cells with VGND held at the bounce budget
 derate: gds
 	@$(call timed,$(PY) -m ignis.char.derate --report reports/derate.md,derate)
+
+# cpff_1's write margin over mismatch samples at ss, where the sign-off samples tt only; run for the manual.
+# WRITE_VIEW=--schematic runs it on the schematic. A sample that does not write still gets its report row,
+# so the report script, not signoff sim's status, decides the result.
+WRITE_CORNER ?= ss_100C_1v60
+WRITE_SAMPLES ?= 30
+WRITE_VIEW ?=
+WRITE_RUN := build/write_margin
+WRITE_SIM = signoff sim $(SIGNOFF_CONFIG) cpff_1_write --corner $(WRITE_CORNER) --samples $(WRITE_SAMPLES) -j 2 \
+	$(WRITE_VIEW) --out $(WRITE_RUN)
+write-margin: gds
+	@$(call timed,$(WRITE_SIM),write margin); sim=$$?; \
+	$(PY) benches/cpff_1_write_report.py $(WRITE_RUN) --corner $(WRITE_CORNER) --samples $(WRITE_SAMPLES) \
+		--command "$(strip $(WRITE_SIM))" --revision "$$(git describe --always --dirty)" \
+		--report reports/cpff_1_write.md; report=$$?; \
+	[ $$sim -le 1 ] || { echo "make write-margin: signoff sim stopped with status $$sim"; exit 2; }; exit $$report
 
 # the decoupling study of ccs_4, which the sign-off does not run
 CCS_DECAP := build/ccs_decap/decap.toml

@@ -267,7 +267,11 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        says that two cpff_1 in a direct shift violate hold, and CK takes 5.98 fF, twice dfxtp_1's.
      - The pulse must be the narrowest that writes at ss under mismatch, D's hold must stay below CK to Q of
        the same Q edge at every corner, and a shift testbench gets its own row.
-     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+     - The revised cpff_1 (manual, section Retention flip-flop cpff_1): row cpff_1_shift (two extracted
+       cells in a direct shift at CK edges of 0.05 and 0.15 ns, both corners, and the skew at which it first
+       fails), row cpff_1_write_margin over 30 samples at tt and ``reports/cpff_1_write.md`` at ss; the hold
+       margins of ``reports/char.md`` and ``tests/test_hold.py`` on the committed Liberty. CK takes 4.42 fF,
+       over the 4.0 fF target, listed in ``signoff/pending``.
    * - DR-35
      - serious
      - Gated cells are characterised with VGND at 0 V and nothing said so. With VGND on one extracted
@@ -292,8 +296,8 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - CK reaches the pass gates on li1, and the manual gives the pin-to-gate resistance from an rc
        extraction of a tapped row.
      - Bench cpff_1_ck on the rc extraction of cpff_1_row and row cpff_1_ck_resistance (at most 1 kohm),
-       the manual's section CK resistance; ``tests/test_resistance.py``. The row misses at 2.67 kohm until
-       CK moves to li1 in the cpff_1 revision (issue 25), listed in ``signoff/pending``.
+       the manual's section CK resistance; ``tests/test_resistance.py``. CK now runs on a met1 strap with li1
+       drops, 542 ohm to the farthest gate.
    * - DR-38
      - serious
      - The sampling pulse follows the CK slew. The shortest chain that writes under mismatch at ss needs a
@@ -301,24 +305,25 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        write.
      - The cell states its largest CK transition (Liberty ``max_transition`` on CK, which the platform's
        clock tree respects) or buffers CK inside, and the pulse is sized at the largest allowed slew.
-     - CK's ``max_transition`` is 1.0 ns today, past which the ss corner stops writing (CB-6). The pulse
-       sizing over slew, corner and mismatch comes with the cpff_1 revision (issue 25), listed in
-       ``signoff/pending``.
+     - CK's ``max_transition`` is 0.15 ns in both Liberty files, and the platform's clock limit reads it
+       (manual, section Clocked cells); row cpff_1_write_margin (VGND at the budget, CK edge 0.15 ns, 30
+       samples at tt) and ``make write-margin`` at ss (``reports/cpff_1_write.md``).
    * - DR-39
      - serious
      - With a pulse that writes at a 1.0 ns clock edge, D-rise hold at tt and 0.01 ns (181 ps) exceeds CK to
        Q rise (83 ps). With CK slew capped at 0.15 ns tt and ss pass, and ff at -40 C fails by 3 ps.
      - Hold-safe at tt and ss within the stated CK slew range; the ff corner gets its own answer when it is
        added.
-     - Not built yet. The cpff_1 revision (issue 25), listed in ``signoff/pending``.
+     - ``reports/char.md`` (least hold margin 57.4 ps at tt, 85.2 ps at ss), ``tests/test_hold.py`` on the
+       committed Liberty, and row cpff_1_shift at both corners. ff is not a corner of the library yet (manual,
+       section Retention flip-flop cpff_1).
    * - DR-40
      - serious
      - With VGND held at the budget, a pulse that just writes at 0 V fails the 0-write, so a delay ratio at
        the budget would be a failed vector and not a number.
      - The pulse is sized to write with VGND held at the budget, and the derate is measured there.
-     - Every derate vector of the present cpff_1 writes with VGND at the budget at both corners
-       (``reports/derate.md``). The narrower pulse of the cpff_1 revision (issue 25) must keep that, listed
-       in ``signoff/pending``.
+     - Every derate vector of the revised cpff_1 writes with VGND at the budget at both corners
+       (``reports/derate.md``), and row cpff_1_write_margin writes both values with VGND held there.
    * - DR-41
      - lesser
      - A delay derate leaves setup and hold untouched. At ss, VGND at 80 mV raises D-rise hold from 100.8 to

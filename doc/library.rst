@@ -425,9 +425,9 @@ Sequence rules
      - no loss down to 0 ns
 
 Setup and hold against the CK rise stand beside those rules in the Liberty and as ``$setuphold`` in the
-Verilog model. The table gives the middle point of the constraint tables (clock and pin slew 0.15 ns, Q
-10 fF), each the worst state, from ``make lib`` of this release. A negative setup lets the pin move after
-the CK rise, a negative hold before it.
+Verilog model. The table gives the reference point of the constraint tables (clock and pin slew 0.15 ns,
+Q 10 fF), each the worst state, from ``make lib`` of this release (``reports/char.md``). A negative setup
+lets the pin move after the CK rise, a negative hold before it.
 
 .. list-table::
    :header-rows: 1
@@ -438,35 +438,95 @@ the CK rise, a negative hold before it.
      - Setup, ss (ns)
      - Hold, ss (ns)
    * - D rise
-     - 0.037
-     - 0.180
-     - 0.047
-     - 0.260
+     - 0.100
+     - 0.066
+     - 0.143
+     - 0.104
    * - D fall
-     - 0.102
-     - 0.180
-     - 0.115
-     - 0.285
+     - 0.106
+     - 0.025
+     - 0.125
+     - 0.066
    * - SCB rise (the cell then keeps Q)
-     - -0.064
-     - 0.090
-     - -0.100
-     - 0.139
+     - -0.029
+     - 0.080
+     - -0.043
+     - 0.119
    * - SCB fall (the cell then takes D)
-     - 0.162
-     - -0.037
-     - 0.225
-     - -0.045
+     - 0.199
+     - -0.131
+     - 0.279
+     - -0.164
 
-D's hold is long because the cell samples during the whole pulse, 0.29 ns (tt) from the CK rise. SCB rising
-within 0.064 to 0.090 ns after the CK rise at tt cuts that pulse short enough to write only part of the
-way, and SCB falling later than 0.037 ns before the CK rise opens no pulse that writes, so the R2-2 window
-of each SCB edge is 0.026 and 0.125 ns wide at tt. A cpff_1 driving another with no logic between meets
-hold by little: in the routed block reg_0 to reg_1 has 0.023 ns of hold slack at tt and 0.074 ns at ss
-with an ideal clock (OpenSTA on the final database, run for this release), and with a lighter load and
-a sharper clock the clock to Q (0.126 ns at 0.01 ns and 0.5 fF) falls below D's hold (0.16 ns) (CB-8).
-``tests/test_cpff_1_constraints.py`` runs the D setup and both SCB holds again in
-``benches/cpff_1_constraint.sp``, just past the figure and 30 % short of it.
+D's setup pays for the three-stage data path, and its hold is short because the disturbing edge of D
+reaches the pass stacks two or three stages late. The characteriser's report compares every D hold of the
+tables, at each clock slew up to CK's max_transition and each pin slew up to 0.15 ns, with CK to Q of the
+same Q edge at the lightest load and the same clock slew: the least margin is 57.4 ps at tt (D rise, clock
+and pin slew 0.01 ns) and 85.2 ps at ss, so a cpff_1 drives another directly with no hold buffer, and a
+test holds every margin of the committed Liberty positive. In the routed block reg_0 to reg_1 keeps 0.122 ns
+of hold slack at tt and 0.196 ns at ss with an ideal clock (OpenSTA on the final database of this release).
+SCB rising within 0.029 to 0.080 ns after the CK rise at tt cuts the pulse short enough to write only part
+of the way, and SCB falling later than 0.131 ns before the CK rise opens no pulse that writes, so the R2-2
+window of each SCB edge is 0.051 and 0.068 ns wide at tt. ``tests/test_cpff_1_constraints.py`` runs the D
+setup and both SCB holds again in ``benches/cpff_1_constraint.sp``, just past the figure and 30 % short of
+it. In that bench, whose VGND runs through a ccs_4, the cell takes D 5.6 ps past the SCB rise hold against
+the 5 ps that the test allows, and ``signoff/pending`` lists the test as a known miss.
+
+Sampling pulse and shift
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cpff_1_write.sp`` writes 0 over a stored 1 and 1 over a stored 0 with VGND held at 5 % of vdd
+and a 0.15 ns CK edge, the largest that CK's max_transition allows. It measures the natural pulse, then
+cuts the pulse short by raising SCB at a time after the CK rise that a bisection finds, and reports as the
+write margin of each value the natural pulse less the shortest pulse that still writes, both from the CK
+rise to the fall of ck_b at half vdd. The row cpff_1_write_margin holds the lesser margin at or above 0 over
+30 mismatch samples at tt, and ``make write-margin`` runs the same 30 samples at ss into
+``reports/cpff_1_write.md``. Every sample writes both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 mismatch samples
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - natural pulse (ps)
+     - 183 to 217
+     - 278 to 337
+   * - least write margin of 0 (ps)
+     - 65.2
+     - 104.0
+   * - least write margin of 1 (ps)
+     - 32.6
+     - 44.1
+
+The write of 1 sets the pulse. The chain is of minimum devices with I2 drawn at L = 0.2 um, which widens
+the pulse by about 30 ps at tt over a chain all at 0.15 um. ``min_pulse_width_high`` of CK, the shortest CK
+high time with which the cell still takes D at a 0.15 ns edge, is 0.175 ns at tt and 0.253 ns at ss in the
+Liberty, and ``$width`` carries it into the Verilog model.
+
+``benches/cpff_1_shift.sp`` runs two extracted cpff_1 in a direct shift, Q of the first on D of the second,
+each with VGND on its own ccs_4 and a common CK with a 0.05 ns and a 0.15 ns edge. Both data edges pass
+through the pair, and the row cpff_1_shift bounds the reads more than 10 % of vdd off their rail at 0 at
+both corners with no skew. The bench then delays the second cell's CK and bisects the skew at which the
+shift first fails. The least skew is 107.8 ps at tt and 178.1 ps at ss, above the least hold margin of the
+Liberty (57.4 and 85.2 ps), which takes CK to Q at the lightest load and the sharpest clock, where the bench
+has a Q driving the next D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Skew at which the shift fails (ps)
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - rising data, CK edge 0.05 / 0.15 ns
+     - 120.1 / 130.7
+     - 209.8 / 211.5
+   * - falling data, CK edge 0.05 / 0.15 ns
+     - 107.8 / 109.6
+     - 179.9 / 178.1
+
+The figures of both tables come from ``signoff sim signoff/ignis.toml cpff_1_shift cpff_1_write`` and
+``make write-margin`` on the extracted cell of this release.
 
 The retention testbench ``benches/cpff_1_retention.sp`` searches for the shortest T1 and T2 that keep the
 data, each by testing zero and then halving the interval between a loss and a hold six times from the stated
@@ -526,10 +586,12 @@ Leakage and clock to Q
 ``benches/cpff_1_leakage.sp`` solves the operating point of four copies, each on its own VPWR source and
 ccs_4: asleep (SC = 0, SCB = 1, CK high, D at the complement, VGND settled) and active (SC = 1, SCB = 0,
 CK low, D at the stored value), for Q = 0 and Q = 1. A copy whose latch settles in the other state voids
-the run. ``benches/cpff_1_clk_q.sp`` measures CK to Q at a 0.13172 ns CK slew (20 to 80 %) and a 10.08 fF
-load, a grid point of the hs Liberty, with VGND on a ccs_4 that is on, and the sampling pulse. The
-figures come from ``signoff sim signoff/ignis.toml cpff_1_leakage cpff_1_clk_q`` on the extracted cell; no
-row binds them.
+the run. It prints ``sleep_pa``, the larger of the two stored values, which the rows cpff_1_sleep_leakage
+(at most 6 pA at tt) and cpff_1_sleep_leakage_ss (at most 40 pA at ss, where the junctions of the drawn cell
+carry most of the current) bound. ``benches/cpff_1_clk_q.sp`` measures CK to Q at a 0.13172 ns CK slew
+(20 to 80 %) and a 10.08 fF load, a grid point of the hs Liberty, with VGND on a ccs_4 that is on, and the
+sampling pulse. The figures come from ``signoff sim signoff/ignis.toml cpff_1_leakage cpff_1_clk_q`` on the
+extracted cell of this release.
 
 .. list-table::
    :header-rows: 1
@@ -538,28 +600,85 @@ row binds them.
      - tt_025C_1v80
      - ss_100C_1v60
    * - sleep, Q = 0 / Q = 1 (pA)
-     - 5.51 / 4.13
-     - 27.0 / 28.7
+     - 5.60 / 3.74
+     - 31.0 / 32.9
    * - of which through the switch (pA)
-     - 0.18 / 0.17
-     - 7.18 / 7.12
+     - 0.17 / 0.18
+     - 7.29 / 7.29
    * - active, Q = 0 / Q = 1 (pA)
-     - 113.5 / 112.1
-     - 904.7 / 906.5
+     - 178.3 / 176.1
+     - 1256 / 1529
    * - CK to Q rise / fall (ns)
-     - 0.245 / 0.259
-     - 0.384 / 0.441
+     - 0.229 / 0.235
+     - 0.349 / 0.372
    * - sampling pulse (ns)
-     - 0.289
-     - 0.432
+     - 0.179
+     - 0.277
 
-At tt_025C_1v80, sky130_fd_sc_hs__dfxtp_1 gives 0.237 ns (rise) and 0.248 ns (fall) from CLK to Q at the
-same slew and load (its tt_025C_1v80 Liberty), so cpff_1 is 3 to 4 % slower. A test sums the off-currents
-of the latch, the Q driver and the NOR's pfet stack in sleep, each simulated alone at vdd with the
-schematic's W and L, and holds the sleep figure at tt within a factor of 1.5 of that sum (5.30 and 3.91
-pA against 5.51 and 4.13). At ss_100C_1v60 the sum of channel currents falls short, because the diffusion
-junctions of the drawn cell carry most of the sleep current there. The same deck on the extracted netlist
-with its diffusion areas and perimeters removed gives 7.4 and 9.4 pA.
+The active current rose by about 60 % over the first drawing, from the wide lvt data drivers B and C. A
+test sums the off-currents of the latch, the Q driver and the NOR's pfet stack in sleep, each simulated
+alone at vdd with the schematic's W and L, and holds the sleep figure at tt within a factor of 1.5 of that
+sum. At ss_100C_1v60 the sum of channel currents falls short, because the diffusion junctions of the drawn
+cell carry most of the sleep current there.
+
+Against sky130_fd_sc_hs__dfxtp_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares cpff_1 with the kit's flip-flop at tt_025C_1v80, CK slew 0.15 ns and Q at 10 fF. The
+figures of cpff_1 come from its Liberty of this release and of the first drawing (commit 198ea36), and
+those of dfxtp_1 from its tt_025C_1v80 Liberty in the sky130hs platform of OpenROAD-flow-scripts,
+interpolated to the same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cpff_1
+     - cpff_1, first drawing
+     - dfxtp_1
+   * - area (um2)
+     - 28.77 (18 sites)
+     - 28.77 (18 sites)
+     - 27.17 (17 sites)
+   * - CK to Q rise / fall (ns)
+     - 0.226 / 0.239
+     - 0.243 / 0.259
+     - 0.240 / 0.250
+   * - CK to Q rise / fall at 80 fF (ns)
+     - 0.749 / 0.455
+     - 0.762 / 0.513
+     - 0.549 / 0.435
+   * - D setup rise / fall (ns)
+     - 0.100 / 0.106
+     - 0.037 / 0.102
+     - 0.087 / 0.140
+   * - D hold rise / fall (ns)
+     - 0.066 / 0.025
+     - 0.180 / 0.180
+     - -0.004 / -0.087
+   * - CK capacitance (fF)
+     - 4.42
+     - 5.98
+     - 3.00
+   * - CK max_transition (ns)
+     - 0.15
+     - 1.0
+     - 1.0
+   * - CK min_pulse_width_high (ns)
+     - 0.175
+     - not stated
+     - 0.146
+
+CK to Q at the reference point is now below dfxtp_1's. At 80 fF the rise is slower, because the Q driver
+is one pfet_01v8_hvt 0.99 um wide that must also stay off in sleep; a stronger drive is a later cell
+(cpff_2). CK takes 4.42 fF, over the 4.0 fF that the revision aimed for: 2.24 fF of it are the gates of N1,
+N2 and I1, and the rest is the wiring of CK across the latch to both pass stacks and I1, with its coupling
+to the data strap and to ck1. ``signoff/pending`` lists the miss. The cell stays 18 sites wide, one more
+than dfxtp_1.
+
+The ff corner is not a corner of the library yet. In a schematic probe of the plan (finding DR-39) a pulse
+that writes at ff and -40 C fell 3 ps short of the hold-safe condition, so the ff corner will need its own
+answer when it is added.
 
 CK resistance
 ~~~~~~~~~~~~~
@@ -810,8 +929,12 @@ fails with one 30 % shorter.
    * - Q load of the searches and of the pin vectors
      - 10 fF (load index 2)
 
-The clock axis stops at CK's max_transition of 0.15 ns. cpff_1's sampling pulse follows the CK slew, and in
-a probe with 40 mV adverse gate offsets a 0.3 ns CK edge no longer wrote a 1 at tt or ss. The characteriser
+The clock axis stops at CK's max_transition of 0.15 ns. cpff_1's sampling pulse follows the CK slew, and
+the write of 1 at tt loses margin fastest: ``benches/cpff_1_write.sp`` on the extracted cell, without
+mismatch (``signoff sim signoff/ignis.toml cpff_1_write --samples 0 --at slew=0.3n,0.5n,1n``), keeps 17 ps
+at a 0.3 ns edge and does not write a 1 at 0.5 ns at tt, and keeps 60 and 17 ps at 0.3 and 0.5 ns at ss.
+Over 30 mismatch samples at 0.15 ns the least margin is 32.6 ps at tt and 44.1 ps at ss (section
+Retention flip-flop cpff_1). The characteriser
 states the limit once (``CLOCK_MAX_TRANSITION`` in ``ignis.char.sequential``), and both clock indices end
 at it. ``make platform`` reads the least max_transition of the clock pins back from the Liberty into
 ``clock_max_transition`` of ``ignis.tcl``, and ``flow/ignis/derate.tcl``, which ORFS sources after every

@@ -24,6 +24,9 @@ off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, 
 release is cut while that file holds a row. `make test` exits 0 on SIGNOFF OPEN, so a green `make test`
 is not a sign-off: read the last line of the sign-off.
 
+A test that is known to fail is listed there too, as `pytest:<node id>` with its reason. pytest still runs
+it and reports it as an expected failure, and fails the run once it passes, so that its row is removed.
+
 Each run empties and rewrites `build/signoff/ignis/`. `report.json` there holds the verdict, every
 figure and every item, and each check has a folder with the scripts, command lines and logs of its
 tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
@@ -37,6 +40,7 @@ tools (for example `drc/`, `spec/ccs_4/tt_025C_1v80/run.log`).
 | `make lib` | extracts and characterises every cell, and updates `lib/*.lib` and the `specify` blocks in `cells/` |
 | `make bench-char` | characterises into `build/` only and rewrites `reports/char.md` with the run's time |
 | `make ccs-study` | reruns the CCS study and rewrites `reports/ccs_study.md` |
+| `make write-margin` | runs cpff_1's write-margin testbench on 30 mismatch samples at ss_100C_1v60 and rewrites `reports/cpff_1_write.md` |
 | `make derate` | runs the gated cells' reference delays and constraints again with VGND held at the bounce budget and rewrites `reports/derate.md` |
 | `make platform` | writes the build-time files of the ORFS platform `flow/ignis/` into `build/platform/` |
 | `make block` | places and routes `flow/block/` through ORFS on that platform into `build/block/`, with the ORFS log in `build/block/orfs.log`; a second `make block` in the same clone stops at once on `build/block.lock` |

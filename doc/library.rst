@@ -1069,36 +1069,38 @@ negative constraint the easy way. The figures below come from that report.
      - tt_025C_1v80, 0 V / 90 mV
      - ss_100C_1v60, 0 V / 80 mV
    * - CK to Q rise
-     - 0.243 / 0.274 ns (1.128)
-     - 0.378 / 0.433 ns (1.146)
+     - 0.226 / 0.257 ns (1.136)
+     - 0.341 / 0.400 ns (1.172)
    * - CK to Q fall
-     - 0.259 / 0.290 ns (1.120)
-     - 0.437 / 0.500 ns (1.143)
+     - 0.239 / 0.256 ns (1.071)
+     - 0.373 / 0.407 ns (1.093)
    * - D hold rise / fall
-     - 0.180 / 0.201 ns (1.120), 0.180 / 0.205 ns (1.141)
-     - 0.260 / 0.285 ns (1.098), 0.285 / 0.326 ns (1.144)
+     - 0.066 / 0.068 ns (1.029), 0.025 / 0.053 ns (2.077)
+     - 0.104 / 0.111 ns (1.075), 0.066 / 0.096 ns (1.441)
    * - SCB hold rise
-     - 0.090 / 0.115 ns (1.283)
-     - 0.139 / 0.178 ns (1.282)
+     - 0.080 / 0.107 ns (1.341)
+     - 0.119 / 0.164 ns (1.377)
    * - largest delay ratio, largest constraint ratio
-     - 1.128, 1.283
-     - 1.146, 1.282
+     - 1.136, 2.077
+     - 1.172, 1.441
 
 Late paths through a gated cell must be derated by the largest delay ratio of the corner, and setup and
-hold checks by the largest constraint ratio, with a negative constraint moved by its shift (up to 25 ps at
-tt and 41 ps at ss). No flow step applies these yet: the block's timing step, which will, comes with the
-gated buffer (issue 17), and until then the block is timed on the tables as they are.
+hold checks by the largest constraint ratio, with a negative constraint moved by its shift (up to 20 ps at
+tt and 23 ps at ss). The largest ratio at tt belongs to D's falling hold, which is short (25 ps) and grows by
+27 ps; its largest shift at ss, 53 ps, is SCB's falling setup. No flow step applies these yet: the block's
+timing step, which will, comes with the gated buffer (issue 17), and until then the block is timed on the
+tables as they are.
 
 VGND held for a whole edge is harsher than a row's own bounce. ``tests/test_derate.py`` clocks two cpff_1
 together on one ccs_4, the densest row of cpff_1 that keeps the budget at both corners (three on one switch
 go past it), and holds its slowing of CK to Q below the held figure. Its deck, run for this release on the
-extracted cells, gives a peak of 76 mV (tt) and 57 mV (ss) and a slowing of 11 to 13 ps at tt and 20 to
-22 ps at ss, against 31 and 55 to 62 ps with VGND held. The same test takes CK to Q at the reference point
-in a deck of its own, with VGND held at 0 V and at the budget, and holds the characteriser's shift within a
-fifth of it at both corners. With the present sampling pulse (0.29 ns at tt, 0.43 ns at ss) every vector
-of cpff_1 writes with VGND at the budget, which the narrower pulse of the cpff_1 revision must keep
-(DR-40). D's hold at the budget (0.201 and 0.205 ns at tt) lies further above the fastest CK to Q, so a
-launch from a quiet row into a bouncing one keeps less hold margin than the tables show (DR-41).
+extracted cells, gives a peak of 81 mV (tt) and 74 mV (ss), 115 and 105 mV with three, and a slowing of 7
+to 15 ps at tt and 14 to 25 ps at ss, against 17 to 31 and 35 to 59 ps with VGND held. The same test takes CK
+to Q at the reference point in a deck of its own, with VGND held at 0 V and at the budget, and holds the
+characteriser's shift within a fifth of it at both corners. Every vector of cpff_1 writes with VGND at the
+budget, since its pulse is sized to write there (DR-40). D's hold at the budget (0.068 and 0.053 ns at tt)
+still lies below the fastest CK to Q (0.114 and 0.132 ns), so a launch from a quiet row into a bouncing one
+keeps hold margin, though less than the tables show (DR-41).
 
 ORFS platform
 -------------

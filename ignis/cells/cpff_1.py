@@ -51,7 +51,8 @@ def _columns(tpl):
             x[name] = position
         return position
 
-    # the B pad needs 0.02 um more than a step from the A gate
+    # the B pad needs 0.02 um more than a step from the A gate; the first gap holds ck1's step around the
+    # I1 pad
     end = place(RULES.difftap_space / 2 + reach, [
         ("nd", 0), ("mn1", pitch), ("v1", pitch), ("mn2", step + 0.02), ("data", pitch), ("mn7", step),
         ("mn8", stack), ("m", pitch), ("mn11", step), ("g1", pitch), ("mn12", pitch), ("mb", step), ("mn10", pitch),
@@ -68,11 +69,12 @@ def _columns(tpl):
     return x
 
 
-def _island(c, items, rows, kind):
+def _island(c, items, rows, kind, licons):
     """Diffusion of one island, a rectangle a gate; items are ("c", x) contact columns and ("g", x, w, l, name)
     gates, and rows(gate) gives the rows of a gate's diffusion.
 
-    Returns each contact column's li1 span over its licons, which the gates beside it set.
+    Returns each contact column's li1 span over its licons, which the gates beside it set, and adds the centre
+    of every licon to licons.
     """
     reach = RULES.licon_width / 2 + RULES.licon_difftap_enclosure[0]
     end = RULES.licon_diff_end_enclosure
@@ -109,13 +111,12 @@ def _island(c, items, rows, kind):
             raise DrawError(f"{c.name}: the {kind}fet of {narrow[4]} is {narrow[2]:g} um wide, and a contact "
                             f"beside it needs at least {least:g} um")
         spans[item[1]] = (stack[0][1] - li_end, stack[-1][3] + li_end)
-        c.diffusion_contacts.extend(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in stack)
+        licons.extend(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in stack)
     return spans
 
 
 def draw(tpl):
     c = Canvas("cpff_1", SITES, tpl)
-    c.diffusion_contacts = []
     c.frame()
     x = _columns(tpl)
     h, w = tpl.height, c.width
@@ -147,9 +148,10 @@ def draw(tpl):
         else:
             ceiling = top(next(part for part in parts if part in W))
             rows = lambda gate: (ceiling - gate[2], ceiling)
-        return _island(c, items, rows, kind)
+        return _island(c, items, rows, kind, diffusion_contacts)
 
     # active
+    diffusion_contacts = []
     n, p = {}, {}
     n.update(island("n", "nd", "mn1", "v1", "mn2", "data", "mn7", "mn8", "m", "mn11", "g1", "mn12", "mb", "mn10",
                     "mn9", "db", "mn14", "v2"))
@@ -177,7 +179,6 @@ def draw(tpl):
         strip(column, p[x[column]][0], h)
 
     contacts = []
-    diffusion_contacts = c.diffusion_contacts
 
     def pad(cx, cy, poly_upright=True, li_upright=True):
         """Poly contact with its poly and li1 pads, each long in y where upright."""

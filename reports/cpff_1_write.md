@@ -1,6 +1,6 @@
 # cpff_1 write margin at ss_100C_1v60
 
-Written by benches/cpff_1_write_report.py (make write-margin) from 30 mismatch samples of the testbench benches/cpff_1_write.sp on the extracted layout of cpff_1 at revision 6263a9a-dirty. The runs came from `signoff sim signoff/ignis.toml cpff_1_write --corner ss_100C_1v60 --samples 30 -j 2 --out build/write_margin`, with ngspice in its HSPICE compatibility mode (ngbehavior=hsa) and gmin of 1e-15 S. The seed of each sample is that of its deck's seed option.
+Written by benches/cpff_1_write_report.py (make write-margin) from 30 mismatch samples of the testbench benches/cpff_1_write.sp on the extracted layout of cpff_1 at revision 28dd4df. The runs came from `signoff sim signoff/ignis.toml cpff_1_write --corner ss_100C_1v60 --samples 30 -j 2 --out build/write_margin`, with ngspice in its HSPICE compatibility mode (ngbehavior=hsa) and gmin of 1e-15 S. The seed of each sample is that of its deck's seed option.
 
 The testbench holds VGND at 5 % of vdd, gives CK a 0.15 ns edge (20 to 80 %), and writes 0 over a stored 1 and 1 over a stored 0. The margin of a value is the natural sampling pulse (CK rise to the fall of ck_b, both at half vdd) less the shortest pulse that still writes it, which a bisection of the time at which SCB cuts the pulse finds.
 

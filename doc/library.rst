@@ -405,8 +405,8 @@ wider standard device's full width out of the lvtn over the lvt gate. Four met1 
 pass stacks have no pfets, and I1 on its own gate, with ck1 stepping around the pad. The CK strap is part of
 the CK pin, so a router meets it on met1; the other straps are obstructions in the LEF. The pins hold
 router access points at D (0.72, 1.295), CK (1.68, 1.295), SCB (7.44, 1.665) and Q (8.40, 1.295). The
-sign-off extracts cpff_1 with capacitance only (@WIRING@ fF of wiring), because the cell alone has no tap; a
-tapped row gives the wire resistance of CK (section CK resistance).
+sign-off extracts cpff_1 with capacitance only, because the cell alone has no tap; a tapped row gives the
+wire resistance of CK (section CK resistance).
 
 Sequence rules
 ~~~~~~~~~~~~~~
@@ -1003,10 +1003,10 @@ GND, is ``backup_ground``. OpenSTA, Yosys and OpenROAD read both files without a
 
 The ``specify`` delays of a Verilog model are the tt_025C_1v80 entries at slew 0.15 ns and load index 2.
 ``make lib`` stops when a combinational delay lies outside the table of any corner, or when an arc, a
-constraint or a ``min_pulse_width_high`` is missing at one. A clock to Q delay at tt lies below the whole ss
-table (cpff_1: 0.259 ns against 0.303 ns and up), so an edge arc is held to its presence only. A clocked
-cell's block also holds ``$setuphold`` for each edge of each data pin, at clock and pin slew 0.15 ns, and
-``$width(posedge CK, ...)`` with the clock's ``min_pulse_width_high``. The simulators on this
+constraint or a ``min_pulse_width_high`` is missing at one. An edge arc (clock to Q), like a setup or hold,
+needs only to be present at every corner, and its delay is not compared with the other corners' tables. A
+clocked cell's block also holds ``$setuphold`` for each edge of each data pin, at clock and pin slew 0.15 ns,
+and ``$width(posedge CK, ...)`` with the clock's ``min_pulse_width_high``. The simulators on this
 machine (Icarus Verilog 13 and Verilator 5.046) do not run timing checks; Verilator warns "Timing checks
 are not supported", so no gate-level run here shows a violation being flagged.
 
@@ -1041,14 +1041,14 @@ oxide and its off leakage to the CCS gate length study.
      - 0
      - 0
    * - cpff_1 CK to Q rise / fall at 0.15 ns, 10 fF
-     - 0.243 / 0.259 ns
-     - 0.378 / 0.437 ns
+     - 0.226 / 0.239 ns
+     - 0.341 / 0.373 ns
    * - cpff_1 D / CK / SCB capacitance
-     - 1.80 / 5.98 / 1.99 fF
-     - 1.77 / 5.91 / 1.94 fF
+     - 1.86 / 4.42 / 1.96 fF
+     - 1.83 / 4.36 / 1.91 fF
    * - cpff_1 leakage, mean of the states with CK low (worst)
-     - 204 pW (209 pW, D&!SCB&!Q)
-     - 1459 pW (1484 pW, !D&!SCB&Q)
+     - 320 pW (325 pW, D&!SCB&!Q)
+     - 2238 pW (2476 pW, D&!SCB&!Q)
 
 VGND of the tables
 ~~~~~~~~~~~~~~~~~~

@@ -11,9 +11,8 @@ MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 
 
 def bounding(arc: dict) -> bool:
-    """Whether every corner's table must hold the reference delay of an arc. A clock to Q delay at tt lies
-    below the whole ss table (cpff_1: 0.259 ns against 0.303 ns and up), so an edge arc's delay, like a
-    setup or hold, needs only its arc at every corner."""
+    """Whether every corner's table must hold the reference delay of an arc. An edge arc, like a setup or
+    hold, needs only its arc at every corner."""
     return arc.get("type", "combinational") == "combinational"
 
 

@@ -270,7 +270,7 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
      - The revised cpff_1 (manual, section Retention flip-flop cpff_1): row cpff_1_shift (two extracted
        cells in a direct shift at CK edges of 0.05 and 0.15 ns, both corners, and the skew at which it first
        fails), row cpff_1_write_margin over 30 samples at tt and ``reports/cpff_1_write.md`` at ss; the hold
-       margins of ``reports/char.md`` and ``tests/test_hold.py`` on the committed Liberty. CK takes 4.42 fF,
+       margins of ``reports/char.md`` and ``tests/test_hold.py`` on the committed Liberty. CK takes 4.43 fF,
        over the 4.0 fF target, listed in ``signoff/pending``.
    * - DR-35
      - serious
@@ -314,7 +314,7 @@ geometry and the kit's met1 spacing, and the template test repeats that arithmet
        Q rise (83 ps). With CK slew capped at 0.15 ns tt and ss pass, and ff at -40 C fails by 3 ps.
      - Hold-safe at tt and ss within the stated CK slew range; the ff corner gets its own answer when it is
        added.
-     - ``reports/char.md`` (least hold margin 57.4 ps at tt, 85.2 ps at ss), ``tests/test_hold.py`` on the
+     - ``reports/char.md`` (least hold margin 58.6 ps at tt, 84.8 ps at ss), ``tests/test_hold.py`` on the
        committed Liberty, and row cpff_1_shift at both corners. ff is not a corner of the library yet (manual,
        section Retention flip-flop cpff_1).
    * - DR-40

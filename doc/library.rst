@@ -177,6 +177,13 @@ of the cell along that edge, or stays 0.38 um clear of it, so that it merges wit
 flipped row or keeps its spacing. A cell may move its nsdm/psdm edge inside the cell, as cpff_1 does over
 its latch, but it meets the template's edge at both sides.
 
+The sign-off's DRC runs the kit's sky130A_mr deck, which holds neither poly.7 (diffusion 0.25 um past a
+gate) nor lvtn.4b (lvtn 0.18 um around a gate). ``tests/test_kit_rules.py`` runs these two rules of the
+kit's full deck, sky130A.lydrc, on every cell and row alone, with the deck's front-end section switched on
+in a copy outside the repository, and on two planted gates each 0.005 um short of one limit. It does not
+run on the routed block or on abutted pairs. In cpff_1 a gate that shares a contact with a narrower gate
+therefore stands at least 0.475 um from it, centre to centre, so that its full width has the 0.25 um.
+
 Ports
 ~~~~~
 
@@ -451,26 +458,26 @@ lets the pin move after the CK rise, a negative hold before it.
      - -0.029
      - 0.080
      - -0.043
-     - 0.119
+     - 0.117
    * - SCB fall (the cell then takes D)
      - 0.199
      - -0.131
-     - 0.279
+     - 0.277
      - -0.164
 
 D's setup pays for the three-stage data path, and its hold is short because the disturbing edge of D
 reaches the pass stacks two or three stages late. The characteriser's report compares every D hold of the
 tables, at each clock slew up to CK's max_transition and each pin slew up to 0.15 ns, with CK to Q of the
-same Q edge at the lightest load and the same clock slew: the least margin is 57.4 ps at tt (D rise, clock
-and pin slew 0.01 ns) and 85.2 ps at ss, so a cpff_1 drives another directly with no hold buffer, and a
-test holds every margin of the committed Liberty positive. In the routed block reg_0 to reg_1 keeps 0.122 ns
-of hold slack at tt and 0.196 ns at ss with an ideal clock (OpenSTA on the final database of this release).
+same Q edge at the lightest load and the same clock slew: the least margin is 58.6 ps at tt (D rise, clock
+and pin slew 0.01 ns) and 84.8 ps at ss, so a cpff_1 drives another directly with no hold buffer, and a
+test holds every margin of the committed Liberty positive. In the routed block reg_0 to reg_1 keeps 0.123 ns
+of hold slack at tt and 0.195 ns at ss with an ideal clock (OpenSTA on the final database of this release).
 SCB rising within 0.029 to 0.080 ns after the CK rise at tt cuts the pulse short enough to write only part
 of the way, and SCB falling later than 0.131 ns before the CK rise opens no pulse that writes, so the R2-2
 window of each SCB edge is 0.051 and 0.068 ns wide at tt. ``tests/test_cpff_1_constraints.py`` runs the D
 setup and both SCB holds again in ``benches/cpff_1_constraint.sp``, just past the figure and 30 % short of
-it. In that bench, whose VGND runs through a ccs_4, the cell takes D 5.6 ps past the SCB rise hold against
-the 5 ps that the test allows, and ``signoff/pending`` lists the test as a known miss.
+it. In that bench, whose VGND runs through a ccs_4, the cell takes D 4.0 ps past the D setup and 4.8 ps
+past the SCB rise hold, within the 5 ps that the test allows.
 
 Sampling pulse and shift
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -490,18 +497,18 @@ rise to the fall of ck_b at half vdd. The row cpff_1_write_margin holds the less
      - tt_025C_1v80
      - ss_100C_1v60
    * - natural pulse (ps)
-     - 183 to 217
-     - 278 to 337
+     - 187 to 209
+     - 284 to 329
    * - least write margin of 0 (ps)
-     - 65.2
-     - 104.0
+     - 64.4
+     - 103.5
    * - least write margin of 1 (ps)
-     - 32.6
-     - 44.1
+     - 35.9
+     - 52.4
 
 The write of 1 sets the pulse. The chain is of minimum devices with I2 drawn at L = 0.2 um, which widens
 the pulse by about 30 ps at tt over a chain all at 0.15 um. ``min_pulse_width_high`` of CK, the shortest CK
-high time with which the cell still takes D at a 0.15 ns edge, is 0.175 ns at tt and 0.253 ns at ss in the
+high time with which the cell still takes D at a 0.15 ns edge, is 0.175 ns at tt and 0.252 ns at ss in the
 Liberty, and ``$width`` carries it into the Verilog model.
 
 ``benches/cpff_1_shift.sp`` runs two extracted cpff_1 in a direct shift, Q of the first on D of the second,
@@ -509,7 +516,7 @@ each with VGND on its own ccs_4 and a common CK with a 0.05 ns and a 0.15 ns edg
 through the pair, and the row cpff_1_shift bounds the reads more than 10 % of vdd off their rail at 0 at
 both corners with no skew. The bench then delays the second cell's CK and bisects the skew at which the
 shift first fails. The least skew is 107.8 ps at tt and 178.1 ps at ss, above the least hold margin of the
-Liberty (57.4 and 85.2 ps), which takes CK to Q at the lightest load and the sharpest clock, where the bench
+Liberty (58.6 and 84.8 ps), which takes CK to Q at the lightest load and the sharpest clock, where the bench
 has a Q driving the next D.
 
 .. list-table::
@@ -519,7 +526,7 @@ has a Q driving the next D.
      - tt_025C_1v80
      - ss_100C_1v60
    * - rising data, CK edge 0.05 / 0.15 ns
-     - 120.1 / 130.7
+     - 118.4 / 130.7
      - 209.8 / 211.5
    * - falling data, CK edge 0.05 / 0.15 ns
      - 107.8 / 109.6
@@ -533,7 +540,7 @@ data, each by testing zero and then halving the interval between a loss and a ho
 minimum. At both corners the extracted cell kept its data down to zero for both. With CK stopped high, ckd
 follows the risen VGND, which holds the NOR output low while SC rises, and the cell still held with SCB
 falling 2 ns before SC rose (``--at t2=-1n,-2n``). The minima therefore carry margin over what the cell
-itself needs: ck_b settles 0.08 ns (tt) and 0.12 ns (ss) after SCB rises, and one cell's VGND falls below
+itself needs: ck_b settles 0.09 ns (tt) and 0.13 ns (ss) after SCB rises, and one cell's VGND falls below
 10 % of vdd 0.04 and 0.05 ns after SC rises. T2 matters as soon as CK runs during warm-up, because a CK
 rise after SCB falls writes D, which is valid only once VGND has settled. The macro's retention bench
 restates both rules with the VGND of a whole row.
@@ -564,11 +571,11 @@ tt_025C_1v80. The figures need ngspice's hsa mode, which signoff sets.
      - 0
      - not run
    * - VGND at the end of the short sleep (% of vdd)
-     - 65.8
-     - 62.8
+     - 65.7
+     - 62.7
    * - VGND of the settled sleep (% of vdd)
-     - 93.7
-     - 88.0
+     - 95.1
+     - 90.5
 
 ``tests/test_cpff_1.py`` runs the testbench on a copy of the schematic with the latch's nfets on VGND.
 There the stored 1 reads 0 at the end of the short sleep and comes back after wake-up, as finding DR-1
@@ -600,20 +607,20 @@ extracted cell of this release.
      - tt_025C_1v80
      - ss_100C_1v60
    * - sleep, Q = 0 / Q = 1 (pA)
-     - 5.60 / 3.74
+     - 5.61 / 3.74
      - 31.0 / 32.9
    * - of which through the switch (pA)
-     - 0.17 / 0.18
-     - 7.29 / 7.29
+     - 0.19 / 0.18
+     - 7.30 / 7.28
    * - active, Q = 0 / Q = 1 (pA)
      - 178.3 / 176.1
      - 1256 / 1529
    * - CK to Q rise / fall (ns)
-     - 0.229 / 0.235
-     - 0.349 / 0.372
+     - 0.228 / 0.234
+     - 0.348 / 0.371
    * - sampling pulse (ns)
      - 0.179
-     - 0.277
+     - 0.278
 
 The active current rose by about 60 % over the first drawing, from the wide lvt data drivers B and C. A
 test sums the off-currents of the latch, the Q driver and the NOR's pfet stack in sleep, each simulated
@@ -645,7 +652,7 @@ interpolated to the same point.
      - 0.243 / 0.259
      - 0.240 / 0.250
    * - CK to Q rise / fall at 80 fF (ns)
-     - 0.749 / 0.455
+     - 0.749 / 0.454
      - 0.762 / 0.513
      - 0.549 / 0.435
    * - D setup rise / fall (ns)
@@ -657,7 +664,7 @@ interpolated to the same point.
      - 0.180 / 0.180
      - -0.004 / -0.087
    * - CK capacitance (fF)
-     - 4.42
+     - 4.43
      - 5.98
      - 3.00
    * - CK max_transition (ns)
@@ -671,7 +678,7 @@ interpolated to the same point.
 
 CK to Q at the reference point is now below dfxtp_1's. At 80 fF the rise is slower, because the Q driver
 is one pfet_01v8_hvt 0.99 um wide that must also stay off in sleep; a stronger drive is a later cell
-(cpff_2). CK takes 4.42 fF, over the 4.0 fF that the revision aimed for: 2.24 fF of it are the gates of N1,
+(cpff_2). CK takes 4.43 fF, over the 4.0 fF that the revision aimed for: 2.24 fF of it are the gates of N1,
 N2 and I1, and the rest is the wiring of CK across the latch to both pass stacks and I1, with its coupling
 to the data strap and to ck1. ``signoff/pending`` lists the miss. The cell stays 18 sites wide, one more
 than dfxtp_1.
@@ -877,9 +884,9 @@ spent on setting the state. A run stops before any simulation when the netlist l
 The internal energy of cpff_1's CK to Q arc therefore leaves out the clock's own rise, which the Liberty
 gives once, in the ``internal_power`` group of CK, as a tool expects. A simulation of the supplies over a
 clock rise that moves Q includes that rise, so the sign-off's arcs item (``signoff run signoff/ignis.toml
---only arcs``) reads 89.63 fJ from ngspice against 60.73 fJ for the arc's rise_power plus fall_power at
-tt_025C_1v80, 0.01 ns and 0.5 fF. The 28.9 fJ between them is close to two clock rises (CK's rise_power is
-14.9 fJ at that slew). A hand estimate in the review of the library at commit ced80e5 (issue 24) put
+--only arcs``) reads 88.15 fJ from ngspice against 62.54 fJ for the arc's rise_power plus fall_power at
+tt_025C_1v80, 0.01 ns and 0.5 fF. The 25.6 fJ between them is close to two clock rises (CK's rise_power is
+13.1 fJ at that slew). A hand estimate in the review of the library at commit ced80e5 (issue 24) put
 17.4 fJ of the arc's energy in charging nodes m, x and Q and the rest in the pass stacks writing against the
 latch. That estimate was not repeated here.
 
@@ -931,9 +938,9 @@ fails with one 30 % shorter.
 
 The clock axis stops at CK's max_transition of 0.15 ns. cpff_1's sampling pulse follows the CK slew, and
 the write of 1 at tt loses margin fastest: ``benches/cpff_1_write.sp`` on the extracted cell, without
-mismatch (``signoff sim signoff/ignis.toml cpff_1_write --samples 0 --at slew=0.3n,0.5n,1n``), keeps 17 ps
-at a 0.3 ns edge and does not write a 1 at 0.5 ns at tt, and keeps 60 and 17 ps at 0.3 and 0.5 ns at ss.
-Over 30 mismatch samples at 0.15 ns the least margin is 32.6 ps at tt and 44.1 ps at ss (section
+mismatch (``signoff sim signoff/ignis.toml cpff_1_write --samples 0 --at slew=0.3n,0.5n,1n``), keeps 18 ps
+at a 0.3 ns edge and does not write a 1 at 0.5 ns at tt, and keeps 60 and 19 ps at 0.3 and 0.5 ns at ss.
+Over 30 mismatch samples at 0.15 ns the least margin is 35.9 ps at tt and 52.4 ps at ss (section
 Retention flip-flop cpff_1). The characteriser
 states the limit once (``CLOCK_MAX_TRANSITION`` in ``ignis.char.sequential``), and both clock indices end
 at it. ``make platform`` reads the least max_transition of the clock pins back from the Liberty into
@@ -1042,10 +1049,10 @@ oxide and its off leakage to the CCS gate length study.
      - 0
    * - cpff_1 CK to Q rise / fall at 0.15 ns, 10 fF
      - 0.226 / 0.239 ns
-     - 0.341 / 0.373 ns
+     - 0.340 / 0.372 ns
    * - cpff_1 D / CK / SCB capacitance
-     - 1.86 / 4.42 / 1.96 fF
-     - 1.83 / 4.36 / 1.91 fF
+     - 1.86 / 4.43 / 1.96 fF
+     - 1.83 / 4.37 / 1.91 fF
    * - cpff_1 leakage, mean of the states with CK low (worst)
      - 320 pW (325 pW, D&!SCB&!Q)
      - 2238 pW (2476 pW, D&!SCB&!Q)
@@ -1069,37 +1076,37 @@ negative constraint the easy way. The figures below come from that report.
      - tt_025C_1v80, 0 V / 90 mV
      - ss_100C_1v60, 0 V / 80 mV
    * - CK to Q rise
-     - 0.226 / 0.257 ns (1.136)
-     - 0.341 / 0.400 ns (1.172)
+     - 0.226 / 0.256 ns (1.135)
+     - 0.340 / 0.398 ns (1.170)
    * - CK to Q fall
-     - 0.239 / 0.256 ns (1.071)
-     - 0.373 / 0.407 ns (1.093)
+     - 0.239 / 0.255 ns (1.070)
+     - 0.372 / 0.406 ns (1.093)
    * - D hold rise / fall
-     - 0.066 / 0.068 ns (1.029), 0.025 / 0.053 ns (2.077)
+     - 0.066 / 0.068 ns (1.029), 0.025 / 0.051 ns (2.000)
      - 0.104 / 0.111 ns (1.075), 0.066 / 0.096 ns (1.441)
    * - SCB hold rise
      - 0.080 / 0.107 ns (1.341)
-     - 0.119 / 0.164 ns (1.377)
+     - 0.117 / 0.164 ns (1.400)
    * - largest delay ratio, largest constraint ratio
-     - 1.136, 2.077
-     - 1.172, 1.441
+     - 1.135, 2.000
+     - 1.170, 1.441
 
 Late paths through a gated cell must be derated by the largest delay ratio of the corner, and setup and
 hold checks by the largest constraint ratio, with a negative constraint moved by its shift (up to 20 ps at
 tt and 23 ps at ss). The largest ratio at tt belongs to D's falling hold, which is short (25 ps) and grows by
-27 ps; its largest shift at ss, 53 ps, is SCB's falling setup. No flow step applies these yet: the block's
+25 ps; its largest shift at ss, 53 ps, is SCB's falling setup. No flow step applies these yet: the block's
 timing step, which will, comes with the gated buffer (issue 17), and until then the block is timed on the
 tables as they are.
 
 VGND held for a whole edge is harsher than a row's own bounce. ``tests/test_derate.py`` clocks two cpff_1
 together on one ccs_4, the densest row of cpff_1 that keeps the budget at both corners (three on one switch
 go past it), and holds its slowing of CK to Q below the held figure. Its deck, run for this release on the
-extracted cells, gives a peak of 81 mV (tt) and 74 mV (ss), 115 and 105 mV with three, and a slowing of 7
-to 15 ps at tt and 14 to 25 ps at ss, against 17 to 31 and 35 to 59 ps with VGND held. The same test takes CK
+extracted cells, gives a peak of 81 mV (tt) and 74 mV (ss), 115 and 106 mV with three, and a slowing of 7.1
+to 14.5 ps at tt and 14.3 to 24.8 ps at ss, against 16.8 to 30.5 and 34.6 to 57.8 ps with VGND held. The same test takes CK
 to Q at the reference point in a deck of its own, with VGND held at 0 V and at the budget, and holds the
 characteriser's shift within a fifth of it at both corners. Every vector of cpff_1 writes with VGND at the
-budget, since its pulse is sized to write there (DR-40). D's hold at the budget (0.068 and 0.053 ns at tt)
-still lies below the fastest CK to Q (0.114 and 0.132 ns), so a launch from a quiet row into a bouncing one
+budget, since its pulse is sized to write there (DR-40). D's hold at the budget (0.068 and 0.051 ns at tt)
+still lies below the fastest CK to Q (0.114 and 0.131 ns), so a launch from a quiet row into a bouncing one
 keeps hold margin, though less than the tables show (DR-41).
 
 ORFS platform
@@ -1247,7 +1254,7 @@ The block grows with each new row cell.
 The leaves are ports because floorplanning removes cells that drive nothing. The core is 70.56 by 33.3 um
 in ten rows, and the taps and ccs_4 come from the platform. OpenROAD times the paths through cpff_1 with
 the tt_025C_1v80 Liberty: the finish report of the build for this release gives a worst setup slack of
-3.74 ns at the 5 ns clock, and no slew, capacitance or fanout violation. The block's build does not yet
+3.78 ns at the 5 ns clock, and no slew, capacitance or fanout violation. The block's build does not yet
 check hold or the ss corner (issue 17, DR-32). The ports take no buffers (``DONT_BUFFER_PORTS``), so Q
 leaves the block straight from the latch's driver.
 
@@ -1338,7 +1345,7 @@ either pair can be read.
 
 The two Liberty files hold the same cells. Read one after the other with no corners defined, they leave
 OpenSTA timing against the last one read: with tt read first and ss second, the block's path from reg_0 to
-Q[0] takes 0.370 ns, the ss figure, where tt alone gives 0.214 ns. Both corners are read as follows, here
+Q[0] takes 0.292 ns, the ss figure, where tt alone gives 0.174 ns. Both corners are read as follows, here
 on the block, from the project's root with ``sta -no_init -exit FILE``.
 
 ::
@@ -1365,6 +1372,6 @@ technology and the cells. A DEF takes the LEF first, with ``FLOW_HOME`` set in t
     read_sdc flow/block/constraint.sdc
     report_checks
 
-These commands were run on the block of ``make block`` at commit ced80e5, and none printed a warning. They
-read no wire parasitics and keep the clock ideal. At ss the worst setup slack is 3.63 ns, at Q[0], and the
+These commands were run on the block of ``make block`` of this release, and none printed a warning. They
+read no wire parasitics and keep the clock ideal. At ss the worst setup slack is 3.71 ns, at Q[0], and the
 hold slack of reg_1 is the one given under Sequence rules.

@@ -4,10 +4,12 @@ pin slew 0.15 ns.
 
 The bench is not the characteriser's deck: its VGND runs through a ccs_4 and its step is 2 ps, and the
 search stops within a step of 1.5 to 3.9 ps. At the committed D setup and SCB rise hold themselves the
-bench gave Q 10.3 % and 15.0 % late, against the characteriser's limit of 10 %, and 1.4 ps (D) and 5 ps
-(SCB) later it met the limit. The cell is therefore held to work 5 ps or 5 % (the larger) past the figure,
-and to be disturbed 30 % short of it. A swapped edge or a figure off by a factor of 2 still fails: D's fall
-setup is 2.7 times its rise setup, and 30 % short of the SCB rise hold the cell did not write at all."""
+bench gives Q 13.1 % and 14.8 % late, against the characteriser's limit of 10 %, and 4.0 ps (D) and 4.8 ps
+(SCB) later it meets the limit, in a sweep of the bench in 0.2 ps steps on the extracted cell of this
+release. The cell is therefore held to work 5 ps or 5 % (the larger) past the figure, and to be disturbed
+30 % short of it. A figure off by a factor of 2 still fails, and 30 % short of the SCB rise hold the cell
+does not write at all. D's rise and fall setup lie within 6 % of each other (0.100 and 0.106 ns), so a swap
+of those two edges is not caught here."""
 
 import re
 import subprocess

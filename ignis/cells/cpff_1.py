@@ -55,7 +55,7 @@ def _columns(tpl):
     # I1 pad
     end = place(RULES.difftap_space / 2 + reach, [
         ("nd", 0), ("mn1", pitch), ("v1", pitch), ("mn2", step + 0.02), ("data", pitch), ("mn7", step),
-        ("mn8", stack), ("m", pitch), ("mn11", step), ("g1", pitch), ("mn12", pitch), ("mb", step), ("mn10", pitch),
+        ("mn8", stack), ("m", pitch), ("mn11", step), ("g1", pitch), ("mn12", step), ("mb", step), ("mn10", pitch),
         ("mn9", stack), ("db", step), ("mn14", pitch), ("v2", pitch),
         ("ck1", gap + 0.12), ("mn3", pitch), ("v3", pitch), ("mn4", pitch + delay), ("ckd", pitch + delay),
     ])
@@ -405,7 +405,7 @@ def draw(tpl):
     lvt_top = N_BOTTOM + max(W[name][0] for name in GATED) + vt
     c.threshold("gated", "n", 0, 0, w, N_BOTTOM_STD - vt)
     c.threshold("gated", "n", 0, 0, x["mn7"] + side, lvt_top)
-    c.threshold("gated", "n", x["mn9"] - side, 0, x["mn4"] + side, lvt_top)
+    c.threshold("gated", "n", x["mn9"] - side, 0, x["mn4"] + L_DELAY / 2 + vt, lvt_top)
     c.threshold("vigilant", "p", 0, h - RULES.vt_width, w, h)
     c.threshold("vigilant", "p", x["mn11"] - side, P_TOP - max(W["mn11"][1], W["mn12"][1]) - vt,
                 x["mn12"] + side, h)

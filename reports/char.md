@@ -15,18 +15,18 @@ Each session reads the `.param` and `.include` cards of its corner's section fro
 | workers | 5 | 3 |
 | ngspice sessions (model loads) | 10 | 6 |
 | simulations (transients and operating points) | 3714 | 64 |
-| CPU time of the sessions | 686.7 s | 72.4 s |
-| simulations per CPU-second | 5.41 | 0.88 |
-| wall time of the sessions | 343.8 s | 33.0 s |
+| CPU time of the sessions | 322.6 s | 72.4 s |
+| simulations per CPU-second | 11.51 | 0.88 |
+| wall time of the sessions | 163.9 s | 33.0 s |
 
 ## Figures at the reference grid point (slew 0.15 ns, load index 2)
 
 | cell | corner | arc | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | fall_transition (ns) |
 |---|---|---|---:|---:|---:|---:|
 | bufv_2 | tt_025C_1v80 | A->X | 0.1651 | 0.1811 | 0.1115 | 0.0504 |
-| cpff_1 | tt_025C_1v80 | CK->Q | 0.2262 | 0.2392 | 0.1228 | 0.0752 |
+| cpff_1 | tt_025C_1v80 | CK->Q | 0.2258 | 0.2386 | 0.1227 | 0.0752 |
 | bufv_2 | ss_100C_1v60 | A->X | 0.2317 | 0.2393 | 0.1530 | 0.0750 |
-| cpff_1 | ss_100C_1v60 | CK->Q | 0.3409 | 0.3726 | 0.1710 | 0.1121 |
+| cpff_1 | ss_100C_1v60 | CK->Q | 0.3402 | 0.3715 | 0.1706 | 0.1121 |
 
 | cell | corner | pin | capacitance (fF) | worst leakage (pW) | state |
 |---|---|---|---:|---:|---|
@@ -34,14 +34,14 @@ Each session reads the `.param` and `.include` cards of its corner's section fro
 | ccs_4 | tt_025C_1v80 | SC | 8.27 | 0.3265 | !SC |
 | bufv_2 | tt_025C_1v80 | A | 2.62 | 5.632 | !A |
 | cpff_1 | tt_025C_1v80 | D | 1.86 | 325.2 | D&!SCB&!Q&!CK |
-| cpff_1 | tt_025C_1v80 | CK | 4.42 | 325.2 | D&!SCB&!Q&!CK |
+| cpff_1 | tt_025C_1v80 | CK | 4.43 | 325.2 | D&!SCB&!Q&!CK |
 | cpff_1 | tt_025C_1v80 | SCB | 1.96 | 325.2 | D&!SCB&!Q&!CK |
 | fill_1 | tt_025C_1v80 | - | - | 0 | - |
 | tap_1 | ss_100C_1v60 | - | - | 0 | - |
 | ccs_4 | ss_100C_1v60 | SC | 8.02 | 12.2 | !SC |
 | bufv_2 | ss_100C_1v60 | A | 2.57 | 14.1 | A |
 | cpff_1 | ss_100C_1v60 | D | 1.83 | 2476 | D&!SCB&!Q&!CK |
-| cpff_1 | ss_100C_1v60 | CK | 4.36 | 2476 | D&!SCB&!Q&!CK |
+| cpff_1 | ss_100C_1v60 | CK | 4.37 | 2476 | D&!SCB&!Q&!CK |
 | cpff_1 | ss_100C_1v60 | SCB | 1.91 | 2476 | D&!SCB&!Q&!CK |
 | fill_1 | ss_100C_1v60 | - | - | 0 | - |
 
@@ -55,19 +55,19 @@ Constraints at clock and pin slew 0.15 ns, the worst side state of each:
 | cpff_1 | tt_025C_1v80 | SCB | hold_rising | 0.0801 | -0.1309 |
 | cpff_1 | ss_100C_1v60 | D | setup_rising | 0.1426 | 0.1250 |
 | cpff_1 | ss_100C_1v60 | D | hold_rising | 0.1035 | 0.0664 |
-| cpff_1 | ss_100C_1v60 | SCB | setup_rising | -0.0430 | 0.2793 |
-| cpff_1 | ss_100C_1v60 | SCB | hold_rising | 0.1191 | -0.1641 |
+| cpff_1 | ss_100C_1v60 | SCB | setup_rising | -0.0430 | 0.2773 |
+| cpff_1 | ss_100C_1v60 | SCB | hold_rising | 0.1172 | -0.1641 |
 
 Shortest clock pulse that writes both values, at a clock slew of 0.15 ns:
 
 | cell | corner | pin | min_pulse_width_high (ns) |
 |---|---|---|---:|
 | cpff_1 | tt_025C_1v80 | CK | 0.1750 |
-| cpff_1 | ss_100C_1v60 | CK | 0.2530 |
+| cpff_1 | ss_100C_1v60 | CK | 0.2518 |
 
 Hold margins of each corner's Liberty: CK to Q at the lightest load less the hold of the data pin's edge that Q follows, over the clock slews up to the clock's max_transition and the pin slews up to 0.15 ns. The least of each corner:
 
 | corner | least margin (ps) | cell | pin | edge | clock slew (ns) | pin slew (ns) | hold (ns) | CK to Q (ns) |
 |---|---:|---|---|---|---:|---:|---:|---:|
-| tt_025C_1v80 | 57.4 | cpff_1 | D | rise | 0.01 | 0.01 | 0.0568 | 0.1142 |
-| ss_100C_1v60 | 85.2 | cpff_1 | D | rise | 0.08 | 0.01 | 0.1259 | 0.2111 |
+| tt_025C_1v80 | 58.6 | cpff_1 | D | rise | 0.01 | 0.01 | 0.0553 | 0.1139 |
+| ss_100C_1v60 | 84.8 | cpff_1 | D | rise | 0.01 | 0.01 | 0.1018 | 0.1866 |

@@ -7,30 +7,30 @@ The Liberty tables of the gated cells are taken with VGND at 0 V. Each figure be
 
 | cell | corner | kind | figure | 0 V (ns) | budget (ns) | ratio | shift (ps) |
 |---|---|---|---|---:|---:|---:|---:|
-| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_rise | 0.2262 | 0.2570 | 1.136 | +30.8 |
-| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_fall | 0.2392 | 0.2561 | 1.071 | +16.9 |
+| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_rise | 0.2258 | 0.2563 | 1.135 | +30.5 |
+| cpff_1 | tt_025C_1v80 | delay | CK->Q cell_fall | 0.2386 | 0.2554 | 1.070 | +16.8 |
 | cpff_1 | tt_025C_1v80 | constraint | setup D rise | 0.0996 | 0.1230 | 1.235 | +23.4 |
 | cpff_1 | tt_025C_1v80 | constraint | hold D rise | 0.0664 | 0.0684 | 1.029 | +2.0 |
 | cpff_1 | tt_025C_1v80 | constraint | setup D fall | 0.1055 | 0.1074 | 1.019 | +2.0 |
-| cpff_1 | tt_025C_1v80 | constraint | hold D fall | 0.0254 | 0.0527 | 2.077 | +27.3 |
+| cpff_1 | tt_025C_1v80 | constraint | hold D fall | 0.0254 | 0.0508 | 2.000 | +25.4 |
 | cpff_1 | tt_025C_1v80 | constraint | setup SCB rise | -0.0293 | -0.0488 | - | -19.5 |
 | cpff_1 | tt_025C_1v80 | constraint | hold SCB rise | 0.0801 | 0.1074 | 1.341 | +27.3 |
 | cpff_1 | tt_025C_1v80 | constraint | setup SCB fall | 0.1992 | 0.2227 | 1.118 | +23.4 |
 | cpff_1 | tt_025C_1v80 | constraint | hold SCB fall | -0.1309 | -0.1387 | - | -7.8 |
-| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_rise | 0.3409 | 0.3996 | 1.172 | +58.7 |
-| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_fall | 0.3726 | 0.4073 | 1.093 | +34.8 |
+| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_rise | 0.3402 | 0.3980 | 1.170 | +57.8 |
+| cpff_1 | ss_100C_1v60 | delay | CK->Q cell_fall | 0.3715 | 0.4062 | 1.093 | +34.6 |
 | cpff_1 | ss_100C_1v60 | constraint | setup D rise | 0.1426 | 0.1758 | 1.233 | +33.2 |
 | cpff_1 | ss_100C_1v60 | constraint | hold D rise | 0.1035 | 0.1113 | 1.075 | +7.8 |
 | cpff_1 | ss_100C_1v60 | constraint | setup D fall | 0.1250 | 0.1250 | 1.000 | +0.0 |
 | cpff_1 | ss_100C_1v60 | constraint | hold D fall | 0.0664 | 0.0957 | 1.441 | +29.3 |
 | cpff_1 | ss_100C_1v60 | constraint | setup SCB rise | -0.0430 | -0.0664 | - | -23.4 |
-| cpff_1 | ss_100C_1v60 | constraint | hold SCB rise | 0.1191 | 0.1641 | 1.377 | +44.9 |
-| cpff_1 | ss_100C_1v60 | constraint | setup SCB fall | 0.2793 | 0.3320 | 1.189 | +52.7 |
+| cpff_1 | ss_100C_1v60 | constraint | hold SCB rise | 0.1172 | 0.1641 | 1.400 | +46.9 |
+| cpff_1 | ss_100C_1v60 | constraint | setup SCB fall | 0.2773 | 0.3301 | 1.190 | +52.7 |
 | cpff_1 | ss_100C_1v60 | constraint | hold SCB fall | -0.1641 | -0.1875 | - | -23.4 |
 
 ## Largest ratios
 
 | corner | delay ratio | figure | constraint ratio | figure | largest constraint shift (ps) |
 |---|---:|---|---:|---|---:|
-| tt_025C_1v80 | 1.136 | cpff_1 CK->Q cell_rise | 2.077 | cpff_1 hold D fall | +27.3 |
-| ss_100C_1v60 | 1.172 | cpff_1 CK->Q cell_rise | 1.441 | cpff_1 hold D fall | +52.7 |
+| tt_025C_1v80 | 1.135 | cpff_1 CK->Q cell_rise | 2.000 | cpff_1 hold D fall | +27.3 |
+| ss_100C_1v60 | 1.170 | cpff_1 CK->Q cell_rise | 1.441 | cpff_1 hold D fall | +52.7 |
